@@ -1,0 +1,51 @@
+PYTHON ?= python3
+VENV := build/venv
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
+
+CELLS := gc3t_cell gc3t_quad
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
+
+.PHONY: all netlists layout signoff test lock venv clean
+.DELETE_ON_ERROR:
+
+all: netlists layout
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 with a symbol it cannot find, and leaves IS MISSING lines
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+	@mkdir -p $(XSCHEM_HOME) build/netlist
+	rm -f $@
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing"; exit 1; fi
+
+layout: $(LAYOUTS)
+
+build/layout/gc3t_cell.gds: layout/gc3t_cell.tcl layout/rules.tcl
+	$(MAGIC) layout/gc3t_cell.tcl
+
+build/layout/gc3t_quad.gds: layout/gc3t_quad.tcl build/layout/gc3t_cell.gds
+	$(MAGIC) layout/gc3t_quad.tcl
+
+signoff: all
+	signoff run signoff/gc3t_array.toml
+
+venv: $(VENV)/bin/rajcellsizer
+
+$(VENV)/bin/rajcellsizer: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+
+test: venv all
+	$(VENV)/bin/pytest -q tests
+
+# copies the locked limits once; signoff's lock check compares them on every run
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
