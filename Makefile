@@ -9,15 +9,20 @@ CELLS := gc3t_cell gc3t_quad
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all netlists layout signoff test lock venv clean
+.PHONY: all kit netlists layout signoff test lock venv clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
 
+# a wrong or missing PDK_ROOT stops here with a plain message
+kit:
+	@mkdir -p build
+	@$(PYTHON) -m rajcellsizer kit > build/kit.txt
+
 netlists: $(NETLISTS)
 
 # xschem exits 0 with a symbol it cannot find, and leaves IS MISSING lines
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) | kit
 	@mkdir -p $(XSCHEM_HOME) build/netlist
 	rm -f $@
 	$(XSCHEM) -o build/netlist -N $*.spice $<
@@ -25,11 +30,13 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 
 layout: $(LAYOUTS)
 
-build/layout/gc3t_cell.gds: layout/gc3t_cell.tcl layout/rules.tcl
-	$(MAGIC) layout/gc3t_cell.tcl
+# magic's own chatter goes to a log; the generator's errors reach stderr
+build/layout/gc3t_cell.gds: layout/gc3t_cell.tcl layout/rules.tcl | kit
+	@mkdir -p build/layout
+	$(MAGIC) layout/gc3t_cell.tcl > build/layout/gc3t_cell.log
 
-build/layout/gc3t_quad.gds: layout/gc3t_quad.tcl build/layout/gc3t_cell.gds
-	$(MAGIC) layout/gc3t_quad.tcl
+build/layout/gc3t_quad.gds: layout/gc3t_quad.tcl layout/rules.tcl build/layout/gc3t_cell.gds
+	$(MAGIC) layout/gc3t_quad.tcl > build/layout/gc3t_quad.log
 
 signoff: all
 	signoff run signoff/gc3t_array.toml

@@ -64,14 +64,24 @@ proc gc3t::draw_cell {sizes} {
     set x_read_end [expr {$x_read + $mr_w}]
     set width [expr {$x_read_end + [rule polycont_diff_spacing] + $cut + $half_cut_space}]
 
-    # read strip, bottom to top
+    # the height is the largest of three stacks: the read strip, the write
+    # strip over the storage gate contact, and the four metal 1 tracks
+    set contact_end [expr {$half_cut_space + $cut + [rule licon_gate_spacing]}]
+    set read_stack [expr {2 * $contact_end + $ms_l + [rule poly_spacing] + $mr_l}]
+    set write_stack [expr {2 * $contact_end + $mw_l + [rule licon_gate_spacing] + $cut + [rule licon_diff_end] \
+        + [rule polycont_diff_spacing] + $cut}]
+    set m1_track [expr {$cut + 2 * [rule m1_mcon_enclosure]}]
+    set m1_edge [expr {[rule mcon_spacing] / 2.0 + $cut + [rule m1_mcon_enclosure]}]
+    set m1_stack [expr {2 * $m1_edge + 2 * $m1_track + 3 * [rule m1_spacing]}]
+    set height [expr {max($read_stack, $write_stack, $m1_stack)}]
+
+    # read strip, storage device from the bottom and read device from the top
     set y_vss_cut $half_cut_space
     set y_ms [expr {$y_vss_cut + $cut + [rule licon_gate_spacing]}]
     set y_ms_end [expr {$y_ms + $ms_l}]
-    set y_mr [expr {$y_ms_end + [rule poly_spacing]}]
-    set y_mr_end [expr {$y_mr + $mr_l}]
-    set y_bitline_cut [expr {$y_mr_end + [rule licon_gate_spacing]}]
-    set height [expr {$y_bitline_cut + $cut + $half_cut_space}]
+    set y_bitline_cut [expr {$height - $half_cut_space - $cut}]
+    set y_mr_end [expr {$y_bitline_cut - [rule licon_gate_spacing]}]
+    set y_mr [expr {$y_mr_end - $mr_l}]
 
     # write strip, top to bottom
     set y_mw_end [expr {$y_bitline_cut - [rule licon_gate_spacing]}]
@@ -139,9 +149,6 @@ proc gc3t::draw_cell {sizes} {
     set y_rwl [expr {$y_rwl_mcon - $m1_enclose}]
     set y_vss_top [expr {$y_rwl - [rule m1_spacing]}]
     set y_vss_mcon $half_mcon_space
-    if {$y_vss_mcon + $cut + $m1_enclose > $y_vss_top} {
-        error "gc3t_cell: metal 1 tracks do not fit in a cell $height um high"
-    }
 
     rect metal1 0 0 $width $y_vss_top
     square mcon $x_tap_cut $y_vss_mcon $cut
@@ -150,11 +157,13 @@ proc gc3t::draw_cell {sizes} {
     set x_rwl_mcon [expr {$width - $half_mcon_space - $cut}]
     rect metal1 0 $y_rwl $width $y_rwl_top
     square mcon $x_rwl_mcon $y_rwl_mcon $cut
-    rect locali $x_rwl_mcon $y_rwl_mcon [expr {$x_rwl_cut + $cut}] [expr {$y_rwl_cut + $cut + $li_end}]
+    rect locali $x_rwl_mcon [expr {min($y_rwl_mcon, $y_rwl_cut - $li_end)}] [expr {$x_rwl_cut + $cut}] \
+        [expr {max($y_rwl_mcon + $cut, $y_rwl_cut + $cut + $li_end)}]
 
     rect metal1 0 $y_wwl $width $y_wwl_top
     square mcon $half_mcon_space $y_wwl_mcon $cut
-    rect locali $half_cut_space $y_wwl_mcon [expr {$half_mcon_space + $cut}] [expr {$y_wwl_cut + $cut + $li_end}]
+    rect locali $half_cut_space [expr {min($y_wwl_mcon, $y_wwl_cut - $li_end)}] [expr {$half_mcon_space + $cut}] \
+        [expr {max($y_wwl_mcon + $cut, $y_wwl_cut + $cut + $li_end)}]
 
     # bitlines on metal 2
     set via [rule via1_drawn]
@@ -195,17 +204,44 @@ proc gc3t::draw_cell {sizes} {
     return [list $width $height]
 }
 
-# build
+proc gc3t::read_sizes {path} {
+    if {![file readable $path]} {
+        error "gc3t_cell: sizes file $path cannot be read"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[catch {dict size $text}]} {
+        error "gc3t_cell: sizes file $path is not a list of names and values"
+    }
+    return [dict merge $gc3t::sizes $text]
+}
+
+# build; a Tcl error inside magic's script does not end magic with an error
+# code, so every failure is caught and turned into exit 1
 set out [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-cd $out
-file delete -force gc3t_cell.mag
-drc off
-snap internal
-load gc3t_cell -silent
-lassign [gc3t::draw_cell $gc3t::sizes] width height
-property FIXED_BBOX "0 0 [internal $width] [internal $height]"
-save gc3t_cell
-gds write gc3t_cell.gds
+if {[catch {
+    file mkdir $out
+    file delete -force [file join $out gc3t_cell.mag] [file join $out gc3t_cell.gds]
+
+    set sizes $gc3t::sizes
+    if {[info exists ::env(GC3T_SIZES)]} {
+        set sizes [gc3t::read_sizes $::env(GC3T_SIZES)]
+    }
+    gc3t::check_sizes $sizes
+
+    cd $out
+    drc off
+    units internal
+    snap internal
+    load gc3t_cell -silent
+    lassign [gc3t::draw_cell $sizes] width height
+    property FIXED_BBOX "0 0 [internal $width] [internal $height]"
+    save gc3t_cell
+    gds write gc3t_cell.gds
+} message]} {
+    puts stderr $message
+    exit 1
+}
 puts "gc3t_cell: [format %.3f $width] x [format %.3f $height] um"
 quit -noprompt

@@ -42,7 +42,7 @@ proc internal {um} {
 }
 
 proc rect {layer x0 y0 x1 y1} {
-    box [internal $x0] [internal $y0] [internal $x1] [internal $y1]
+    box values [internal $x0] [internal $y0] [internal $x1] [internal $y1]
     paint $layer
 }
 
@@ -51,7 +51,7 @@ proc square {layer x y size} {
 }
 
 proc port_label {name index layer x0 y0 x1 y1} {
-    box [internal $x0] [internal $y0] [internal $x1] [internal $y1]
+    box values [internal $x0] [internal $y0] [internal $x1] [internal $y1]
     label $name c $layer
     port make $index
 }

@@ -1,0 +1,5 @@
+import sys
+
+from rajcellsizer.cli import main
+
+sys.exit(main())

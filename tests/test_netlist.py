@@ -1,0 +1,50 @@
+import os
+import shutil
+import subprocess
+
+from conftest import CASES, ROOT
+
+
+def project_copy(tmp_path):
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
+    return tmp_path
+
+
+def make(folder, target):
+    environment = {**os.environ, "PYTHONPATH": str(ROOT)}
+    return subprocess.run(["make", "-s", target], cwd=folder, env=environment, capture_output=True, text=True,
+                           stdin=subprocess.DEVNULL, timeout=300)
+
+
+def test_cell_netlists_with_its_ports_in_order(tools, tmp_path):
+    folder = project_copy(tmp_path)
+    result = make(folder, "build/netlist/gc3t_cell.spice")
+    assert result.returncode == 0, result.stderr
+    lines = (folder / "build" / "netlist" / "gc3t_cell.spice").read_text().splitlines()
+    assert ".subckt gc3t_cell WWL RWL WBL RBL VSS" in lines
+    devices = sorted(line for line in lines if line.startswith("XM"))
+    assert devices == [
+        "XMR RBL RWL MID VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1",
+        "XMS MID SN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 m=1",
+        "XMW WBL WWL SN VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.42 nf=1 m=1",
+    ]
+
+
+def test_missing_symbol_fails_and_leaves_no_netlist(tools, tmp_path):
+    folder = project_copy(tmp_path)
+    shutil.copy(CASES / "gc3t_missing_symbol.sch", folder / "xschem")
+    result = make(folder, "build/netlist/gc3t_missing_symbol.spice")
+    assert result.returncode != 0
+    assert "a symbol is missing" in result.stdout + result.stderr
+    assert not (folder / "build" / "netlist" / "gc3t_missing_symbol.spice").exists()
+
+
+def test_wrong_pdk_root_stops_the_build(tools, tmp_path):
+    folder = project_copy(tmp_path)
+    environment = {**os.environ, "PYTHONPATH": str(ROOT), "PDK_ROOT": str(tmp_path / "nowhere")}
+    result = subprocess.run(["make", "-s", "build/netlist/gc3t_cell.spice"], cwd=folder, env=environment,
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+    assert result.returncode != 0
+    assert "does not hold sky130A" in result.stderr
+    assert not (folder / "build" / "netlist" / "gc3t_cell.spice").exists()

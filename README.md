@@ -1,0 +1,61 @@
+# rajcellsizer
+
+rajcellsizer sizes gain-cell eDRAM on the SKY130 1.8 V devices. It is proved on one block, gc3t_array: an 8x8 array of three-transistor NMOS gain cells with separate write and read ports, a reference column and clocked sense amplifiers, for microcontrollers that need dense scratch memory without foundry bit cells. Cells are drawn from xschem schematics and Magic Tcl, and every layout and netlist is built from source.
+
+The first cell, gc3t_cell, is drawn and clean in DRC, LVS and extraction. Everything not yet built or not yet met is listed, with its reason, in `signoff/pending`.
+
+## Set-up
+
+On a fresh machine two commands do all the set-up, from the repository root:
+
+| command | does |
+|---|---|
+| `make signoff` | builds every layout and netlist from source and runs `signoff run signoff/gc3t_array.toml` |
+| `make test` | installs the package with its test extras into `build/venv` and runs the tests |
+
+Both need `PDK_ROOT` to name the folder that holds sky130A, and these tools on the PATH: Magic, Netgen, KLayout, xschem, ngspice and `signoff`. `make` stops with a plain message when the kit is not where `PDK_ROOT` says. CI runs `.ci/run`, which installs what it uses, builds from a clean tree, runs `make test` and then `signoff run` whole, and prints the pending list.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, which runs the kit's DRC decks in Magic and KLayout, netgen LVS, extraction and the specification benches on the extracted netlists, and plants the faults listed in `signoff/gc3t_array.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the state of this release. The limits are the locked specification, copied unchanged to `signoff/gc3t_array.limits.toml` by `make lock` and compared on every run.
+
+## Cells
+
+| cell | contents | pitch (um) | signoff area figure |
+|---|---|---|---|
+| gc3t_cell | MW, MS and MR, a contacted p-tap, WWL and RWL on metal 1, WBL, RBL and two VSS shields on metal 2 | 2.200 x 1.480 (3.256 um2) | 4.048 um2 |
+| gc3t_quad | four gc3t_cell mirrored about both axes, as tiled in the array | 4.400 x 2.960 | 14.927 um2 |
+
+| device | role | W / L (um) |
+|---|---|---|
+| MW | write, gate WWL, WBL to SN | 0.42 / 0.18 |
+| MS | storage and gain, gate SN, source VSS | 0.42 / 0.5 |
+| MR | read, gate RWL, drain RBL | 0.42 / 0.15 |
+
+The signoff area figure is the bounding box of the GDS, which includes the implants that Magic grows 0.125 um past the diffusion shared at the cell edges. In the array those implants overlap their mirror images, so the cell occupies its pitch. Both figures come from `signoff run signoff/gc3t_array.toml` of the release's CI run.
+
+The cell is mirrored about both axes in the array. Shapes of a net that the mirrored neighbour shares (VSS, the word lines along a row, the bitlines along a column) are drawn up to the cell edge, and every other shape keeps half a spacing rule from it. The VSS line on metal 2 between WBL and RBL shields the read bitline from write data, and the second VSS line on the right edge separates the read bitlines of two mirrored columns. The extracted coupling per cell is 0.027 fF from WBL to RBL, against 0.107 fF without the middle shield, and 0.015 fF between facing read bitlines of a row, against 0.070 fF without the edge shield.
+
+`layout/gc3t_cell.tcl` takes its sizes from its own table, or from a file of names and values given in `GC3T_SIZES`, and grows the cell height to fit longer devices. It refuses a length under 0.15 um, a width under 0.42 um, a size off the 5 nm grid and an MS wider than MR, because the two share one diffusion strip.
+
+## Commands
+
+| command | does |
+|---|---|
+| `rajcellsizer kit [--kit sky130A]` | checks and prints the kit the tool uses |
+
+The sizing commands (`tables`, `size`, `pss`, `offset`) are not built yet and stand in `signoff/pending`.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| `rajcellsizer/` | the Python package |
+| `xschem/` | cell schematics and symbols, and the xschem rc file |
+| `layout/` | Magic Tcl generators and their rules |
+| `benches/probes/` | short ngspice probes of the cell for the design review |
+| `signoff/` | sign-off configuration, the locked limits copy and the pending list |
+| `doc/` | design review table, probe report and CI budget |
+| `tests/` | pytest tests, cases written here (`tests/cases/`), fixtures from elsewhere (`tests/fixtures/`) and fault patches (`tests/faults/`) |
+
+Built files go to `build/` and are never committed.
