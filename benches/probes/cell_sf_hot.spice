@@ -1,0 +1,6 @@
+gain cell figures at sf, 85 C, 1.80 V
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice sf
+.temp 85
+.param vdd=1.80
+.include cell.inc
+.end

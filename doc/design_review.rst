@@ -1,0 +1,124 @@
+Design review
+=============
+
+The gc3t_array architecture went through two design reviews. The first, recorded in Design review of the gc3t_array plan (R1 to R9), was made before design work by reviewers who had no part in the architecture. The second raised six more cases (S1 to S6) by reading the architecture and the specification, with no simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A key such as ``gc3t_array:spec:read_swing`` is a row of the pending list and stays listed until the covering test exists and passes. Figures quoted from the review probes were simulated on one cell, and figures from extraction come from signoff's extraction of gc3t_cell and gc3t_quad. The other figures are the reviews' own and were not simulated here.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - R1
+     - A reference gate charged through a diode-connected device sees only leakage, so it settles 0.4 V to 0.6 V above a written 1 (near 1.4 V against 0.9 V at ss_hot). The reference then draws about three times its intended current and weak 1s read as 0.
+     - high
+     - The reference cell is written like a data cell, through a replica of MW on the row's WWL from WBL_REF, which is high only during write pulses. Its position is reported at every corner as a fraction of a 1's drop.
+     - Reference position in the sizing report (``rajcellsizer:command:size``), the reference cell (``rajcellsizer:cell:gc3t_ref``) and the swing at every corner (``gc3t_array:spec:read_swing``).
+   * - R2
+     - When SAE fires, the falling tail node pulls every input down through its gate capacitance. RBL_REF carries eight inputs, so it drops 0.1 V to 0.2 V more than a data bitline and a 1 read at 60 mV swing becomes a 0. Neither the swing row nor an offset bench with ideal sources can see this.
+     - high
+     - Matched isolation switches open as SAE rises, so each latch kicks only its own sampled inputs. sa_offset runs with the extracted line capacitances, the swing is taken at the latch inputs, and the pattern bench reads at the smallest swing after a 10 us hold.
+     - The sense amplifier (``rajcellsizer:cell:gc3t_sa``), ``gc3t_array:spec:offset_total``, ``gc3t_array:spec:read_swing`` and ``gc3t_array:spec:pattern_errors``.
+   * - R3
+     - The nfet_01v8 off current is not monotonic in L, so the short_write_length patch may raise the leakage too little for retention to fail. From the first MW length of 0.5 um the factor at sf_hot was only 1.2.
+     - high
+     - size sweeps L in 0.01 um steps and judges each length by the worst leakage within 0.02 um. The sizing report gives the fault's leakage factor against the measured retention margin. If the margin is larger, the fault stays as a listed miss, because the design is not weakened to catch it.
+     - ``rajcellsizer:fault:short_write_length`` and ``rajcellsizer:command:size``. Review probes (Case 1) measured 1.65 pA for MW at L 0.18 um, sf and 85 C.
+   * - R4
+     - With the reference at the midpoint, the swing is half the difference of the two bitline drops. Sizing on I_read t_RS / C_RBL overstates the swing by a factor of two.
+     - medium
+     - MR and MS are sized on (I_1 - I_0) t_RS / (2 C_RBL), and that hand figure is compared with the swing bench at one point.
+     - ``rajcellsizer:command:size`` and ``gc3t_array:spec:read_swing``.
+   * - R5
+     - Judged against the level at the end of a 3 ns pulse, SN always enters its 10 % band before the pulse ends, so a write device ten times too weak still passes.
+     - medium
+     - The write bench uses a 20 ns pulse, and write time ends when SN is within 10 % of its swing at the end of that pulse. A 1 written through an unboosted NMOS keeps rising by tens of millivolts a decade, so a weak device reports a long time.
+     - ``gc3t_array:spec:write_time``.
+   * - R6
+     - The wrong-decision fraction is not monotonic in the input around a nonzero offset, so a Gaussian CDF fitted to it gives a wrong offset. A sweep with one decision throughout has no likelihood maximum and still returns an edge value.
+     - high
+     - The trip point is found by bisection, the sweep is centred on it and P(high) is fitted. Fewer than two steps strictly between all low and all high is a failed measurement.
+     - ``rajcellsizer:command:offset``, ``rajcellsizer:proof:offset_vs_trip``, ``rajcellsizer:fault:missized_input`` and ``gc3t_array:spec:offset_sigma``.
+   * - R7
+     - Reading every microsecond until the swing falls below 60 mV costs about 300 us of clocked reads at ss_hot and tens of milliseconds at 25 C. A shorter window leaves no crossing, and a good design fails a binding row.
+     - high
+     - The retention bench holds under the leakage pattern and reads at log-spaced times up to 2 ms, interpolating the crossing in log time. A crossing beyond the window is printed as the window and logged as a lower bound. The dynamic pattern runs over the 10 us hold of the swing and pattern benches.
+     - ``gc3t_array:spec:retention_85c``.
+   * - R8
+     - The first input pair used the whole offset target. A minimum-size latch pair (86 mV difference sigma at W 0.42 L 0.15) over a gain of about 4 exceeds the 10 mV limit on its own.
+     - medium
+     - The offset budget adds the input pair and each latch pair over its gain in quadrature, aimed at 6 mV, with coefficients measured from the kit. The input pair starts at W 4 L 0.5 and no latch device is minimum size.
+     - ``rajcellsizer:command:size``, ``rajcellsizer:cell:gc3t_sa`` and ``gc3t_array:spec:offset_sigma``.
+   * - R9
+     - The CI steps summed to 50 minutes on 8 cores. The bench and fault steps run in parallel, so on a 2-core machine CI takes over two hours against the 60 minute limit.
+     - high
+     - The budget is set for 2 cores and measured on each issue. Fast and cold moved to the crossings run outside CI, which leaves six corners in CI.
+     - The measured CI time in the CI budget report, from a run of ``.ci/run`` under ``taskset -c 0,1``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - S1
+     - Every binding row runs nominal cell devices, while mismatch alone moves the worst cell of the array far from nominal. At sf and 85 C the leakiest of 64 MW samples leaks 31.3 pA against 1.65 pA nominal (19 times, threshold 109 mV low), which would take 155 mV from a stored 1 on 2.02 fF in 10 us against 8.2 mV. At tt the lowest of 64 written 1s is 84.8 mV below nominal.
+     - high
+     - The retention and swing benches run fixed-seed mismatch samples of every cell and reference device and report the worst cell as their figure. MW, MS and the reference are sized from those samples.
+     - The rows ``retention_85c_mismatch`` (30 samples at sf_hot) and ``read_swing_mismatch`` (30 samples at ss_cold) of the project's configuration, pending as ``gc3t_array:spec:retention_85c_mismatch`` and ``gc3t_array:spec:read_swing_mismatch``. Figures from Review probes (Case 1).
+   * - S2
+     - t_RS comes from the user with no maximum, and RBL and RBL_REF both keep falling while RROW is high, so a late SAE finds no swing. The read current of a stored 1 rises 85.5 times from ss_cold (0.404 uA) to ff_hot (34.5 uA), so no single t_RS gives a usable drop at ss_cold without emptying both lines at ff_hot.
+     - high
+     - The sampling edge is generated inside the block when a replica bitline has fallen by a fixed drop, and SAE only enables it. The swing, read and pattern benches run with SAE at one timing for every corner, and also late.
+     - ``rajcellsizer:review:sense_timing``, with ``gc3t_array:spec:read_swing``, ``gc3t_array:spec:read_access`` and ``gc3t_array:spec:pattern_errors``. Figures from Review probes (Case 2).
+   * - S3
+     - A reference whose MS and MR are scaled up while MW stays a replica has a larger storage node and the same leakage, so it decays more slowly than the 1 it should follow. With MS three times as wide, C_SN of a stored 1 is 5.44 fF against 2.02 fF (2.70 times), and the falling WWL takes 36.5 mV instead of 96.4 mV.
+     - high
+     - The reference is built from unit cells repeated in parallel, each with its own MW and storage node, so that leakage, storage capacitance and WWL coupling scale with the read current.
+     - ``rajcellsizer:review:reference_tracking``, with ``rajcellsizer:cell:gc3t_ref`` and ``gc3t_array:spec:retention_85c``. Figures from Review probes (Case 3).
+   * - S4
+     - The leakage pattern holds WBL_REF low, so the reference decays along with the stored 1. Writes of 0 to rows 1 to 7 back to back keep WBL low but WBL_REF high three quarters of the time, so the reference of row 0 hardly decays while its 1 does. The second review estimates 8.6 us where the specification's leakage pattern would report 15 us. This was not probed, because it needs the reference cell and the retention bench.
+     - high
+     - For a stored 1, retention and swing are also run with WBL low and WBL_REF high for the whole hold, and the worse of the two patterns is reported.
+     - ``rajcellsizer:review:reference_pattern``, with ``gc3t_array:spec:retention_85c`` and ``gc3t_array:spec:read_swing``.
+   * - S5
+     - WBL runs beside RBL on metal 2 through all eight rows. About 1 fF of coupling on a 20 fF read bitline moves RBL by about 90 mV when DIN falls during a read of a 0, which is more than the 60 mV swing. This was not probed, because it needs the extracted array.
+     - high
+     - gc3t_cell places a VSS line on metal 2 between WBL and RBL. Extraction gives 0.027 fF from WBL to RBL per cell, against 0.107 fF before the shield was drawn, so eight rows couple about 0.2 fF. The swing and pattern benches must put opposing DIN edges and a write of another row inside the read window.
+     - ``rajcellsizer:review:bitline_coupling``, with ``gc3t_array:spec:read_swing``, ``gc3t_array:spec:pattern_errors`` and ``rajcellsizer:proof:pattern_extracted``.
+   * - S6
+     - The leakiest process is never run at minimum supply and 85 C. At sf the written 1 is 156 mV lower at 1.62 V than at 1.80 V (970 mV against 1126 mV) while MW leaks 88 % as much, and the read current falls to 59 %. At fs and 1.62 V the read current is 2.12 uA, below the 3.38 uA of ss_hot.
+     - high
+     - sf_hot_low and fs_hot_low (sf and fs at 1.62 V and 85 C) are corners of the project's configuration, so every row without its own corner list runs there too, and the row ``retention_85c_low_supply`` holds retention at both.
+     - ``gc3t_array:spec:retention_85c_low_supply``, ``gc3t_array:spec:read_swing`` and ``gc3t_array:spec:pattern_errors``. Figures from Review probes (Case 6).
+
+Found in layout
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - D1
+     - Columns are mirrored, so the read bitlines of two neighbouring columns face each other across the cell edge with nothing between them. Extraction of gc3t_quad gave 0.070 fF between them per row, about 0.56 fF over eight rows. A column reading a 1 then pulls down its neighbour reading a 0 by a share of its own drop, which eats the swing of the 0.
+     - medium
+     - A second VSS line on metal 2 runs along the cell's right edge, shared with the mirrored column. The coupling is now 0.015 fF per row.
+     - Extraction of gc3t_quad in ``signoff run`` (pex), and the swing and pattern benches on the extracted array (``gc3t_array:spec:read_swing``, ``gc3t_array:spec:pattern_errors``).
+

@@ -17,7 +17,7 @@ Both need `PDK_ROOT` to name the folder that holds sky130A, and these tools on t
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which runs the kit's DRC decks in Magic and KLayout, netgen LVS, extraction and the specification benches on the extracted netlists, and plants the faults listed in `signoff/gc3t_array.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the state of this release. The limits are the locked specification, copied unchanged to `signoff/gc3t_array.limits.toml` by `make lock` and compared on every run.
+The project needs the machine's `signoff` command, which runs the kit's DRC decks in Magic and KLayout, netgen LVS, extraction and the specification benches on the extracted netlists, and plants the faults listed in `signoff/gc3t_array.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is where the project stands now. The limits are the locked specification, copied unchanged to `signoff/gc3t_array.limits.toml` by `make lock` and compared on every run.
 
 ## Cells
 
