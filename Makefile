@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
 
-CELLS := gc3t_cell gc3t_quad
+CELLS := gc3t_cell gc3t_tile
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
@@ -35,8 +35,8 @@ build/layout/gc3t_cell.gds: layout/gc3t_cell.tcl layout/rules.tcl | kit
 	@mkdir -p build/layout
 	$(MAGIC) layout/gc3t_cell.tcl > build/layout/gc3t_cell.log
 
-build/layout/gc3t_quad.gds: layout/gc3t_quad.tcl layout/rules.tcl build/layout/gc3t_cell.gds
-	$(MAGIC) layout/gc3t_quad.tcl > build/layout/gc3t_quad.log
+build/layout/gc3t_tile.gds: layout/gc3t_tile.tcl layout/rules.tcl build/layout/gc3t_cell.gds
+	$(MAGIC) layout/gc3t_tile.tcl > build/layout/gc3t_tile.log
 
 signoff: all
 	signoff run signoff/gc3t_array.toml

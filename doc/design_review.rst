@@ -1,7 +1,7 @@
 Design review
 =============
 
-The gc3t_array architecture went through two design reviews. The first, recorded in Design review of the gc3t_array plan (R1 to R9), was made before design work by reviewers who had no part in the architecture. The second raised six more cases (S1 to S6) by reading the architecture and the specification, with no simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A key such as ``gc3t_array:spec:read_swing`` is a row of the pending list and stays listed until the covering test exists and passes. Figures quoted from the review probes were simulated on one cell, and figures from extraction come from signoff's extraction of gc3t_cell and gc3t_quad. The other figures are the reviews' own and were not simulated here.
+The gc3t_array architecture went through two design reviews. The first, recorded in Design review of the gc3t_array plan (R1 to R9), was made before design work by reviewers who had no part in the architecture. The second raised six more cases (S1 to S6) by reading the architecture and the specification, with no simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A key such as ``gc3t_array:spec:read_swing`` is a row of the pending list and stays listed until the covering test exists and passes. Figures quoted from the review probes were simulated on one cell, and figures from extraction come from signoff's extraction of gc3t_cell and gc3t_tile. The other figures are the reviews' own and were not simulated here.
 
 First review
 ------------
@@ -117,8 +117,8 @@ Found in layout
      - fix or reason for none
      - covering test or run
    * - D1
-     - Columns are mirrored, so the read bitlines of two neighbouring columns face each other across the cell edge with nothing between them. Extraction of gc3t_quad gave 0.070 fF between them per row, about 0.56 fF over eight rows. A column reading a 1 then pulls down its neighbour reading a 0 by a share of its own drop, which eats the swing of the 0.
+     - Columns are mirrored, so the read bitlines of two neighbouring columns face each other across the cell edge with nothing between them. Extraction of a 2x2 tile of an earlier drawing gave 0.070 fF between them per row, about 0.56 fF over eight rows. A column reading a 1 then pulls down its neighbour reading a 0 by a share of its own drop, which eats the swing of the 0.
      - medium
-     - A second VSS line on metal 2 runs along the cell's right edge, shared with the mirrored column. The coupling is now 0.015 fF per row.
-     - Extraction of gc3t_quad in ``signoff run`` (pex), and the swing and pattern benches on the extracted array (``gc3t_array:spec:read_swing``, ``gc3t_array:spec:pattern_errors``).
+     - A second VSS line on metal 2 runs along the cell's right edge, shared with the mirrored column. Extraction of gc3t_tile now gives 0.015 fF per row. The write bitlines face each other across the left edge with 0.071 fF per row, which is left unshielded because they are driven.
+     - Extraction of gc3t_tile in ``signoff run`` (pex), and the swing and pattern benches on the extracted array (``gc3t_array:spec:read_swing``, ``gc3t_array:spec:pattern_errors``).
 

@@ -3,7 +3,7 @@ import pytest
 from conftest import CASES, ROOT, magic
 
 CELL = ROOT / "layout" / "gc3t_cell.tcl"
-QUAD = ROOT / "layout" / "gc3t_quad.tcl"
+TILE = ROOT / "layout" / "gc3t_tile.tcl"
 
 
 def build_cell(tmp_path, case=None):
@@ -53,18 +53,24 @@ def test_stale_layout_is_removed_by_a_failed_build(tools, tmp_path):
     assert not (tmp_path / "gc3t_cell.gds").exists()
 
 
-def test_quad_mirrors_the_cell(tools, tmp_path):
+def test_tile_mirrors_odd_rows_and_columns(tools, tmp_path):
     assert build_cell(tmp_path).returncode == 0
-    result = magic(QUAD, {"LAYOUT_DIR": str(tmp_path)})
+    result = magic(TILE, {"LAYOUT_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
-    assert "gc3t_quad: 4.400 x 2.960 um" in result.stdout
-    placements = [line for line in (tmp_path / "gc3t_quad.mag").read_text().splitlines() if line.startswith("transform")]
-    assert placements == ["transform 1 0 0 0 1 0", "transform -1 0 880 0 1 0",
-                          "transform 1 0 0 0 -1 592", "transform -1 0 880 0 -1 592"]
+    assert "gc3t_tile: 6.600 x 4.440 um" in result.stdout
+
+    # 440 x 296 internal units of 5 nm is the 2.2 x 1.48 um cell
+    lines = (tmp_path / "gc3t_tile.mag").read_text().splitlines()
+    placed = {lines[index].split()[-1]: lines[index + 2] for index, line in enumerate(lines) if line.startswith("use ")}
+    for row in range(3):
+        for column in range(3):
+            x_sign, x_shift = (-1, 440 * (column + 1)) if column % 2 else (1, 440 * column)
+            y_sign, y_shift = (-1, 296 * (row + 1)) if row % 2 else (1, 296 * row)
+            assert placed[f"X{row}{column}"] == f"transform {x_sign} 0 {x_shift} 0 {y_sign} {y_shift}"
 
 
-def test_quad_without_the_cell_fails(tools, tmp_path):
-    result = magic(QUAD, {"LAYOUT_DIR": str(tmp_path)})
+def test_tile_without_the_cell_fails(tools, tmp_path):
+    result = magic(TILE, {"LAYOUT_DIR": str(tmp_path)})
     assert result.returncode == 1
     assert "build gc3t_cell first" in result.stderr
-    assert not (tmp_path / "gc3t_quad.gds").exists()
+    assert not (tmp_path / "gc3t_tile.gds").exists()

@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 
 from conftest import CASES, ROOT
 
@@ -48,3 +49,20 @@ def test_wrong_pdk_root_stops_the_build(tools, tmp_path):
     assert result.returncode != 0
     assert "does not hold sky130A" in result.stderr
     assert not (folder / "build" / "netlist" / "gc3t_cell.spice").exists()
+
+
+def test_tile_schematic_is_the_generators(tmp_path):
+    target = tmp_path / "gc3t_tile.sch"
+    subprocess.run([sys.executable, str(ROOT / "xschem" / "gc3t_tile.py"), str(target)], check=True)
+    assert target.read_text() == (ROOT / "xschem" / "gc3t_tile.sch").read_text()
+
+
+def test_tile_netlists_nine_cells(tools, tmp_path):
+    folder = project_copy(tmp_path)
+    result = make(folder, "build/netlist/gc3t_tile.spice")
+    assert result.returncode == 0, result.stderr
+    lines = (folder / "build" / "netlist" / "gc3t_tile.spice").read_text().splitlines()
+    assert ".subckt gc3t_tile WWL0 WWL1 WWL2 RWL0 RWL1 RWL2 WBL0 WBL1 WBL2 RBL0 RBL1 RBL2 VSS" in lines
+    cells = [line for line in lines if line.endswith(" gc3t_cell")]
+    assert len(cells) == 9
+    assert "X21 WWL2 RWL2 WBL1 RBL1 VSS gc3t_cell" in cells

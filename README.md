@@ -24,7 +24,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC deck
 | cell | contents | pitch (um) | signoff area figure |
 |---|---|---|---|
 | gc3t_cell | MW, MS and MR, a contacted p-tap, WWL and RWL on metal 1, WBL, RBL and two VSS shields on metal 2 | 2.200 x 1.480 (3.256 um2) | 4.048 um2 |
-| gc3t_quad | four gc3t_cell mirrored about both axes, as tiled in the array | 4.400 x 2.960 | 14.927 um2 |
+| gc3t_tile | nine gc3t_cell mirrored about both axes as in the array, so that every edge and corner meets its mirror image | 6.600 x 4.440 | 31.611 um2 |
 
 | device | role | W / L (um) |
 |---|---|---|
@@ -51,7 +51,7 @@ The sizing commands (`tables`, `size`, `pss`, `offset`) are not built yet and st
 | folder | holds |
 |---|---|
 | `rajcellsizer/` | the Python package |
-| `xschem/` | cell schematics and symbols, and the xschem rc file |
+| `xschem/` | cell schematics and symbols, the script that types out the tile's schematic, and the xschem rc file |
 | `layout/` | Magic Tcl generators and their rules |
 | `benches/probes/` | short ngspice probes of the cell for the design review, run outside CI by `benches/probes/run` |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
