@@ -12,7 +12,7 @@ set gc3t::sizes [dict create \
     mr_w 0.42  mr_l 0.15]
 
 proc gc3t::check_sizes {sizes} {
-    foreach key {mw_w mw_l ms_w ms_l mr_w mr_l} {
+    foreach key [dict keys $gc3t::sizes] {
         if {![dict exists $sizes $key]} {
             error "gc3t_cell: size $key is missing"
         }
@@ -128,10 +128,13 @@ proc gc3t::draw_cell {sizes} {
     rect poly [expr {$x_sn_cut - $enclose}] [expr {$y_sn_gate_cut - $enclose_end}] [expr {$x_read - [rule gate_extension]}] [expr {$y_sn_gate_cut + $cut + $enclose_end}]
     square pc $x_sn_cut $y_sn_gate_cut $cut
 
-    # local interconnect
+    # local interconnect; the bitline mcon sits lower than the contact, to
+    # keep the mcon spacing to its mirror above
     set li_end [rule li_enclosure_end]
-    rect locali [expr {$x_write_cut - $li_end}] [expr {$y_bitline_cut - [rule mcon_li_drop]}] [expr {$x_write_cut + $cut + $li_end}] $height
-    rect locali [expr {$x_read_cut - $li_end}] [expr {$y_bitline_cut - [rule mcon_li_drop]}] [expr {$x_read_cut + $cut + $li_end}] $height
+    set y_pad_mcon [expr {$height - $half_mcon_space - $cut}]
+    set y_bitline_li [expr {min($y_bitline_cut, $y_pad_mcon)}]
+    rect locali [expr {$x_write_cut - $li_end}] $y_bitline_li [expr {$x_write_cut + $cut + $li_end}] $height
+    rect locali [expr {$x_read_cut - $li_end}] $y_bitline_li [expr {$x_read_cut + $cut + $li_end}] $height
     rect locali $x_read_cut 0 [expr {$x_read_cut + $cut}] [expr {$y_vss_cut + $cut + $li_end}]
     rect locali $x_tap_cut 0 [expr {$x_tap_cut + $cut}] [expr {$y_tap_cut + $cut + $li_end}]
     rect locali $x_write_cut $y_sn_gate_cut [expr {$x_write_cut + $cut}] [expr {$y_sn_cut_end + $li_end}]
@@ -139,7 +142,6 @@ proc gc3t::draw_cell {sizes} {
 
     # metal 1 tracks, top to bottom: bitline pads, WWL, RWL, VSS
     set m1_enclose [rule m1_mcon_enclosure]
-    set y_pad_mcon [expr {$height - $half_mcon_space - $cut}]
     set y_pad [expr {$y_pad_mcon - $m1_enclose}]
     set y_wwl_top [expr {$y_pad - [rule m1_spacing]}]
     set y_wwl_mcon [expr {$y_wwl_top - $m1_enclose - $cut}]
@@ -197,8 +199,9 @@ proc gc3t::draw_cell {sizes} {
     set x_read_bitline [expr {$x_read_cut + $cut / 2.0}]
     port_label WWL 1 metal1 0 $y_wwl $width $y_wwl_top
     port_label RWL 2 metal1 0 $y_rwl $width $y_rwl_top
-    port_label WBL 3 metal2 [expr {$x_write_bitline - 0.07}] 0 [expr {$x_write_bitline + 0.07}] $height
-    port_label RBL 4 metal2 [expr {$x_read_bitline - 0.07}] 0 [expr {$x_read_bitline + 0.07}] $height
+    set half_line [expr {[rule m2_width] / 2.0}]
+    port_label WBL 3 metal2 [expr {$x_write_bitline - $half_line}] 0 [expr {$x_write_bitline + $half_line}] $height
+    port_label RBL 4 metal2 [expr {$x_read_bitline - $half_line}] 0 [expr {$x_read_bitline + $half_line}] $height
     port_label VSS 5 metal1 0 0 $width $y_vss_top
 
     return [list $width $height]
@@ -211,8 +214,16 @@ proc gc3t::read_sizes {path} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    if {[catch {dict size $text}]} {
+    if {[catch {dict size $text} count]} {
         error "gc3t_cell: sizes file $path is not a list of names and values"
+    }
+    if {$count == 0} {
+        error "gc3t_cell: sizes file $path holds no sizes"
+    }
+    foreach key [dict keys $text] {
+        if {![dict exists $gc3t::sizes $key]} {
+            error "gc3t_cell: sizes file $path names an unknown size $key"
+        }
     }
     return [dict merge $gc3t::sizes $text]
 }

@@ -15,7 +15,6 @@ set sky130_rules [dict create \
     polycont_enclosure     0.05 \
     polycont_enclosure_end 0.08 \
     li_enclosure_end       0.08 \
-    mcon_li_drop           0.01 \
     mcon_spacing           0.19 \
     m1_mcon_enclosure      0.03 \
     m1_spacing             0.14 \

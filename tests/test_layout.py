@@ -39,6 +39,8 @@ def test_longer_devices_make_a_taller_cell(tools, tmp_path):
     ("sizes_odd_list.tcl", "is not a list of names and values"),
     ("sizes_ms_wider_than_mr.tcl", "ms_w and mr_w must be equal"),
     ("no_such_sizes.tcl", "cannot be read"),
+    ("sizes_unknown_key.tcl", "names an unknown size mw_ww"),
+    ("sizes_empty.tcl", "holds no sizes"),
 ])
 def test_bad_sizes_fail_and_write_nothing(tools, tmp_path, case, message):
     result = build_cell(tmp_path, case)
