@@ -36,7 +36,16 @@ The signoff area figure is the bounding box of the GDS, which includes the impla
 
 The cell is mirrored about both axes in the array. Shapes of a net that the mirrored neighbour shares (VSS, the word lines along a row, the bitlines along a column) are drawn up to the cell edge, and every other shape keeps half a spacing rule from it. The VSS line on metal 2 between WBL and RBL shields the read bitline from write data, and the second VSS line on the right edge separates the read bitlines of two mirrored columns. Signoff's extraction in the same run gives a coupling per cell of 0.027 fF from WBL to RBL, against 0.107 fF in a drawing without the middle shield, and 0.015 fF between facing read bitlines of a row, against 0.070 fF in a drawing without the edge shield.
 
-`layout/gc3t_cell.tcl` takes its sizes from its own table, or from a file of names and values given in `GC3T_SIZES`, and grows the cell height to fit longer devices. It refuses a length under 0.15 um, a width under 0.42 um, a size off the 5 nm grid and an MS wider than MR, because the two share one diffusion strip.
+`layout/gc3t_cell.tcl` takes its sizes from its own table, or from a file of names and values given in `GC3T_SIZES`, and grows the cell height to fit longer devices. It refuses a length under 0.15 um, a width under 0.42 um, a size off the 5 nm grid, an unknown or missing size, and MS and MR of unequal width, because the two share one diffusion strip.
+
+## Faults
+
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project before it rebuilds the layout with `make layout`. Each must turn a passing check into a failing one.
+
+| fault | patch changes | must fail |
+|---|---|---|
+| sn_rbl_short | a local interconnect strap joins SN to RBL in gc3t_cell, so every cell of the array carries it | lvs |
+| spacing_cut | the WWL strap on metal 1 is drawn 0.10 um from the bitline pads | drc |
 
 ## Commands
 
