@@ -32,7 +32,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC deck
 | MS | storage and gain, gate SN, source VSS | 0.42 / 0.5 |
 | MR | read, gate RWL, drain RBL | 0.42 / 0.15 |
 
-The signoff area figure is the bounding box of the GDS, which includes the implants that Magic grows 0.125 um past the diffusion shared at the cell edges. In the array those implants overlap their mirror images, so the cell occupies its pitch. Both figures come from `signoff run signoff/gc3t_array.toml` in the CI run of commit add4684 that the CI budget document describes.
+The signoff area figure is the bounding box of the GDS, which includes the implants that Magic grows 0.125 um past the diffusion shared at the cell edges. In the array those implants overlap their mirror images, so the cell occupies its pitch. Both figures come from `signoff run signoff/gc3t_array.toml` in the CI run of commit ad75e4e that the CI budget document describes.
 
 The cell is mirrored about both axes in the array. Shapes of a net that the mirrored neighbour shares (VSS, the word lines along a row, the bitlines along a column) are drawn up to the cell edge, and every other shape keeps half a spacing rule from it. The VSS line on metal 2 between WBL and RBL shields the read bitline from write data, and the second VSS line on the right edge separates the read bitlines of two mirrored columns. Signoff's extraction in the same run gives a coupling per cell of 0.027 fF from WBL to RBL, against 0.107 fF in a drawing without the middle shield, and 0.015 fF between facing read bitlines of a row, against 0.070 fF in a drawing without the edge shield.
 
