@@ -18,11 +18,15 @@ def make(folder, target):
                            stdin=subprocess.DEVNULL, timeout=300)
 
 
-def test_cell_netlists_with_its_ports_in_order(tools, tmp_path):
+def netlist(tmp_path, cell):
     folder = project_copy(tmp_path)
-    result = make(folder, "build/netlist/gc3t_cell.spice")
+    result = make(folder, f"build/netlist/{cell}.spice")
     assert result.returncode == 0, result.stderr
-    lines = (folder / "build" / "netlist" / "gc3t_cell.spice").read_text().splitlines()
+    return (folder / "build" / "netlist" / f"{cell}.spice").read_text().splitlines()
+
+
+def test_cell_netlists_with_its_ports_in_order(tools, tmp_path):
+    lines = netlist(tmp_path, "gc3t_cell")
     assert ".subckt gc3t_cell WWL RWL WBL RBL VSS" in lines
     devices = sorted(line for line in lines if line.startswith("XM"))
     assert devices == [
@@ -58,10 +62,7 @@ def test_tile_schematic_is_the_generators(tmp_path):
 
 
 def test_tile_netlists_nine_cells(tools, tmp_path):
-    folder = project_copy(tmp_path)
-    result = make(folder, "build/netlist/gc3t_tile.spice")
-    assert result.returncode == 0, result.stderr
-    lines = (folder / "build" / "netlist" / "gc3t_tile.spice").read_text().splitlines()
+    lines = netlist(tmp_path, "gc3t_tile")
     assert ".subckt gc3t_tile WWL0 WWL1 WWL2 RWL0 RWL1 RWL2 WBL0 WBL1 WBL2 RBL0 RBL1 RBL2 VSS" in lines
     cells = [line for line in lines if line.endswith(" gc3t_cell")]
     assert len(cells) == 9
