@@ -48,6 +48,9 @@ def make_sizes(arguments, argv):
         print(f"{name} = W {cell[name]['w']:g} L {cell[name]['l']:g}")
     for name in ("input", "latch_n", "latch_p"):
         print(f"sa_{name} = W {amplifier[name]['w']:g} L {amplifier[name]['l']:g}")
+    print(f"reference_units = {result.sizes['reference']['units']}")
+    print(f"reference_position = {result.sizes['reference']['position']:.3f}")
+    print(f"timing_drop_mv = {result.sizes['timing']['drop_mv']}")
     print(f"report = {result.report}")
     print(f"sizes = {result.sizes_path}")
     for item in result.unmet:

@@ -5,7 +5,7 @@ import numpy as np
 from rajcellsizer.tables import TableError
 
 FLOOR = 1e-30
-BISECTIONS = 40
+BISECTIONS = 24
 
 
 def check_range(values, grid, what, path):
@@ -87,6 +87,25 @@ class Device:
         return np.exp(np.interp(source, self.follower_vs, self.follower[match[0]]))
 
 
+class FixedGate:
+    """One device at fixed gate voltages, interpolated along VGS once and then looked up along VDS only; the
+    same values as Device.current, for the many look-ups of a bisection."""
+
+    def __init__(self, device, vgs):
+        vgs = check_range(np.atleast_1d(np.asarray(vgs, dtype=float)), device.vgs, "VGS", device.path)
+        gate, weight = locate(vgs, device.vgs)
+        low, high = device.log_id[:, gate], device.log_id[:, gate + 1]
+        self.rows = np.exp(low + weight * (high - low)).T
+        self.points = np.arange(len(vgs))
+        self.vds, self.path = device.vds, device.path
+
+    def current(self, vds):
+        vds = check_range(vds, self.vds, "VDS", self.path)
+        drain, weight = locate(vds, self.vds)
+        below, above = self.rows[self.points, drain], self.rows[self.points, drain + 1]
+        return below + weight * (above - below)
+
+
 # storage node
 
 def ms_overlap(ms):
@@ -141,15 +160,43 @@ def write_time_zero(mw, ms, supply, wiring, start, points=400):
 
 # read
 
-def read_current(ms, mr, levels, supply, bitline):
-    """Current of the MS and MR stack, with the middle node solved by bisection."""
-    levels = np.atleast_1d(np.asarray(levels, dtype=float))
-    low, high = np.zeros_like(levels), np.full_like(levels, bitline)
-    for _ in range(BISECTIONS):
+def stack(ms, mr, levels, supply, bitline, mr_shift=0.0, bisections=BISECTIONS):
+    """Current and middle node of the MS and MR stack, solved by bisection; mr_shift raises the MR threshold."""
+    levels, supply, bitline, mr_shift = np.broadcast_arrays(
+        *(np.atleast_1d(np.asarray(value, dtype=float)) for value in (levels, supply, bitline, mr_shift)))
+    low, high = np.zeros_like(levels), bitline.copy()
+    # A shifted MR gate can leave the table, and is then held at its edge. That
+    # happens only where the middle node is near ground or near the bitline,
+    # far from the solution of any read judged here.
+    top = mr.vgs[-1]
+    storage = FixedGate(ms, levels)
+    for _ in range(bisections):
         middle = 0.5 * (low + high)
-        short = ms.current(levels, middle) < mr.current(supply - middle, bitline - middle)
+        gate = np.clip(supply - middle - mr_shift, 0.0, top)
+        short = storage.current(middle) < mr.current(gate, bitline - middle)
         low, high = np.where(short, middle, low), np.where(short, high, middle)
-    return ms.current(levels, 0.5 * (low + high))
+    middle = 0.5 * (low + high)
+    return storage.current(middle), middle
+
+
+def read_current(ms, mr, levels, supply, bitline, mr_shift=0.0):
+    return stack(ms, mr, levels, supply, bitline, mr_shift)[0]
+
+
+def threshold(device, vds, current_per_square):
+    """Constant-current threshold: the VGS at which the drain current is current_per_square times W / L."""
+    target = math.log(current_per_square * device.w / device.l)
+    found = []
+    for row in device.log_id:
+        rising = np.maximum.accumulate(row)
+        found.append(np.interp(target, rising, device.vgs) if rising[0] < target < rising[-1] else math.nan)
+    return np.interp(vds, device.vds, np.array(found))
+
+
+def lower_threshold_factor(device, shift, vds):
+    """Off current of a device whose threshold is lower by shift, over the nominal: the channel current at VGS
+    equal to the shift over that at VGS 0."""
+    return float(device.current(shift, vds) / device.current(0.0, vds))
 
 
 def sampling_time(one_current, bitline_capacitance, timing_drop, maximum_delay):
@@ -168,6 +215,33 @@ def sampled_drop(one_current, sampling_time, bitline_capacitance):
 def swing(one_current, zero_current, position, drop):
     """min((1 - f) I_1, f I_1 - I_0) t_S / C_RBL, with I_1 t_S / C_RBL the drop of a 1."""
     return drop * min(1.0 - position, position - zero_current / one_current)
+
+
+def sample_swings(one_current, weak_one, strong_zero, position, drop):
+    """Swings of the weakest 1 and the strongest 0 against a reference at f of a fresh 1's drop:
+    (I_w1 - f I_1) t_S / C_RBL and (f I_1 - I_s0) t_S / C_RBL."""
+    return drop * (weak_one / one_current - position), drop * (position - strong_zero / one_current)
+
+
+def reference_position(units, bitline, reference):
+    """f = N C_RBL / C_RBL_REF, the drop of RBL_REF over that of a fresh 1 on a data bitline."""
+    return units * bitline / reference
+
+
+def zero_retention(mw, ms, supply, wiring, leakage, loss, points=200):
+    """Time for a stored 0 to rise by loss. MW leaks in from WBL at the supply with SN as its source, so at a
+    rise v it sees VGS = -v and VDS = VDD - v. Its current there is the given leakage at VGS 0 scaled by
+    I(0, VDS) / I(0, VDD) and by I(0, VDS) / I(v, VDS), the subthreshold slope mirrored about VGS 0; the body
+    effect of the raised source, which would cut the current further, is left out. The time is the integral
+    of C_SN(v) / I(v) dv."""
+    if loss <= 0:
+        return 0.0
+    levels = np.linspace(0.0, loss, points)
+    drain = supply - levels
+    at_zero = mw.current(0.0, drain)
+    current = leakage * (at_zero / mw.current(0.0, supply)) * (at_zero / mw.current(levels, drain))
+    rate = sn_capacitance(mw, ms, levels, wiring) / current
+    return float(np.sum(0.5 * (rate[1:] + rate[:-1]) * np.diff(levels)))
 
 
 def retention(capacitance, loss, leakage):

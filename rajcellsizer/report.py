@@ -1,7 +1,10 @@
+import math
+
 import numpy as np
 
 from rajcellsizer import hand, tables
-from rajcellsizer.size import FEMTO, MICRO, MILLI, NANO, PICO, SHORT_LENGTH, best_of, leakage_against_length, window_leakage
+from rajcellsizer.size import (DROP_STEP, FEMTO, MICRO, MILLI, NANO, PICO, SHORT_LENGTH, THRESHOLD_CURRENT,
+                               leakage_against_length, window_leakage)
 
 
 def table(header, rows):
@@ -10,10 +13,23 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def set_by(tried):
+def set_by(trial):
     """The tightest figure of the candidate that choose_read returned, with its condition and margin."""
-    w, l, margin, condition, what = best_of(tried)
-    return f"{what} at {condition.name} ({margin:.2f} of its target)" if condition else f"{what}"
+    return f"{trial.what} at {trial.condition.name} ({trial.margin:.2f} of its target)" if trial.condition else \
+        trial.what
+
+
+def drawn(trial):
+    if math.isinf(trial.area):
+        return "over, as a smaller cell is"
+    return "not drawn" if math.isnan(trial.area) else f"{trial.area:.3f}"
+
+
+def tried_row(trial):
+    if not trial.units:
+        return [f"{trial.cell['ms_w']:g}", f"{trial.cell['ms_l']:g}", "", "", "", "", "not judged", drawn(trial)]
+    return [f"{trial.cell['ms_w']:g}", f"{trial.cell['ms_l']:g}", f"{trial.units}", f"{trial.drop / MILLI:.0f}",
+            f"{trial.margin:.2f}", trial.condition.name if trial.condition else "as drawn", trial.what, drawn(trial)]
 
 
 def save_figure(figure, axes, folder, name):
@@ -67,17 +83,51 @@ def plots(sizer, chosen, folder):
     return pictures
 
 
+def misses(sizer, spec, figures):
+    """Every figure of the chosen design below its target: figure, condition, value, target and shortfall."""
+    limit, targets = spec["limit"], spec["targets"]
+    swing_target = limit["swing"]["min"]
+    nominal_target = limit["retention"]["min"] * targets["retention_margin"]
+    worst_target = limit["retention"]["min"] * targets["worst_cell_retention_margin"]
+    write_target = limit["write_time"]["max"] * targets["write_fraction"]
+    found = []
+    for condition, item in figures.items():
+        checks = [("swing of the weakest 1", item.weak_one_swing / MILLI, swing_target, "mV", True),
+                  ("swing of the strongest 0", item.strong_zero_swing / MILLI, swing_target, "mV", True),
+                  ("write time of a 1", item.write_one / NANO, write_target, "ns", False),
+                  ("write time of a 0", item.write_zero / NANO, write_target, "ns", False)]
+        if condition in sizer.hot:
+            checks += [("retention of a 1", item.retention_one / MICRO, nominal_target, "us", True),
+                       ("retention of a 0", item.retention_zero / MICRO, nominal_target, "us", True),
+                       ("worst-cell retention of a 1", item.worst_retention_one / MICRO, worst_target, "us", True),
+                       ("worst-cell retention of a 0", item.worst_retention_zero / MICRO, worst_target, "us", True)]
+        if condition in sizer.access:
+            checks.append(("sampling time", item.sampling_time / NANO, spec["assumptions"]["sampling_time_ns"],
+                           "ns", False))
+        for what, value, target, unit, at_least in checks:
+            if (value < target) if at_least else (value > target):
+                found.append([what, condition.name, f"{value:.3g} {unit}", f"{target:g} {unit}",
+                              f"{abs(target - value):.3g} {unit}"])
+    return found
+
+
 def write(sizer, spec, build, chosen, attempts, amplifier, unmet, folder, command):
     folder.mkdir(parents=True, exist_ok=True)
     cell = chosen["cell"]
+    trial = chosen["trial"]
+    units, drop_target = trial.units, trial.drop
     limit = spec["limit"]
     assume = spec["assumptions"]
     targets = spec["targets"]
     rows = spec["rows"]
+    device = spec["choices"]["cell_device"]
     retention_limit = limit["retention"]["min"]
     write_limit = limit["write_time"]["max"]
     swing_limit = limit["swing"]["min"]
     pictures = plots(sizer, chosen, folder)
+    figures = {condition: sizer.evaluate(cell, condition, units, drop_target, hot=condition in sizer.hot,
+                                         write=True) for condition in sizer.conditions}
+    hot_figures = [item for condition, item in figures.items() if condition in sizer.hot]
     out = []
 
     out.append("# gc3t sizing report\n")
@@ -88,13 +138,20 @@ def write(sizer, spec, build, chosen, attempts, amplifier, unmet, folder, comman
                f"{len(build.ran)} table runs and reused {len(build.cached)} tables.\n")
     out.append("The conditions are every requested corner at every requested temperature and every supply of "
                "the block's range. Retention is judged at the hot conditions, those at the temperature of row "
-               f"{rows['retention']} ({spec['hot']:g} C).\n")
+               f"{rows['retention']} ({spec['hot']:g} C). The swing, the retention and the reference are judged on "
+               "the worst cell over the mismatch samples as well as on nominal devices.\n")
     out.append(table(["row", "figure", "limit", "design target"], [
         [rows["retention"], "retention", f"at least {retention_limit:g} us",
          f"hand figure at least {targets['retention_margin']:g} times the limit"],
+        [spec["mismatch"]["retention_mismatch"]["name"], "retention of the worst cell",
+         f"at least {retention_limit:g} us",
+         f"hand figure at least {targets['worst_cell_retention_margin']:g} times the limit, at every hot "
+         "condition"],
         [rows["write_time"], "write time", f"at most {write_limit:g} ns",
          f"hand figure at most {targets['write_fraction']:g} of the limit"],
         [rows["swing"], "read swing", f"at least {swing_limit:g} mV", "hand figure at least the limit"],
+        [spec["mismatch"]["swing_mismatch"]["name"], "read swing of the weakest sample",
+         f"at least {swing_limit:g} mV", "hand figure at least the limit, at every condition"],
         [rows["offset"], "offset sigma", f"at most {limit['offset']['max']:g} mV",
          f"{targets['offset_sigma_mv']:g} mV"],
         [rows["access"], "sampling time at its corners", f"read access at most {limit['access']['max']:g} ns",
@@ -102,21 +159,64 @@ def write(sizer, spec, build, chosen, attempts, amplifier, unmet, folder, comman
         [rows["area"], "cell area as drawn", f"at most {limit['area']['max']:g} um2", "the limit"],
     ]) + "\n")
 
+    # mismatch
+    mismatch = sizer.mismatch[device]
+    samples = max(row["samples"] for row in spec["mismatch"].values())
+    write_shift, storage_shift, read_shift = sizer.shifts(cell)
+    out.append("## Mismatch of the cell devices\n")
+    out.append(f"Rows {spec['mismatch']['retention_mismatch']['name']} and "
+               f"{spec['mismatch']['swing_mismatch']['name']} run {samples} fixed-seed samples of the whole block "
+               f"and judge its worst cell, so the worst of {assume['rows']:g} x {assume['columns']:g} data cells "
+               f"in {samples} samples is the worst of {sizer.draws} draws. Each device of the worst cell is taken "
+               f"z = {sizer.z:.2f} sigma of its threshold from nominal, the level that one draw in {sizer.draws} "
+               "passes, z = Phi^-1(1 - 1 / n). Every device of that cell is put at z at once, so the worst cell "
+               "here is a bound on the bench's: the devices of one cell are independent, and a cell with all "
+               "of them that far out is much rarer than one in the block.\n")
+    out.append("The kit's mismatch model is a Gaussian shift of each instance's threshold (its delvto), whose "
+               "sigma depends on W and L only, not on the process corner or the temperature. The sigma of one "
+               f"device is measured at the kit's {tables.MISMATCH_CORNER}_mm section as the spread of delvto over "
+               f"{tables.CELL_MISMATCH_COUNT} instances of each size (seeds "
+               f"{', '.join(str(seed) for seed in mismatch.seeds)} for {device}), which has a sampling error of "
+               f"about {100 / math.sqrt(2 * (tables.CELL_MISMATCH_COUNT - 1)):.0f} %.\n")
+    out.append(table(["device", "W (um)", "L (um)", "threshold sigma (mV)", "z sigma (mV)", "shifted to"], [
+        ["MW", f"{cell['mw_w']:g}", f"{cell['mw_l']:g}", f"{write_shift / sizer.z / MILLI:.2f}",
+         f"{write_shift / MILLI:.1f}", "lower for the leakage, higher for the written 1"],
+        ["MS", f"{cell['ms_w']:g}", f"{cell['ms_l']:g}", f"{storage_shift / sizer.z / MILLI:.2f}",
+         f"{storage_shift / MILLI:.1f}", "higher for the weakest 1, lower for the strongest 0"],
+        ["MR", f"{cell['mr_w']:g}", f"{cell['mr_l']:g}", f"{read_shift / sizer.z / MILLI:.2f}",
+         f"{read_shift / MILLI:.1f}", "higher for the weakest 1, lower for the strongest 0"],
+    ]) + "\n")
+    out.append("A device with its threshold lower by z sigma leaks as the nominal device does at VGS = z sigma, so "
+               "the off current of the worst MW is I_off exp(z sigma / (n kT/q)), with the factor taken from the "
+               "table as the channel current at VGS = z sigma over that at VGS 0 at the same VDS. The whole off "
+               "current, junction included, is raised by it. The written 1 of the worst cell is lower by the MS "
+               "gate drive that the MW shift takes, z sigma, and a shift of MS is the same as a shift of the "
+               "stored level.\n")
+    out.append(table(["condition", "factor, stored 1", "factor, stored 0", "n kT/q at the supply (mV)"], [
+        [item.condition.name, f"{item.factor_one:.2f}", f"{item.factor_zero:.2f}",
+         f"{write_shift / math.log(item.factor_zero) / MILLI:.1f}"] for item in hot_figures]) + "\n")
+    sigmas = [(w, l, float(mismatch.sigma(w, l))) for w, l in tables.CELL_MISMATCH_SIZES]
+    out.append("The threshold sigma of every size of the cell's widths and lengths, in mV:\n")
+    lengths = sorted({l for _, l, _ in sigmas})
+    out.append(table(["W (um)"] + [f"L {l:g}" for l in lengths], [
+        [f"{w:g}"] + [f"{value / MILLI:.1f}" for w_, l, value in sigmas if w_ == w]
+        for w in tables.CELL_MISMATCH_WIDTHS]) + "\n")
+
     # MW length
     out.append("## Write device length\n")
     out.append("The off current of the write device is not monotonic in L, so each length is judged by the "
                "worst off current within 0.02 um of it (lengths between grid points are interpolated in log), at "
-               "VGS 0 and VDS at the supply, at every hot condition. The length with the least judged leakage "
-               f"up to {spec['choices']['mw_max_length_um']:g} um is chosen; a shorter length wins a tie.\n")
+               "VGS 0 and VDS at the supply, at every hot condition, raised to the worst cell by the factor of "
+               "its own threshold sigma. The length with the least judged leakage "
+               f"up to {spec['choices']['mw_max_length_um']:g} um is chosen first; a shorter length wins a tie. "
+               "Where that misses a target, the longest length, whose threshold sigma is the least, is tried "
+               "too (section Write device sizes tried).\n")
     judged = chosen["judged"]
-    out.append(table(["L (um)", "judged leakage (pA)", "set at", "from L (um)"], [
-        [f"{l:g}" + (" (chosen)" if abs(l - cell["mw_l"]) < 1e-9 else ""), f"{value / PICO:.3g}", condition.name,
-         f"{where:g}"] for l, (value, condition, where) in judged.items()]) + "\n")
+    out.append(table(["L (um)", "window leakage (pA)", "worst cell (pA)", "set at", "from L (um)"], [
+        [f"{l:g}" + (" (chosen)" if abs(l - cell["mw_l"]) < 1e-9 else ""), f"{nominal / PICO:.3g}",
+         f"{value / PICO:.3g}", condition.name, f"{where:g}"]
+        for l, (value, condition, where, nominal) in judged.items()]) + "\n")
     out.append(f"![off current against length]({pictures['leakage']})\n")
-
-    # per-condition figures of the chosen cell
-    figures = {condition: sizer.evaluate(cell, condition, hot=condition in sizer.hot, write=True)
-               for condition in sizer.conditions}
 
     out.append("## Write device width\n")
     out.append("The write time is t_write = C_SN dV / I_on, integrated over the storage node's own voltage: "
@@ -156,79 +256,195 @@ def write(sizer, spec, build, chosen, attempts, amplifier, unmet, folder, comman
                       "C_ov MW (fF)", "C_wire (fF)",
                       "C_SN (fF)"], rows_out) + "\n")
 
+    # timing drop
+    limits = sizer.timing_limits(cell)
+    setting = chosen["timing"]
+    out.append("## Timing drop\n")
+    out.append("The timing bitline RBL_TIM carries one unit cell a row and the load of a data bitline, and the "
+               "switches open when a fresh 1 has pulled it down by D_T. D_T is the largest drop, in "
+               f"{DROP_STEP / MILLI:.0f} mV steps, at which MR of that 1 is still saturated, V_DS >= V_GS - V_th "
+               "with V_DS = V_RBL - V_mid and V_GS = V_RWL - V_mid, which is V_RBL >= V_RWL - V_th, and at which "
+               f"the bitline stays at or above {assume['amplifier_common_mode_v']:g} V, the least input assumed for "
+               "the NMOS StrongARM pair behind its isolation switches (its threshold and the headroom of its "
+               "tail). V_mid comes from the stack solution at each drop. V_th is the constant-current threshold of "
+               f"MR at its V_DS, the VGS at {THRESHOLD_CURRENT / NANO:g} nA times W / L, taken without body effect; "
+               "the source of MR sits above ground, which would raise V_th and allow a larger drop, so leaving it "
+               "out is on the safe side. Every condition is judged, including ff 85 C 1.98 V. Where a fresh 1 "
+               f"does not reach a drop by the latest edge (t_max = {assume['maximum_delay_ns']:g} ns) that "
+               "condition does not bound D_T. The drop sets the size of both swings, not their ratio.\n")
+    out.append(table(["condition", "largest drop (mV)", "ended by", "reached by t_max (mV)", "V_mid (V)",
+                      "V_DS (V)", "V_GS - V_th (V)"], [
+        [limit_.condition.name, f"{limit_.drop / MILLI:.0f}", limit_.bound,
+         f"{limit_.reach / MILLI:.0f}" if limit_.reach < limit_.condition.supply else "the whole supply",
+         f"{limit_.middle:.3f}", f"{limit_.drain:.3f}", f"{limit_.overdrive:.3f}"] for limit_ in limits]) + "\n")
+    access = figures[sizer.access[0]] if sizer.access else None
+    out.append(f"D_T is {drop_target / MILLI:.0f} mV, set by {setting.bound} at {setting.condition.name}. "
+               + (f"The sampling edge t_S = min(D_T C_RBL / I_1, t_max) at {access.condition.name} is "
+                  f"{access.sampling_time / NANO:.2f} ns against t_RS = {assume['sampling_time_ns']:g} ns.\n"
+                  if access else "\n"))
+
+    # reference
+    out.append("## Reference unit count\n")
+    out.append("The reference of each row is N unit cells, copies of gc3t_cell written with a 1 on every write of "
+               "the row. RBL_REF carries the N cells of every row and, for each column, one isolation switch and "
+               f"one amplifier reference input. C_RBL_REF = {assume['rows']:g} N (C_j(MR) + "
+               f"{assume['rbl_wiring_ff']:g} fF) + {assume['columns']:g} x {assume['rbl_load_ff']:g} fF, where the "
+               "cell part is the MR drain junction at the supply and the wiring of a row, and the load of each "
+               "column is the whole rbl_load_ff (amplifier input, isolation switch and a precharge drain). It "
+               "therefore counts a precharge drain for each column, although RBL_REF has one precharge of its "
+               "own, and holds no extra wiring for the line's run past the eight amplifiers. The data bitline "
+               f"carries C_RBL = {assume['rows']:g} (C_j(MR) + {assume['rbl_wiring_ff']:g} fF) + "
+               f"{assume['rbl_load_ff']:g} fF. The reference falls by f = N C_RBL / C_RBL_REF of a fresh 1's drop, "
+               "and the swings of the weakest sample are (I_w1 - f I_1) t_S / C_RBL for a 1 and "
+               "(f I_1 - I_s0) t_S / C_RBL for a 0. The weakest 1 is the worst cell's written level (lower by the "
+               "MW shift) read through MS and MR shifted toward a weaker read; the strongest 0 is a 0 read through "
+               "MS and MR shifted stronger. N runs from 1 to one less than the number of columns, at which f "
+               "reaches 1; the count of the greatest margin over every target is chosen, the fewer units winning "
+               "a tie.\n")
+    _, by_units = sizer.choose_units(cell, drop_target)
+    out.append(table(["N", f"f at {chosen['nominal'].name}", "worst margin", "at", "figure"], [
+        [f"{count}" + (" (chosen)" if count == units else ""),
+         f"{sizer.evaluate(cell, chosen['nominal'], count, drop_target).position:.3f}", f"{margin:.2f}",
+         condition.name, what] for count, margin, condition, what in by_units]) + "\n")
+
     out.append("## Read and storage devices\n")
-    position = assume["reference_position"]
     out.append("The read current is that of the MS and MR stack with RWL and RBL at the supply, the middle node "
-               "solved from the two tables (MR without its small body effect). The bitline carries "
-               f"C_RBL = {assume['rows']:g} (C_j(MR) + {assume['rbl_wiring_ff']:g} fF) + {assume['rbl_load_ff']:g} fF. "
-               "The sampling edge is self-timed: t_S = min(D_T C_RBL / I_1, t_max), the moment a timing bitline "
-               f"discharged by a fresh 1 has fallen by D_T = {assume['timing_drop_mv']:g} mV, or the maximum delay "
-               f"t_max = {assume['maximum_delay_ns']:g} ns when it has not. A fresh 1 has then dropped "
-               "I_1 t_S / C_RBL, which is D_T wherever the timing bitline fires. At the corners of row "
-               f"{rows['access']} ({', '.join(condition.name for condition in spec['access_corners'])}) t_S must "
-               f"be within t_RS = {assume['sampling_time_ns']:g} ns, which leaves the rest of the "
-               f"{limit['access']['max']:g} ns read access to the row driver, the latch and the output. "
-               "The swing is min((1 - f) I_1, f I_1 - I_0) t_S / C_RBL with the reference at "
-               f"f = {position:g} of a 1's drop; at f = 1/2 the swing is half the drop, not the whole drop. "
-               "MS and MR share one width; MR stays at "
-               f"L {cell['mr_l']:g} um. Candidates are taken in order of MS gate area, and the first whose swing "
-               "holds at every condition and whose retention holds at every hot condition is chosen.\n")
-    out.append(table(["condition", "1 level (V)", "I_1 (uA)", "I_0 (nA)", "C_RBL (fF)", "t_S (ns)", "drop (mV)",
-                      "swing (mV)"], [
+               "solved from the two tables (MR without its small body effect). The sampling edge is self-timed: "
+               "t_S = min(D_T C_RBL / I_1, t_max), and a fresh 1 has then dropped I_1 t_S / C_RBL, which is D_T "
+               f"wherever the timing bitline fires. At the corners of row {rows['access']} "
+               f"({', '.join(condition.name for condition in spec['access_corners'])}) t_S must be within "
+               f"t_RS = {assume['sampling_time_ns']:g} ns, which leaves the rest of the {limit['access']['max']:g} ns "
+               "read access to the row driver, the latch and the output. The nominal swing is "
+               "min((1 - f) I_1, f I_1 - I_0) t_S / C_RBL; the swings of the weakest sample are given above. MS "
+               f"and MR share one width; MR stays at L {cell['mr_l']:g} um. Candidates are taken in order of MS "
+               "gate area, each with its own timing drop and reference count, and the first whose weakest-sample "
+               "swing holds at every condition, whose retention, nominal and of the worst cell, holds at every hot "
+               "condition and whose sampling edge holds at the access corners is chosen.\n")
+    out.append(table(["condition", "1 level (V)", "I_1 (uA)", "I_0 (nA)", "worst 1 level (V)", "I_w1 (uA)",
+                      "I_s0 (nA)", "C_RBL (fF)", "C_RBL_REF (fF)", "f", "t_S (ns)", "drop (mV)", "swing (mV)",
+                      "weakest 1 (mV)", "strongest 0 (mV)"], [
         [condition.name, f"{item.one_level:.3f}", f"{item.one_current / MICRO:.3f}",
-         f"{item.zero_current / NANO:.4f}", f"{item.bitline_capacitance / FEMTO:.2f}",
-         f"{item.sampling_time / NANO:.2f}", f"{item.drop / MILLI:.1f}",
-         f"{item.swing / MILLI:.1f}"] for condition, item in figures.items()]) + "\n")
-    weakest = min(figures.values(), key=lambda item: item.swing)
-    out.append(f"The weakest swing is {weakest.swing / MILLI:.1f} mV at {weakest.condition.name}, against "
-               f"{swing_limit:g} mV.\n")
-    slowest = max((figures[condition] for condition in sizer.access), key=lambda item: item.sampling_time)
-    out.append(f"The latest sampling edge at the access corners is {slowest.sampling_time / NANO:.2f} ns at "
-               f"{slowest.condition.name}, against t_RS = {assume['sampling_time_ns']:g} ns.\n")
-    out.append("Each candidate below is judged at every condition; its margin is the smallest ratio of figure to "
-               "target, and a candidate that holds them all is drawn and its area judged too.\n")
-    out.append(table(["MS W (um)", "MS L (um)", "worst margin", "at", "figure"], [
-        [f"{w:g}", f"{l:g}", f"{margin:.2f}", condition.name if condition else "as drawn", what]
-        for w, l, margin, condition, what in chosen["tried"]]) + "\n")
+         f"{item.zero_current / NANO:.4f}", f"{item.weak_level:.3f}", f"{item.weak_one_current / MICRO:.3f}",
+         f"{item.strong_zero_current / NANO:.4f}", f"{item.bitline_capacitance / FEMTO:.2f}",
+         f"{item.reference_capacitance / FEMTO:.1f}", f"{item.position:.3f}", f"{item.sampling_time / NANO:.2f}",
+         f"{item.drop / MILLI:.0f}", f"{item.swing / MILLI:.1f}", f"{item.weak_one_swing / MILLI:.1f}",
+         f"{item.strong_zero_swing / MILLI:.1f}"] for condition, item in figures.items()]) + "\n")
+    weakest = min(figures.values(), key=lambda item: item.sample_swing)
+    side = "1" if weakest.weak_one_swing <= weakest.strong_zero_swing else "0"
+    out.append(f"The weakest-sample swing is {weakest.sample_swing / MILLI:.1f} mV, for a stored {side} at "
+               f"{weakest.condition.name}, against {swing_limit:g} mV. The weakest nominal swing is "
+               f"{min(item.swing for item in figures.values()) / MILLI:.1f} mV.\n")
+    out.append("Each candidate below is judged at every condition with its own timing drop and the count of its "
+               "greatest margin; its margin is the smallest ratio of figure to target. A candidate that holds "
+               "them all is drawn and its area judged too, and when none does, the one of the greatest margin "
+               "that fits the area limit as drawn is kept. A cell no smaller in any size than one drawn over the "
+               "limit is over it too, because the generator grows the cell with every size, and is not judged.\n")
+    out.append(table(["MS W (um)", "MS L (um)", "N", "D_T (mV)", "worst margin", "at", "figure", "area (um2)"],
+                     [tried_row(item) for item in chosen["tried"]]) + "\n")
 
     out.append("## Retention\n")
-    out.append("t_ret = C_SN dV_SN / I_off for each stored value with its own C_SN. dV_SN is the change of SN "
+    out.append("t_ret = C_SN dV_SN / I_off for a stored 1, with its own C_SN. dV_SN is the change of SN "
                "that brings the swing down to the limit: a 1 fails when its read current falls to "
                "(f + swing / drop) I_1, a 0 when its read current rises to (f - swing / drop) I_1, with the "
                "reference held at its fresh position. I_off is the worst within 0.02 um of the MW length, with "
-               "VDS at the 1 level for a stored 1 (WBL low) and at the supply for a stored 0 (WBL high).\n")
+               "VDS at the 1 level for a stored 1 (WBL low) and at the supply for a stored 0 (WBL high). A stored "
+               "0 is the source of MW, so its leakage falls as it rises: at a rise v MW sees VGS = -v and "
+               "VDS = VDD - v, its current is I_off scaled by the table's I(0, VDS) / I(0, VDD) and "
+               "I(0, VDS) / I(v, VDS) (the subthreshold slope mirrored about VGS 0, with no body effect), and "
+               "t 0 is the integral of C_SN(v) / I(v) dv. The table gives C_SN and I_off of a 0 at SN 0 V.\n")
     out.append(table(["condition", "C_SN 1 (fF)", "dV 1 (mV)", "I_off 1 (pA)", "t 1 (us)", "C_SN 0 (fF)",
                       "dV 0 (mV)", "I_off 0 (pA)", "t 0 (us)"], [
-        [condition.name, f"{item.one_capacitance / FEMTO:.3f}", f"{item.loss_one / MILLI:.1f}",
+        [item.condition.name, f"{item.one_capacitance / FEMTO:.3f}", f"{item.loss_one / MILLI:.1f}",
          f"{item.leakage_one / PICO:.3g}", f"{item.retention_one / MICRO:.1f}",
          f"{item.zero_capacitance / FEMTO:.3f}", f"{item.loss_zero / MILLI:.1f}",
-         f"{item.leakage_zero / PICO:.3g}", f"{item.retention_zero / MICRO:.1f}"]
-        for condition, item in figures.items() if condition in sizer.hot]) + "\n")
-    shortest = min((item for condition, item in figures.items() if condition in sizer.hot),
-                   key=lambda item: item.retention)
-    out.append(f"The shortest hand retention is {shortest.retention / MICRO:.1f} us at {shortest.condition.name}, "
-               f"against a target of {targets['retention_margin'] * retention_limit:g} us. It counts nominal "
-               "devices only; the worst cell over mismatch is not sized here.\n")
+         f"{item.leakage_zero / PICO:.3g}", f"{item.retention_zero / MICRO:.1f}"] for item in hot_figures]) + "\n")
+    shortest = min(hot_figures, key=lambda item: item.retention)
+    out.append(f"The shortest nominal hand retention is {shortest.retention / MICRO:.1f} us at "
+               f"{shortest.condition.name}, a stored "
+               f"{'1' if shortest.retention_one <= shortest.retention_zero else '0'}, against a target of "
+               f"{targets['retention_margin'] * retention_limit:g} us.\n")
+
+    out.append("## Retention of the worst cell\n")
+    out.append("The worst cell starts from its own written 1, lower by the MW shift, and leaks through MW with "
+               "its threshold lower by the same shift; both at once bound the two real cells, because the MW "
+               "that leaks most writes the highest 1 and the one that writes the lowest 1 leaks least. A stored 1 "
+               "is read through MS and MR shifted weaker and fails when that read falls to (f + swing / drop) I_1; "
+               "a stored 0 is read through MS and MR shifted stronger and fails when that read rises to "
+               "(f - swing / drop) I_1, rising as in section Retention. I_off is the window leakage raised by the "
+               "factor of section Mismatch of the cell devices. The target is "
+               f"{targets['worst_cell_retention_margin']:g} times the {retention_limit:g} us limit at every hot "
+               "condition.\n")
+    out.append(table(["condition", "start 1 (V)", "C_SN 1 (fF)", "dV 1 (mV)", "I_off 1 (pA)", "t 1 (us)",
+                      "C_SN 0 (fF)", "dV 0 (mV)", "I_off 0 (pA)", "t 0 (us)"], [
+        [item.condition.name, f"{item.weak_level:.3f}", f"{item.weak_capacitance / FEMTO:.3f}",
+         f"{item.worst_loss_one / MILLI:.1f}", f"{item.worst_leakage_one / PICO:.3g}",
+         f"{item.worst_retention_one / MICRO:.1f}", f"{item.zero_capacitance / FEMTO:.3f}",
+         f"{item.worst_loss_zero / MILLI:.1f}", f"{item.worst_leakage_zero / PICO:.3g}",
+         f"{item.worst_retention_zero / MICRO:.1f}"] for item in hot_figures]) + "\n")
+    shortest = min(hot_figures, key=lambda item: item.worst_retention)
+    out.append(f"The shortest worst-cell retention is {shortest.worst_retention / MICRO:.1f} us at "
+               f"{shortest.condition.name}, a stored "
+               f"{'1' if shortest.worst_retention_one <= shortest.worst_retention_zero else '0'}, against a target "
+               f"of {targets['worst_cell_retention_margin'] * retention_limit:g} us.\n")
+
+    # storage device comparison
+    storage = chosen["storage"]
+    other = spec["choices"]["comparison_device"]
+    cold = storage["cold"]
+    out.append("## Storage and read device\n")
+    out.append(f"MS and MR of {device} are compared with {other} at {storage['condition'].name}, the corner of "
+               f"row {spec['mismatch']['swing_mismatch']['name']}, on the weakest sample, with the chosen sizes, "
+               f"N = {units} and D_T = {drop_target / MILLI:.0f} mV. MW stays {device}. The threshold sigma of "
+               f"{other} comes from its own measurement of delvto at the same sizes.\n")
+    out.append(table(["MS and MR", "MS sigma (mV)", "MR sigma (mV)", "1 level (V)", "I_1 (uA)", "I_w1 (uA)",
+                      "t_S (ns)", "drop (mV)", "f", "weakest 1 (mV)", "strongest 0 (mV)"], [
+        [name, f"{item.storage_shift / sizer.z / MILLI:.2f}", f"{item.read_shift / sizer.z / MILLI:.2f}",
+         f"{item.one_level:.3f}", f"{item.one_current / MICRO:.3f}", f"{item.weak_one_current / MICRO:.3f}",
+         f"{item.sampling_time / NANO:.2f}", f"{item.drop / MILLI:.0f}", f"{item.position:.3f}",
+         f"{item.weak_one_swing / MILLI:.1f}", f"{item.strong_zero_swing / MILLI:.1f}"]
+        for name, item in cold.items()]) + "\n")
+    out.append(f"The stored 0 at {storage['hot'][device][0].condition.process} {spec['hot']:g} C, the corner of "
+               f"row {spec['mismatch']['retention_mismatch']['name']}, whose NMOS threshold is the lowest of the "
+               "kit's corners, with the worst-cell retention of each stored value. A lower threshold lets a 0 rise "
+               "less before it reads as a 1:\n")
+    out.append(table(["MS and MR", "supply (V)", "I_0 (nA)", "I_s0 (nA)", "worst-cell dV 0 (mV)",
+                      "worst-cell t 0 (us)", "worst-cell t 1 (us)"], [
+        [name, f"{item.condition.supply:g}", f"{item.zero_current / NANO:.4f}",
+         f"{item.strong_zero_current / NANO:.4f}", f"{item.worst_loss_zero / MILLI:.1f}",
+         f"{item.worst_retention_zero / MICRO:.1f}", f"{item.worst_retention_one / MICRO:.1f}"]
+        for name, items in storage["hot"].items() for item in items]) + "\n")
+    least = storage["least"]
+    if least is None:
+        out.append(f"No {device} candidate of any MW size tried and any MS area holds the weakest-sample swing at "
+                   f"{storage['condition'].name} within the {limit['area']['max']:g} um2 area limit, so MS and MR "
+                   f"need {other} there. The cell generator draws {device} only; the change needs an lvt implant "
+                   "in gc3t_cell and its schematic, and is not made by this tool.\n")
+    else:
+        least_cell, least_figures = least
+        out.append(f"{device} holds the weakest-sample swing at {storage['condition'].name} within the area limit "
+                   f"with MW W {least_cell['mw_w']:g} L {least_cell['mw_l']:g} um and MS and MR W "
+                   f"{least_cell['ms_w']:g} um, MS L {least_cell['ms_l']:g} um, the least MS area that does "
+                   f"({least_figures.sample_swing / MILLI:.1f} mV with N = {least_figures.units}), so {other} is not "
+                   "needed there.\n")
 
     out.append("## short_write_length\n")
     out.append(f"The fault draws MW at L {SHORT_LENGTH:g} um. Its leakage factor is the off current at "
                f"L {SHORT_LENGTH:g} um over that at the chosen length, without the window, at every hot condition. "
-               "The retention below uses the same point currents for the drawn and the faulted cell, so the "
-               "factor divides it.\n")
+               "The retention below uses the same point currents for the drawn and the faulted cell, on nominal "
+               "devices, so the factor divides it.\n")
     fault_rows = []
-    for condition, item in figures.items():
-        if condition not in sizer.hot:
-            continue
+    for item in hot_figures:
+        condition = item.condition
         mw = sizer.cell.size(condition.process, condition.temperature, cell["mw_w"], cell["mw_l"])
         short = sizer.cell.size(condition.process, condition.temperature, cell["mw_w"], SHORT_LENGTH)
         factor_one = float(short.off_current(item.one_level) / mw.off_current(item.one_level))
         factor_zero = float(short.off_current(condition.supply) / mw.off_current(condition.supply))
-        drawn = min(hand.retention(item.one_capacitance, item.loss_one, item.leakage_one_point),
-                    hand.retention(item.zero_capacitance, item.loss_zero, item.leakage_zero_point))
+        drawn_retention = min(hand.retention(item.one_capacitance, item.loss_one, item.leakage_one_point),
+                              hand.retention(item.zero_capacitance, item.loss_zero, item.leakage_zero_point))
         faulted = min(hand.retention(item.one_capacitance, item.loss_one, item.leakage_one_point * factor_one),
                       hand.retention(item.zero_capacitance, item.loss_zero, item.leakage_zero_point * factor_zero))
-        fault_rows.append([condition.name, f"{factor_one:.2f}", f"{factor_zero:.2f}", f"{drawn / MICRO:.1f}",
-                           f"{drawn / (retention_limit * MICRO):.1f}", f"{faulted / MICRO:.1f}",
+        fault_rows.append([condition.name, f"{factor_one:.2f}", f"{factor_zero:.2f}", f"{drawn_retention / MICRO:.1f}",
+                           f"{drawn_retention / (retention_limit * MICRO):.1f}", f"{faulted / MICRO:.1f}",
                            "yes" if faulted < retention_limit * MICRO else "no"])
     out.append(table(["condition", "factor, stored 1", "factor, stored 0", "retention drawn (us)",
                       "margin over the limit", "retention at L 0.15 (us)", "below the limit"], fault_rows) + "\n")
@@ -254,10 +470,10 @@ def write(sizer, spec, build, chosen, attempts, amplifier, unmet, folder, comman
                "A = sigma sqrt(W L) is given for comparison only. The least gate area that meets the target is "
                "chosen, the shorter input pair winning a tie.\n")
     measured = []
-    for mismatch in (nmos, pmos):
-        for w, l, sigma, coefficient in zip(mismatch.arrays["w"], mismatch.arrays["l"], mismatch.arrays["sigma"],
-                                            mismatch.arrays["coefficient"]):
-            measured.append([mismatch.header["device"], f"{w:g}", f"{l:g}", f"{sigma / MILLI:.2f}",
+    for mismatch_ in (nmos, pmos):
+        for w, l, sigma, coefficient in zip(mismatch_.arrays["w"], mismatch_.arrays["l"], mismatch_.arrays["sigma"],
+                                            mismatch_.arrays["coefficient"]):
+            measured.append([mismatch_.header["device"], f"{w:g}", f"{l:g}", f"{sigma / MILLI:.2f}",
                              f"{coefficient / MILLI:.2f}"])
     out.append(table(["device", "W (um)", "L (um)", "pair sigma (mV)", "A (mV um)"], measured) + "\n")
     out.append(f"The input pair is W {amplifier['input'][0]:g} L {amplifier['input'][1]:g} um "
@@ -275,29 +491,76 @@ def write(sizer, spec, build, chosen, attempts, amplifier, unmet, folder, comman
                f"{rows['area']}. The area is the bounding box of the GDS that Magic writes from a sizes file of "
                "the candidate.\n")
 
-    out.append("## Write device widths tried\n")
-    out.append("Widths are tried from the narrowest; for each, the length is chosen for leakage, then MS and MR, "
-               "then the write time is judged. The first width that holds every target is kept.\n")
-    out.append(table(["MW W (um)", "MW L (um)", "MS W x L (um)", "read, retention, area", "worst write (ns)",
-                      "at"], [
-        [f"{attempt['cell']['mw_w']:g}", f"{attempt['cell']['mw_l']:g}",
-         f"{attempt['cell']['ms_w']:g} x {attempt['cell']['ms_l']:g}", "met" if attempt["read_met"] else
-         f"not met: {best_of(attempt['tried'])[4]}", f"{attempt['write_worst'][0] / NANO:.3f}",
+    out.append("## Write device sizes tried\n")
+    out.append("Widths are tried from the narrowest, first each at the length of least worst-cell leakage and "
+               "then, when none of those holds every target, each at the longest length. For each, MS and MR, the "
+               "timing drop and the reference count are chosen, then the write time is judged. The first that "
+               "holds every target is kept, or else the one of the greatest margin over the read and write "
+               "targets.\n")
+    out.append(table(["MW W (um)", "MW L (um)", "length by", "MS W x L (um)", "N", "D_T (mV)", "read margin",
+                      "read figure", "worst write (ns)", "at"], [
+        [f"{attempt['cell']['mw_w']:g}", f"{attempt['cell']['mw_l']:g}", attempt["why"],
+         f"{attempt['cell']['ms_w']:g} x {attempt['cell']['ms_l']:g}", f"{attempt['trial'].units}",
+         f"{attempt['trial'].drop / MILLI:.0f}", f"{attempt['trial'].margin:.2f}",
+         "met" if attempt["read_met"] else set_by(attempt["trial"]), f"{attempt['write_worst'][0] / NANO:.3f}",
          f"{attempt['write_worst'][1].name}, a {attempt['write_worst'][2]}"] for attempt in attempts]) + "\n")
+
+    found = misses(sizer, spec, figures)
+    if found:
+        out.append("## Targets missed\n")
+        out.append("Every hand figure of the chosen design below its target, with its condition:\n")
+        out.append(table(["figure", "condition", "value", "target", "short by"], found) + "\n")
+        out.append("The attempts to mend them are the MW sizes of section Write device sizes tried, the MS areas "
+                   "of section Read and storage devices, the counts of section Reference unit count and the drops "
+                   "below.\n")
+        condition = trial.condition or weakest.condition
+        steps = [DROP_STEP * step for step in range(1, int(round(drop_target / DROP_STEP)) + 1)]
+        drop_rows = []
+        for step in steps:
+            item = sizer.evaluate(cell, condition, units, step, hot=condition in sizer.hot)
+            drop_rows.append([f"{step / MILLI:.0f}" + (" (chosen)" if abs(step - drop_target) < 1e-9 else ""),
+                              f"{item.drop / MILLI:.0f}", f"{item.weak_one_swing / MILLI:.1f}",
+                              f"{item.strong_zero_swing / MILLI:.1f}", f"{sizer.judge(cell, units, step)[0]:.2f}"])
+        out.append(f"At {condition.name}, with N = {units}, each timing drop up to D_T; a larger one takes MR out of "
+                   f"saturation at {setting.condition.name}:\n")
+        out.append(table(["D_T (mV)", "drop (mV)", "weakest 1 (mV)", "strongest 0 (mV)", "worst margin"],
+                         drop_rows) + "\n")
+
+    out.append("## Bench stand-ins\n")
+    out.append("Until gc3t_sa is drawn, the retention bench stands in for the amplifier side of every read "
+               f"bitline with these entries of `{spec['path'].name}`, which together stand for rbl_load_ff "
+               f"({assume['rbl_load_ff']:g} fF):\n")
+    stand_ins = [("amplifier_input_ff", "a capacitor on each amplifier input", "fF"),
+                 ("isolation_switch_um", "a pfet_01v8 isolation switch, W and L", "um"),
+                 ("precharge_um", "a pfet_01v8 precharge device, W and L", "um")]
+    out.append(table(["entry", "stands for", "value"], [
+        [key, what, (" / ".join(f"{value:g}" for value in assume[key]) if isinstance(assume.get(key), list)
+                     else f"{assume[key]:g}" if key in assume else "not given") + f" {unit}"]
+        for key, what, unit in stand_ins]) + "\n")
 
     out.append("## Sizes\n")
     out.append(table(["device", "kit model", "W (um)", "L (um)", "set by"], [
-        ["MW", spec["choices"]["cell_device"], f"{cell['mw_w']:g}", f"{cell['mw_l']:g}",
-         f"leakage at {judged[cell['mw_l']][1].name}, write time at {chosen['write_worst'][1].name}"],
-        ["MS", spec["choices"]["cell_device"], f"{cell['ms_w']:g}", f"{cell['ms_l']:g}",
-         set_by(chosen["tried"])],
-        ["MR", spec["choices"]["cell_device"], f"{cell['mr_w']:g}", f"{cell['mr_l']:g}", "width of MS"],
+        ["MW", device, f"{cell['mw_w']:g}", f"{cell['mw_l']:g}",
+         (f"least worst-cell leakage at {judged[cell['mw_l']][1].name}" if chosen["why"] == "least worst-cell leakage"
+          else "the longest length, for the least threshold mismatch")
+         + f"; write time at {chosen['write_worst'][1].name}"],
+        ["MS", device, f"{cell['ms_w']:g}", f"{cell['ms_l']:g}", set_by(trial)],
+        ["MR", device, f"{cell['mr_w']:g}", f"{cell['mr_l']:g}", "width of MS"],
         ["input pair", nmos.header["device"], f"{amplifier['input'][0]:g}", f"{amplifier['input'][1]:g}",
          "offset at tt"],
         ["latch NMOS", nmos.header["device"], f"{amplifier['latch_n'][0]:g}", f"{amplifier['latch_n'][1]:g}",
          "offset at tt"],
         ["latch PMOS", pmos.header["device"], f"{amplifier['latch_p'][0]:g}", f"{amplifier['latch_p'][1]:g}",
          "offset at tt"],
+    ]) + "\n")
+    nominal = figures.get(chosen["nominal"]) or sizer.evaluate(cell, chosen["nominal"], units, drop_target)
+    out.append(table(["choice", "value", "set by"], [
+        ["reference unit count N", f"{units}", "greatest margin over N (section Reference unit count)"],
+        ["reference position f", f"{nominal.position:.3f} at {chosen['nominal'].name}",
+         f"{min(item.position for item in figures.values()):.3f} to "
+         f"{max(item.position for item in figures.values()):.3f} over the conditions"],
+        ["timing unit count", "1", "one unit cell a row on RBL_TIM"],
+        ["timing drop D_T", f"{drop_target / MILLI:.0f} mV", f"{setting.bound} at {setting.condition.name}"],
     ]) + "\n")
     out.append(f"![gm/ID of MS]({pictures['gm_id']})\n")
     if unmet:

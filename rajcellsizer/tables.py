@@ -33,6 +33,17 @@ MISMATCH_TEMPERATURE = 25.0
 MISMATCH_CURRENT_DENSITY = 1e-6
 MISMATCH_SEEDS = {"nfet_01v8": 31, "pfet_01v8": 37, "nfet_01v8_lvt": 41}
 
+# threshold shift of single devices at every size a cell device can take, read
+# back as each instance's delvto
+CELL_MISMATCH_WIDTHS = (0.42, 0.63, 0.84, 1.0)
+CELL_MISMATCH_SIZES = tuple((w, l) for w in CELL_MISMATCH_WIDTHS for l in LENGTHS)
+CELL_MISMATCH_COUNT = 64
+CELL_MISMATCH_SEEDS = {"nfet_01v8": 43, "nfet_01v8_lvt": 53}
+# An instance of these models costs ngspice about 0.8 MB, and a deck of more
+# than about 2000 of them slows more than linearly, so the sizes are split over
+# runs of 32.
+CELL_MISMATCH_PART = 32
+
 FORMAT = 1
 
 
@@ -40,16 +51,20 @@ class TableError(Exception):
     pass
 
 
-def grid_signature():
-    grid = (FORMAT, WIDTHS, LENGTHS, GATE_SWEEP, DRAIN_SWEEP, LEAKAGE_SWEEP, FOLLOWER_STEP, FOLLOWER_SUPPLIES,
-            DIFFUSION_LENGTH, MISMATCH_SIZES, MISMATCH_PAIRS, MISMATCH_CURRENT_DENSITY,
-            sorted(MISMATCH_SEEDS.items()))
-    return hashlib.sha256(repr(grid).encode()).hexdigest()[:16]
+def grid_signature(kind="device"):
+    """A signature of what a table of one kind (device, pairs or cells) is swept over."""
+    grids = {"device": (FORMAT, WIDTHS, LENGTHS, GATE_SWEEP, DRAIN_SWEEP, LEAKAGE_SWEEP, FOLLOWER_STEP,
+                        FOLLOWER_SUPPLIES, DIFFUSION_LENGTH),
+             "pairs": (FORMAT, MISMATCH_SIZES, MISMATCH_PAIRS, MISMATCH_CURRENT_DENSITY,
+                       sorted(MISMATCH_SEEDS.items())),
+             "cells": (FORMAT, CELL_MISMATCH_SIZES, CELL_MISMATCH_COUNT, sorted(CELL_MISMATCH_SEEDS.items()),
+                       CELL_MISMATCH_PART)}
+    return hashlib.sha256(repr(grids[kind]).encode()).hexdigest()[:16]
 
 
-def header(kit, device, corner, temperature, ngspice):
+def header(kit, device, corner, temperature, ngspice, kind="device"):
     return {"kit": str(kit.model_library), "device": device, "corner": corner,
-            "temperature": float(temperature), "ngspice": ngspice, "grid": grid_signature()}
+            "temperature": float(temperature), "ngspice": ngspice, "grid": grid_signature(kind)}
 
 
 def table_path(root, device, corner, temperature):
@@ -58,6 +73,15 @@ def table_path(root, device, corner, temperature):
 
 def mismatch_path(root, device):
     return Path(root) / device / f"mismatch_{MISMATCH_CORNER}_{MISMATCH_TEMPERATURE:g}C.npz"
+
+
+def cell_mismatch_parts():
+    return [CELL_MISMATCH_SIZES[start:start + CELL_MISMATCH_PART]
+            for start in range(0, len(CELL_MISMATCH_SIZES), CELL_MISMATCH_PART)]
+
+
+def cell_mismatch_path(root, device, part):
+    return Path(root) / device / f"cell_mismatch_{MISMATCH_CORNER}_{MISMATCH_TEMPERATURE:g}C_{part + 1}.npz"
 
 
 def read_header(path):
@@ -251,41 +275,103 @@ def parse_mismatch(text, device, source):
             "differences": differences, "sigma": sigma, "coefficient": sigma * np.sqrt(area)}
 
 
+def cell_mismatch_deck(kit, device, part):
+    model = kit.model(device)
+    inner = instance(device)
+    lines = [f"rajcellsizer tables: {device} threshold shift of single devices at {MISMATCH_CORNER}, part {part + 1}",
+             f".lib {kit.model_library} {kit.mismatch(MISMATCH_CORNER)}",
+             f".temp {MISMATCH_TEMPERATURE:g}",
+             f".option gmin=1e-15 abstol=1e-15 seed={CELL_MISMATCH_SEEDS[device] + part}"]
+    saves = []
+    for size, (w, l) in enumerate(cell_mismatch_parts()[part]):
+        for copy in range(CELL_MISMATCH_COUNT):
+            lines.append(f"X{size}_{copy} 0 0 0 0 {model} w={w} l={l}")
+            saves.append(f"@m.x{size}_{copy}.{inner}[delvto]")
+    lines += [".control", "set num_threads=1", "set filetype=binary"]
+    for start in range(0, len(saves), 16):
+        lines.append("save " + " ".join(saves[start:start + 16]))
+    lines += ["op", "write cell_mismatch.raw", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_cell_mismatch(path, device, part):
+    vectors = raw.read(path)
+    inner = instance(device)
+    sizes = cell_mismatch_parts()[part]
+    shifts = np.zeros((len(sizes), CELL_MISMATCH_COUNT))
+    for size in range(len(sizes)):
+        for copy in range(CELL_MISMATCH_COUNT):
+            values = vector(vectors, f"@m.x{size}_{copy}.{inner}[delvto]", path)
+            if values.shape != (1,) or not np.isfinite(values[0]):
+                raise TableError(f"{path}: no single threshold shift for copy {copy} of size {sizes[size]}")
+            shifts[size, copy] = values[0]
+    return {"w": np.array([w for w, _ in sizes]), "l": np.array([l for _, l in sizes]), "shifts": shifts,
+            "sigma": shifts.std(axis=1, ddof=1)}
+
+
 @dataclass
 class Build:
     ran: list
     cached: list
 
 
-def build(kit, corners, temperatures, root="build/tables", devices=DEVICES, jobs=None):
-    """Sweep what is missing or stale under root; returns the names run and those kept."""
+def build(kit, corners, temperatures, root="build/tables", devices=DEVICES, jobs=None, pairs=None, cells=None,
+          extra=()):
+    """Sweep what is missing or stale under root; returns the names run and those kept.
+
+    Every device is swept at every corner and temperature, and extra adds single (device, corner, temperature)
+    tables. Pair mismatch is measured for the devices in pairs and single-device mismatch for those in cells, by
+    default every device and every NMOS device."""
+    pairs = devices if pairs is None else pairs
+    cells = [device for device in devices if is_nmos(device)] if cells is None else cells
     for corner in corners:
         kit.check_corner(corner)
     for temperature in temperatures:
         kit.check_temperature(temperature)
-    for device in devices:
+    for device in list(devices) + list(pairs) + list(cells):
         kit.model(device)
+    for device, corner, temperature in extra:
+        kit.model(device)
+        kit.check_corner(corner)
+        kit.check_temperature(temperature)
+    for device in cells:
+        if device not in CELL_MISMATCH_SEEDS:
+            raise TableError(f"single-device mismatch is not measured for {device}")
     root = Path(root)
     ngspice = spice.version()
 
-    work, kept = {}, []
+    wanted = {}
     for device in devices:
         for corner in corners:
-            stale = []
-            for temperature in temperatures:
-                path = table_path(root, device, corner, temperature)
-                if is_current(path, header(kit, device, corner, temperature, ngspice)):
-                    kept.append(f"{device} {corner} {temperature:g} C")
-                else:
-                    stale.append(temperature)
-            if stale:
-                work[f"{device} {corner}"] = (device_job, (kit, device, corner, tuple(stale), root, ngspice))
-        path = mismatch_path(root, device)
-        expected = header(kit, device, kit.mismatch(MISMATCH_CORNER), MISMATCH_TEMPERATURE, ngspice)
-        if is_current(path, expected):
+            wanted.setdefault((device, corner), []).extend(temperatures)
+    for device, corner, temperature in extra:
+        wanted.setdefault((device, corner), []).append(temperature)
+
+    work, kept = {}, []
+    for (device, corner), temperatures_wanted in wanted.items():
+        stale = []
+        for temperature in dict.fromkeys(float(value) for value in temperatures_wanted):
+            path = table_path(root, device, corner, temperature)
+            if is_current(path, header(kit, device, corner, temperature, ngspice)):
+                kept.append(f"{device} {corner} {temperature:g} C")
+            else:
+                stale.append(temperature)
+        if stale:
+            work[f"{device} {corner}"] = (device_job, (kit, device, corner, tuple(stale), root, ngspice))
+    for device in pairs:
+        expected = header(kit, device, kit.mismatch(MISMATCH_CORNER), MISMATCH_TEMPERATURE, ngspice, "pairs")
+        if is_current(mismatch_path(root, device), expected):
             kept.append(f"{device} mismatch")
         else:
             work[f"{device} mismatch"] = (mismatch_job, (kit, device, root, ngspice))
+    for device in cells:
+        expected = header(kit, device, kit.mismatch(MISMATCH_CORNER), MISMATCH_TEMPERATURE, ngspice, "cells")
+        for part in range(len(cell_mismatch_parts())):
+            name = f"{device} cell mismatch {part + 1}"
+            if is_current(cell_mismatch_path(root, device, part), expected):
+                kept.append(name)
+            else:
+                work[name] = (cell_mismatch_job, (kit, device, part, root, ngspice))
 
     jobs_by_name = {name: (lambda job=job, arguments=arguments: job(*arguments))
                     for name, (job, arguments) in work.items()}
@@ -312,7 +398,20 @@ def mismatch_job(kit, device, root, ngspice):
     arrays = parse_mismatch(text, device, folder / "mismatch.log")
     arrays["seed"] = np.array(MISMATCH_SEEDS[device])
     save(mismatch_path(root, device), header(kit, device, kit.mismatch(MISMATCH_CORNER), MISMATCH_TEMPERATURE,
-                                             ngspice), arrays)
+                                             ngspice, "pairs"), arrays)
+
+
+def cell_mismatch_job(kit, device, part, root, ngspice):
+    folder = root / "runs" / f"{device}_cell_mismatch_{part + 1}"
+    spice.run(cell_mismatch_deck(kit, device, part), folder, "cell_mismatch")
+    try:
+        arrays = parse_cell_mismatch(folder / "cell_mismatch.raw", device, part)
+    except raw.RawError as error:
+        raise TableError(str(error)) from None
+    arrays["seed"] = np.array(CELL_MISMATCH_SEEDS[device] + part)
+    save(cell_mismatch_path(root, device, part), header(kit, device, kit.mismatch(MISMATCH_CORNER),
+                                                        MISMATCH_TEMPERATURE, ngspice, "cells"), arrays)
+    (folder / "cell_mismatch.raw").unlink()
 
 
 class Stored:
@@ -353,9 +452,34 @@ class Mismatch(Stored):
         return float(self.arrays["sigma"][match[0]])
 
 
+class CellMismatch:
+    """Threshold shifts of single devices of one kind, gathered from the parts of the measurement."""
+
+    def __init__(self, root, device):
+        parts = [Stored(cell_mismatch_path(root, device, part)) for part in range(len(cell_mismatch_parts()))]
+        self.device = device
+        self.header = parts[0].header
+        self.paths = [part.path for part in parts]
+        self.seeds = [int(part.arrays["seed"]) for part in parts]
+        self.arrays = {name: np.concatenate([part.arrays[name] for part in parts])
+                       for name in ("w", "l", "sigma", "shifts")}
+
+    def sigma(self, w, l):
+        """Threshold sigma of one device, in V."""
+        match = np.flatnonzero(np.isclose(self.arrays["w"], w) & np.isclose(self.arrays["l"], l))
+        if not len(match):
+            raise TableError(f"{self.paths[0].parent}: the threshold of {self.device} W {w:g} L {l:g} um was not "
+                             "measured")
+        return float(self.arrays["sigma"][match[0]])
+
+
 def load(root, device, corner, temperature):
     return Table(table_path(root, device, corner, temperature))
 
 
 def load_mismatch(root, device):
     return Mismatch(mismatch_path(root, device))
+
+
+def load_cell_mismatch(root, device):
+    return CellMismatch(root, device)

@@ -267,3 +267,80 @@ def test_pair_sigma_by_differential_pair(table_root, offset_simulation, size):
 def test_offset_sigma_in_quadrature():
     assert hand.offset_sigma(3.0, 4.0, 4.0, 4.0) == pytest.approx(math.sqrt(9.0 + 2.0))
     assert hand.offset_sigma(3.0, 4.0, 4.0, 1.0) == pytest.approx(math.sqrt(41.0))
+
+
+# threshold mismatch of single cell devices
+
+# The kit's nfet_01v8 shifts each instance's threshold by 3.356 mV um over
+# sqrt(L W) times a unit Gaussian, scaled by (0.008 * 8 / L + 0.992)
+# (0.035 * 7 / W + 0.965) (0.001 * 56 / (W L) + 0.999), in its subcircuit in
+# libs.tech/combined/continuous/models_fet.spice and the coefficient in
+# models_global.spice.
+KIT_SIZES = ((0.42, 0.15), (0.42, 0.5), (0.84, 0.23), (1.0, 0.3), (1.0, 1.0), (0.63, 0.6))
+
+
+def kit_sigma(w, l):
+    return 3.356e-3 / math.sqrt(w * l) * (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) \
+        * (0.001 * 56 / (w * l) + 0.999)
+
+
+@pytest.mark.parametrize("size", KIT_SIZES, ids=[f"W{w:g}_L{l:g}" for w, l in KIT_SIZES])
+def test_cell_device_sigma_against_the_kit_formula(table_root, size):
+    # 64 instances give the sigma to about 9 %, so 30 % is more than three of its own sigma
+    measured = tables.load_cell_mismatch(table_root, DEVICE).sigma(*size)
+    compare(f"threshold sigma W {size[0]:g} L {size[1]:g}", measured, kit_sigma(*size), 0.30)
+
+
+def test_cell_device_sigmas_agree_with_the_kit_formula_on_average(table_root):
+    mismatch = tables.load_cell_mismatch(table_root, DEVICE)
+    ratios = [mismatch.sigma(w, l) / kit_sigma(w, l) for w, l in tables.CELL_MISMATCH_SIZES]
+    assert abs(float(np.mean(ratios)) - 1.0) < 0.05
+
+
+# the worst write device over mismatch
+
+WORST_MW = (0.84, 0.23)
+WORST_VDS = 1.0
+WORST_SAMPLES = 64
+WORST_SEED = 61
+
+
+@pytest.fixture(scope="module")
+def worst_simulation(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("worst")
+    inner = kit.model(DEVICE)
+    netlist = [f"Vdrain drain 0 {WORST_VDS:g}"]
+    control = ["op"]
+    for index in range(WORST_SAMPLES):
+        netlist += [f"Vsense{index} drain d{index} 0", instance(kit, f"w{index}", f"d{index}", "0", "0", "0", WORST_MW)]
+        control += [f"let shift_{index} = @m.xw{index}.m{inner}[delvto]", f"let ioff_{index} = i(vsense{index})",
+                    f"print shift_{index} ioff_{index}"]
+    sampled = simulate(kit, folder, "worst", netlist, control, section=kit.mismatch(CORNER), seed=WORST_SEED)
+    nominal = simulate(kit, folder, "nominal", [instance(kit, "n", "0", "0", "0", "0", WORST_MW)],
+                       ["op", f"let shift = @m.xn.m{inner}[delvto]", "print shift"])
+    return sampled, nominal["shift"]
+
+
+def test_worst_write_device_off_current_against_the_kit_mismatch(table_root, worst_simulation):
+    # the leakiest of 64 samples, whose threshold is lowest, against I_off times the factor of its own shift
+    sampled, nominal_shift = worst_simulation
+    worst = max(range(WORST_SAMPLES), key=lambda index: sampled[f"ioff_{index}"])
+    lower = nominal_shift - sampled[f"shift_{worst}"]
+    assert lower > 0
+    table = tables.load(table_root, DEVICE, CORNER, TEMPERATURE)
+    device = hand.Device(table, *WORST_MW)
+    predicted = float(device.off_current(WORST_VDS)) * hand.lower_threshold_factor(device, lower, WORST_VDS)
+    # the junction part is raised with the channel, which puts the hand figure a little high
+    compare("off current of the leakiest sample", predicted, sampled[f"ioff_{worst}"], 0.25)
+
+
+def test_lower_threshold_factor_against_the_subthreshold_slope(table_root):
+    # exp(z sigma / (n kT/q)) with n kT/q from the table's gm/ID at VGS 0, an independent column of the table
+    table = tables.load(table_root, DEVICE, CORNER, TEMPERATURE)
+    device = hand.Device(table, *WORST_MW)
+    shift = 3.28 * tables.load_cell_mismatch(table_root, DEVICE).sigma(*WORST_MW)
+    row, column = table.index(*WORST_MW)
+    drain = int(np.argmin(np.abs(table["vds"] - WORST_VDS)))
+    slope = table["gm"][row, column][drain, 0] / table["id"][row, column][drain, 0]
+    compare("worst-cell leakage factor", hand.lower_threshold_factor(device, shift, table["vds"][drain]),
+            math.exp(shift * slope), 0.15)

@@ -1,10 +1,12 @@
 """rajcellsizer size: its choices of a worst or least, its limits, and its refusals of bad input."""
 
 import math
+from statistics import NormalDist
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
+import yaml
 
 from conftest import CASES, ROOT
 from rajcellsizer import hand, size, tables
@@ -94,68 +96,113 @@ def test_write_length_is_the_least_judged_leakage(least):
 
 
 @pytest.mark.parametrize("order", [("sf", "ff"), ("ff", "sf")])
-def test_judged_leakage_is_the_worst_hot_condition(monkeypatch, order):
+def test_judged_leakage_is_the_worst_hot_condition(order):
     conditions = [size.Condition(process, 85.0, 1.8) for process in order]
     values = {"sf": 7e-12, "ff": 3e-12}
-    sizer = bare_sizer(hot=conditions, cell=SimpleNamespace(table=lambda process, temperature: process))
-    monkeypatch.setattr(size, "window_leakage", lambda table, w, l, vds: (values[table], l))
-    value, condition, _ = sizer.judged_leakage(0.42, 0.18)
-    assert value == 7e-12
+    sizer = bare_sizer(hot=conditions)
+    sizer.worst_leakage = lambda w, l, condition, vds: (values[condition.process], values[condition.process] / 3,
+                                                        3.0, l)
+    value, condition, _, nominal = sizer.judged_leakage(0.42, 0.18)
+    assert value == 7e-12 and nominal == pytest.approx(7e-12 / 3)
     assert condition.process == "sf"
 
 
 # the read, write and area judgements
 
-def read_sizer(figures):
-    conditions = list(figures)
-    sizer = bare_sizer(conditions=conditions, hot=[c for c in conditions if c.temperature == 85.0],
-                       access=[c for c in conditions if c.process == "ss" and c.temperature == 85.0],
-                       spec={"limit": {"swing": {"min": 60}, "retention": {"min": 10}},
-                             "targets": {"retention_margin": 3}},
-                       assume={"sampling_time_ns": 3})
-    sizer.evaluate = lambda cell, condition, hot=False, write=False: figures[condition]
-    return sizer
-
-
-def figure(swing_mv=100, retention_us=100, sampling_ns=1, write_one_ns=1, write_zero_ns=1):
-    return SimpleNamespace(swing=swing_mv * MILLI, retention=retention_us * MICRO, sampling_time=sampling_ns * NANO,
-                           write_one=write_one_ns * NANO, write_zero=write_zero_ns * NANO)
-
-
 COLD = size.Condition("ss", -40.0, 1.62)
 HOT = size.Condition("ss", 85.0, 1.62)
 FAST = size.Condition("ff", 85.0, 1.98)
+LIMITS = {"swing": {"min": 60}, "retention": {"min": 10}, "write_time": {"max": 3}}
+TARGETS = {"retention_margin": 3, "worst_cell_retention_margin": 1.5, "write_fraction": 0.5}
+
+
+def read_sizer(figures, columns=8):
+    conditions = list(figures)
+    sizer = bare_sizer(conditions=conditions, hot=[c for c in conditions if c.temperature == 85.0],
+                       access=[c for c in conditions if c.process == "ss" and c.temperature == 85.0],
+                       spec={"limit": LIMITS, "targets": TARGETS},
+                       assume={"sampling_time_ns": 3, "columns": columns})
+    sizer.evaluate = lambda cell, condition, units, drop, hot=False, write=False: figures[condition]
+    sizer.write_times = lambda cell, condition: (figures[condition].write_one, figures[condition].write_zero)
+    return sizer
+
+
+def figure(weak_one_mv=100, strong_zero_mv=100, retention_us=100, worst_one_us=100, worst_zero_us=100,
+           sampling_ns=1, write_one_ns=1, write_zero_ns=1):
+    return SimpleNamespace(weak_one_swing=weak_one_mv * MILLI, strong_zero_swing=strong_zero_mv * MILLI,
+                           retention_one=retention_us * MICRO, retention_zero=retention_us * MICRO,
+                           worst_retention_one=worst_one_us * MICRO, worst_retention_zero=worst_zero_us * MICRO,
+                           sampling_time=sampling_ns * NANO, write_one=write_one_ns * NANO,
+                           write_zero=write_zero_ns * NANO)
 
 
 @pytest.mark.parametrize("weak", [COLD, FAST])
-def test_judge_read_takes_the_weakest_swing(weak):
+def test_judge_takes_the_weakest_sample_swing(weak):
     strong = FAST if weak is COLD else COLD
-    sizer = read_sizer({weak: figure(swing_mv=70), strong: figure(swing_mv=90), HOT: figure(swing_mv=200)})
-    margin, condition, what = sizer.judge_read({})
-    assert (condition, what) == (weak, "swing")
+    sizer = read_sizer({weak: figure(weak_one_mv=70), strong: figure(weak_one_mv=90), HOT: figure()})
+    margin, condition, what = sizer.judge({}, 1, 0.5)
+    assert (condition, what) == (weak, "swing of the weakest 1")
     assert margin == pytest.approx(70 / 60)
 
 
-def test_swing_just_under_its_limit_fails():
-    sizer = read_sizer({COLD: figure(swing_mv=59.99), HOT: figure()})
-    assert sizer.judge_read({})[0] < 1.0
-    sizer = read_sizer({COLD: figure(swing_mv=60.0), HOT: figure()})
-    assert sizer.judge_read({})[0] >= 1.0
+@pytest.mark.parametrize("one, zero, what", [(70, 65, "swing of the strongest 0"), (65, 70, "swing of the weakest 1")])
+def test_judge_names_the_weaker_stored_value(one, zero, what):
+    sizer = read_sizer({COLD: figure(weak_one_mv=one, strong_zero_mv=zero), HOT: figure()})
+    margin, condition, found = sizer.judge({}, 1, 0.5)
+    assert (condition, found) == (COLD, what)
+    assert margin == pytest.approx(65 / 60)
+
+
+@pytest.mark.parametrize("field", ["weak_one_mv", "strong_zero_mv"])
+def test_sample_swing_just_under_its_limit_fails(field):
+    sizer = read_sizer({COLD: figure(**{field: 59.99}), HOT: figure()})
+    assert sizer.judge({}, 1, 0.5)[0] < 1.0
+    sizer = read_sizer({COLD: figure(**{field: 60.0}), HOT: figure()})
+    assert sizer.judge({}, 1, 0.5)[0] >= 1.0
 
 
 def test_retention_just_under_its_target_fails_at_a_hot_condition_only():
     # the target is three times the 10 us limit
     sizer = read_sizer({COLD: figure(retention_us=1.0), HOT: figure(retention_us=29.99)})
-    margin, condition, what = sizer.judge_read({})
-    assert (condition, what) == (HOT, "retention")
+    margin, condition, what = sizer.judge({}, 1, 0.5)
+    assert (condition, what) == (HOT, "retention of a 1")
     assert margin < 1.0
+
+
+@pytest.mark.parametrize("field, what", [("worst_one_us", "worst-cell retention of a 1"),
+                                         ("worst_zero_us", "worst-cell retention of a 0")])
+def test_worst_cell_retention_just_under_its_target_fails(field, what):
+    # one and a half times the 10 us limit; a cold condition holds no retention target
+    sizer = read_sizer({COLD: figure(**{field: 1.0}), HOT: figure(**{field: 14.99})})
+    margin, condition, found = sizer.judge({}, 1, 0.5)
+    assert (condition, found) == (HOT, what) and margin < 1.0
+    sizer = read_sizer({COLD: figure(), HOT: figure(**{field: 15.0})})
+    assert sizer.judge({}, 1, 0.5)[0] >= 1.0
 
 
 def test_sampling_time_just_past_t_rs_fails_at_the_access_corner_only():
     sizer = read_sizer({COLD: figure(sampling_ns=20), HOT: figure(sampling_ns=3.01)})
-    margin, condition, what = sizer.judge_read({})
+    margin, condition, what = sizer.judge({}, 1, 0.5)
     assert (condition, what) == (HOT, "sampling time")
     assert margin < 1.0
+
+
+@pytest.mark.parametrize("best", [1, 3])
+def test_reference_count_of_the_greatest_margin_is_chosen(best):
+    sizer = bare_sizer(assume={"columns": 4})
+    margins = {1: 0.8, 2: 0.9, 3: 0.8}
+    margins[best] = 1.2
+    sizer.judge = lambda cell, units, drop: (margins[units], COLD, "swing of the weakest 1")
+    (units, margin, _, _), judged = sizer.choose_units({}, 0.5)
+    assert (units, margin) == (best, 1.2)
+    # every count below the number of columns is judged, and no more
+    assert [entry[0] for entry in judged] == [1, 2, 3]
+
+
+def test_a_tie_of_reference_counts_goes_to_the_fewer_units():
+    sizer = bare_sizer(assume={"columns": 4})
+    sizer.judge = lambda cell, units, drop: (0.9 if units == 1 else 1.1, COLD, "swing")
+    assert sizer.choose_units({}, 0.5)[0][0] == 2
 
 
 @pytest.mark.parametrize("slow", [COLD, FAST])
@@ -163,53 +210,153 @@ def test_judge_write_takes_the_slowest_write(slow):
     quick = FAST if slow is COLD else COLD
     figures = {slow: figure(write_one_ns=1.2, write_zero_ns=0.4), quick: figure(write_one_ns=0.9, write_zero_ns=1.1)}
     sizer = read_sizer(figures)
-    sizer.spec["limit"]["write_time"] = {"max": 3}
-    sizer.spec["targets"]["write_fraction"] = 0.5
     met, (value, condition, what) = sizer.judge_write({})
     assert met and (condition, what) == (slow, "1") and value == pytest.approx(1.2e-9)
 
 
 def test_write_just_past_its_target_fails():
     sizer = read_sizer({COLD: figure(write_zero_ns=1.51), HOT: figure()})
-    sizer.spec["limit"]["write_time"] = {"max": 3}
-    sizer.spec["targets"]["write_fraction"] = 0.5
     met, (value, condition, what) = sizer.judge_write({})
     assert not met and (condition, what) == (COLD, "0")
 
 
-@pytest.mark.parametrize("too_big", [0, 1])
-def test_a_candidate_just_over_the_area_limit_is_passed_over(too_big):
-    areas = [6.0, 6.0]
-    areas[too_big] = 6.001
-    sizer = bare_sizer(choices={"cell_widths_um": [0.42], "mr_length_um": 0.15}, area_limit=6.0)
-    sizer.judge_read = lambda cell: (1.5, COLD, "swing")
-    lengths = iter(areas)
-    drawn = {}
+# timing drop
+
+def timing_sizer(conditions, threshold=0.52, floor=0.8, reach=5.0):
+    """A sizer whose stack settles its middle node at 0.2 V and whose MR threshold is one value at each
+    condition; reach is the drop of a fresh 1 by the latest edge."""
+    sizer = bare_sizer(conditions=conditions, assume={"amplifier_common_mode_v": floor, "maximum_delay_ns": 20},
+                       limits={}, cell=SimpleNamespace(device="nfet_01v8"))
+    grid = np.array([0.0, 1.98])
+
+    def by_condition(value, condition):
+        return value[condition] if isinstance(value, dict) else value
+
+    sizer.devices = lambda cell, condition, library=None: (
+        None, None, SimpleNamespace(vds=grid, threshold=by_condition(threshold, condition)))
+    sizer.threshold_curve = lambda device: np.full(2, device.threshold)
+    capacitance = 20e-15
+    sizer.base = lambda cell, condition, library=None: SimpleNamespace(
+        one_level=1.0, bitline_capacitance=capacitance,
+        one_current=by_condition(reach, condition) * capacitance / 20e-9)
+    return sizer
+
+
+@pytest.fixture
+def flat_stack(monkeypatch):
+    monkeypatch.setattr(hand, "stack", lambda ms, mr, levels, supplies, bitlines, bisections=0:
+                        (np.ones_like(bitlines), np.full_like(bitlines, 0.2)))
+
+
+@pytest.mark.parametrize("threshold, largest", [(0.5, 0.5), (0.499, 0.45), (0.551, 0.55)])
+def test_timing_drop_stops_just_past_mr_saturation(flat_stack, threshold, largest):
+    # saturated while V_RBL >= V_RWL - V_th, so a drop of the threshold itself still passes
+    sizer = timing_sizer([FAST], threshold=threshold)
+    drop, limit = sizer.timing_drop({"mw_w": 1.0})
+    assert drop == pytest.approx(largest)
+    assert limit.bound == "MR saturation" and limit.condition == FAST
+
+
+def test_timing_drop_stops_at_the_common_mode_floor(flat_stack):
+    # 1.62 V less 0.8 V leaves 0.82 V, so 0.80 V is the last step above the floor
+    sizer = timing_sizer([COLD], threshold=1.0)
+    drop, limit = sizer.timing_drop({"mw_w": 1.0})
+    assert drop == pytest.approx(0.8) and limit.bound == "common mode"
+
+
+@pytest.mark.parametrize("order", [(COLD, FAST), (FAST, COLD)])
+def test_timing_drop_is_the_least_over_the_conditions(flat_stack, order):
+    # saturation ends past 0.5 V at the fast condition and past 0.7 V at the cold one
+    sizer = timing_sizer(list(order), threshold={FAST: 0.5, COLD: 0.7})
+    drop, limit = sizer.timing_drop({"mw_w": 1.0})
+    assert drop == pytest.approx(0.5) and limit.condition == FAST
+    assert [item.condition for item in sizer.timing_limits({"mw_w": 1.0})] == list(order)
+
+
+def test_a_condition_that_never_reaches_its_limit_does_not_bound(flat_stack):
+    # by the latest edge a fresh 1 at the cold condition has fallen only 0.3 V, short of its 0.45 V limit
+    sizer = timing_sizer([COLD, FAST], threshold={COLD: 0.45, FAST: 0.6}, reach={COLD: 0.3, FAST: 5.0})
+    drop, limit = sizer.timing_drop({"mw_w": 1.0})
+    assert drop == pytest.approx(0.6) and limit.condition == FAST
+
+
+def test_no_bounding_condition_is_refused(flat_stack):
+    sizer = timing_sizer([COLD], threshold=0.45, reach=0.3)
+    with pytest.raises(size.SizeError, match="no condition bounds the timing drop"):
+        sizer.timing_drop({"mw_w": 1.0})
+
+
+# area
+
+def area_sizer(areas):
+    sizer = bare_sizer(choices={"cell_widths_um": [0.42], "mr_length_um": 0.15}, area_limit=6.0, drawings={})
+    drawn = []
 
     def area(cell):
-        if cell["ms_l"] not in drawn:
-            drawn[cell["ms_l"]] = next(lengths)
-        return drawn[cell["ms_l"]]
+        drawn.append(cell["ms_l"])
+        return areas[cell["ms_l"]]
 
     sizer.area = area
-    cell, tried, met = sizer.choose_read(0.42, 0.18)
+    return sizer, drawn
+
+
+@pytest.mark.parametrize("area", [6.0, 6.001])
+def test_a_candidate_just_over_the_area_limit_is_passed_over(area):
+    # 0.42 x 0.22 and 0.63 x 0.15 follow each other in gate area, and neither is the larger in every size
+    first, second = (0.42, 0.22), (0.63, 0.15)
+    sizer, drawn = area_sizer({})
+    sizer.choices["cell_widths_um"] = [0.42, 0.63]
+    areas = {first: area, second: 5.0}
+    sizer.area = lambda cell: areas[(cell["ms_w"], cell["ms_l"])]
+    sizer.trial = lambda cell: size.Trial(cell, 1, 0.5, 1.5 if (cell["ms_w"], cell["ms_l"]) in areas else 0.5,
+                                          COLD, "swing of the weakest 1")
+    trial, tried, met = sizer.choose_read(0.42, 0.18)
     assert met
-    assert cell["ms_l"] == tables.LENGTHS[1 if too_big == 0 else 0]
-    if too_big == 0:
-        assert tried[0][2] < 1.0 and "area" in tried[0][4]
+    assert (trial.cell["ms_w"], trial.cell["ms_l"]) == (first if area == 6.0 else second)
+    if area > 6.0:
+        passed = next(item for item in tried if (item.cell["ms_w"], item.cell["ms_l"]) == first)
+        assert passed.margin < 1.0 and passed.what == "area 6.001 um2"
+
+
+def test_a_cell_larger_than_one_drawn_over_the_limit_is_not_drawn():
+    sizer, drawn = area_sizer({0.15: 6.5, 0.16: 7.0, 0.2: 5.0})
+    small = {"mw_w": 0.42, "mw_l": 0.18, "ms_w": 0.42, "ms_l": 0.15, "mr_w": 0.42, "mr_l": 0.15}
+    assert sizer.drawn_area(small) == 6.5
+    assert sizer.drawn_area(dict(small, ms_l=0.16)) == math.inf
+    # a cell smaller in one size is not ruled out, and is drawn
+    assert sizer.drawn_area(dict(small, mw_l=0.15, ms_l=0.2)) == 5.0
+    assert drawn == [0.15, 0.2]
 
 
 @pytest.mark.parametrize("margins", [(0.9, 0.5), (0.5, 0.9)])
 def test_an_unmet_read_keeps_the_candidate_of_the_greatest_margin(margins):
     # no candidate meets its targets; the better one is tried first, then second
-    sizer = bare_sizer(choices={"cell_widths_um": [0.42], "mr_length_um": 0.15}, area=None, area_limit=6.0)
-    judged = {tables.LENGTHS[0]: (margins[0], COLD, "swing"), tables.LENGTHS[1]: (margins[1], HOT, "retention")}
-    sizer.judge_read = lambda cell: judged.get(cell["ms_l"], (0.1, COLD, "swing"))
-    cell, tried, met = sizer.choose_read(0.42, 0.18)
+    lengths = tables.LENGTHS[:2]
+    sizer, _ = area_sizer({l: 5.0 for l in tables.LENGTHS})
+    judged = {lengths[0]: (margins[0], COLD, "swing of the weakest 1"),
+              lengths[1]: (margins[1], HOT, "worst-cell retention of a 0")}
+    sizer.trial = lambda cell: size.Trial(cell, 1, 0.5, *judged.get(cell["ms_l"], (0.1, COLD, "swing")))
+    trial, tried, met = sizer.choose_read(0.42, 0.18)
     assert not met
     better = 0 if margins[0] > margins[1] else 1
-    assert cell["ms_l"] == tables.LENGTHS[better]
-    assert size.best_of(tried)[1:] == (tables.LENGTHS[better], 0.9) + judged[tables.LENGTHS[better]][1:]
+    assert trial.cell["ms_l"] == lengths[better]
+    assert (trial.margin, trial.condition, trial.what) == (0.9,) + judged[lengths[better]][1:]
+
+
+@pytest.mark.parametrize("over", [0, 1])
+def test_an_unmet_read_keeps_the_best_candidate_that_fits(over):
+    # the two best candidates are drawn in order of margin; the one over the limit is passed over
+    lengths = tables.LENGTHS[:2]
+    areas = {l: 5.0 for l in tables.LENGTHS}
+    best, second = (lengths[1], lengths[0])
+    areas[best if over == 0 else second] = 6.001
+    sizer, drawn = area_sizer(areas)
+    margins = {best: 0.9, second: 0.8}
+    sizer.trial = lambda cell: size.Trial(cell, 1, 0.5, margins.get(cell["ms_l"], 0.1), COLD, "swing")
+    trial, tried, met = sizer.choose_read(0.42, 0.18)
+    assert not met
+    assert trial.cell["ms_l"] == (second if over == 0 else best)
+    assert drawn[0] == best
 
 
 # the sense amplifier (R8)
@@ -284,6 +431,15 @@ def refuse(tmp_path, capsys, *arguments, spec=SPEC, corners="tt,ss,ff,sf,fs", te
     (CASES / "spec_no_limits.yaml", "the limits file"),
     (CASES / "spec_nokit.yaml", "unknown kit 'nokit'"),
     (CASES / "spec_off_grid_width.yaml", "cell width 0.5 um is not a width of the tables"),
+    (CASES / "spec_no_worst_cell_margin.yaml", "targets.worst_cell_retention_margin is missing"),
+    (CASES / "spec_zero_worst_cell_margin.yaml", "targets.worst_cell_retention_margin must be a positive number"),
+    (CASES / "spec_columns_fraction.yaml", "assumptions.columns must be a whole number of at least 2, not 8.5"),
+    (CASES / "spec_one_column.yaml", "assumptions.columns must be a whole number of at least 2, not 1"),
+    (CASES / "spec_common_mode_unit.yaml", "assumptions.amplifier_common_mode_v must be a positive number, not '0.8 V'"),
+    (CASES / "spec_mismatch_row_without_samples.yaml", "row read_swing gives no whole number of mismatch samples"),
+    (CASES / "spec_unknown_mismatch_row.yaml", "rows.retention_mismatch names retention_85c_mm"),
+    (CASES / "spec_no_comparison_device.yaml", "choices.comparison_device must be a device name"),
+    (CASES / "spec_comparison_nokit.yaml", "has no device 'nfet_01v8_nokit'"),
 ])
 def test_bad_spec_is_refused(tmp_path, capsys, spec, message):
     assert message in refuse(tmp_path, capsys, spec=spec)
@@ -307,6 +463,10 @@ def test_temperatures_without_the_retention_row_are_refused(tmp_path, capsys):
     assert "retention is specified at 85 C" in refuse(tmp_path, capsys, temps="-40,25")
 
 
+def test_temperatures_without_the_comparison_corner_are_refused(tmp_path, capsys):
+    assert "MS and MR are compared at ss -40 C 1.62 V" in refuse(tmp_path, capsys, temps="25,85")
+
+
 def test_corners_without_the_access_corner_are_refused(tmp_path, capsys):
     assert "the sampling time is judged at ss 85 C 1.62 V" in refuse(tmp_path, capsys, corners="tt,ff")
 
@@ -319,3 +479,188 @@ def test_unset_pdk_root_is_refused(tmp_path, capsys, monkeypatch):
 def test_wrong_pdk_root_is_refused(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nowhere"))
     assert "does not hold sky130A" in refuse(tmp_path, capsys)
+
+
+# hand equations of the worst cell, the reference and the timing drop, on paper
+
+class AnalyticTable:
+    """A device table on the tables' own grid, filled from a function of VGS and VDS."""
+
+    def __init__(self, current):
+        self.path, self.header = "analytic", {"corner": "tt", "temperature": 25.0}
+        vgs, vds = tables.sweep_values(*tables.GATE_SWEEP), tables.sweep_values(*tables.DRAIN_SWEEP)
+        leak = tables.sweep_values(*tables.LEAKAGE_SWEEP)
+        values = np.array([[current(gate, drain) for gate in vgs] for drain in vds])
+        self.arrays = {"vgs": vgs, "vds": vds, "id": values[None, None], "cgg": np.zeros((1, 1) + values.shape),
+                       "leak_vds": leak, "ioff": np.full((1, 1, len(leak)), 1e-12),
+                       "capbd": np.zeros((1, 1, len(leak))), "cgdo": np.zeros((1, 1, len(leak)))}
+
+    def __getitem__(self, name):
+        return self.arrays[name]
+
+    def index(self, w, l):
+        return 0, 0
+
+
+def analytic(current, w=1.0, l=0.15):
+    return hand.Device(AnalyticTable(current), w, l)
+
+
+def test_a_lower_threshold_raises_an_exponential_current_by_its_own_factor():
+    # 1 pA at VGS 0 growing e-fold every 40 mV: a threshold 60 mV lower leaks exp(1.5) times more
+    device = analytic(lambda vgs, vds: 1e-12 * math.exp(vgs / 0.04) * min(vds / 0.09, 1.0))
+    assert hand.lower_threshold_factor(device, 0.06, 1.0) == pytest.approx(math.exp(1.5), rel=1e-9)
+    assert hand.lower_threshold_factor(device, 0.0, 1.0) == pytest.approx(1.0)
+
+
+def test_threshold_is_the_gate_voltage_of_100_na_per_square():
+    # 1 nA at 0.3 V, e-fold every 50 mV; W 1 L 0.15 is 6.67 squares, so 667 nA at 0.3 + 0.05 ln(667) V
+    device = analytic(lambda vgs, vds: 1e-9 * math.exp((vgs - 0.3) / 0.05) * (vds > 0))
+    expected = 0.3 + 0.05 * math.log(1e-7 / 0.15 / 1e-9)
+    assert float(hand.threshold(device, 1.0, 1e-7)) == pytest.approx(expected, abs=1e-6)
+
+
+def test_a_device_that_never_reaches_the_threshold_current_has_none():
+    device = analytic(lambda vgs, vds: 1e-12 * (vds > 0))
+    assert math.isnan(float(hand.threshold(device, 1.0, 1e-7)))
+
+
+def test_stack_of_two_resistive_devices_divides_the_bitline():
+    # 10 uS over 30 uS from 1.8 V: 13.5 uA, with the middle node at three quarters of the bitline
+    ms = analytic(lambda vgs, vds: 1e-5 * vds)
+    mr = analytic(lambda vgs, vds: 3e-5 * vds)
+    current, middle = hand.stack(ms, mr, 1.0, 1.8, 1.8)
+    assert float(current[0]) == pytest.approx(13.5e-6, rel=1e-5)
+    assert float(middle[0]) == pytest.approx(1.35, abs=1e-5)
+
+
+def test_a_weaker_read_device_draws_less_and_a_stronger_one_more():
+    ms = analytic(lambda vgs, vds: 1e-5 * max(vgs, 0) * vds)
+    mr = analytic(lambda vgs, vds: 1e-5 * max(vgs, 0) * vds)
+    weak, nominal, strong = (float(hand.read_current(ms, mr, 1.0, 1.8, 1.8, shift)[0]) for shift in (0.1, 0.0, -0.1))
+    assert weak < nominal < strong
+
+
+def test_sample_swings_on_paper():
+    # f = 0.2 of a 500 mV drop: a weakest 1 at half a fresh 1 leaves 150 mV, a 0 at a hundredth 95 mV
+    one, zero = hand.sample_swings(1e-6, 0.5e-6, 0.01e-6, 0.2, 0.5)
+    assert (one, zero) == (pytest.approx(0.15), pytest.approx(0.095))
+    # a weakest 1 below the reference has a negative swing
+    assert hand.sample_swings(1e-6, 0.1e-6, 0.0, 0.2, 0.5)[0] == pytest.approx(-0.05)
+
+
+def test_reference_position_on_paper():
+    # eight rows of 1.19 fF and a 12 fF load: C_RBL 21.52 fF; one unit on eight loads: C_RBL_REF 105.52 fF
+    column, load = 8 * 1.19e-15, 12e-15
+    reference = lambda units: units * column + 8 * load
+    assert hand.reference_position(1, column + load, reference(1)) == pytest.approx(21.52 / 105.52)
+    # as many units as columns falls as fast as a fresh 1
+    assert hand.reference_position(8, column + load, reference(8)) == pytest.approx(1.0)
+
+
+def test_the_worst_of_1920_draws_is_3_28_sigma():
+    z = size.worst_draw(30 * 8 * 8)
+    assert z == pytest.approx(3.279, abs=1e-3)
+    # one draw in 1920 passes it, and one more draw moves it out
+    assert 1920 * (1 - NormalDist().cdf(z)) == pytest.approx(1.0)
+    assert size.worst_draw(1921) > z
+    with pytest.raises(size.SizeError, match="not defined"):
+        size.worst_draw(1)
+
+
+def test_sizes_file_gives_the_reference_position_three_decimals_and_its_condition():
+    sizes = {"reference": {"units": 1, "position": 0.18}, "timing": {"units": 1, "drop_mv": 500}}
+    text = size.sizes_text(sizes, "rajcellsizer size", {("reference", "position"): (".3f", "at tt 85 C 1.8 V")})
+    assert "  position: 0.180  # at tt 85 C 1.8 V\n" in text and "  drop_mv: 500\n" in text
+    assert text.startswith("# generated by rajcellsizer size (rajcellsizer size); do not edit\n")
+    assert yaml.safe_load(text)["reference"] == {"units": 1, "position": 0.18}
+
+
+@pytest.mark.parametrize("value, listed", [(59.99, True), (60.0, False)])
+def test_a_figure_just_under_its_target_is_listed_as_missed(value, listed):
+    from rajcellsizer import report
+    item = SimpleNamespace(weak_one_swing=value * MILLI, strong_zero_swing=0.1, write_one=1e-9, write_zero=1e-9,
+                           sampling_time=1e-9)
+    sizer = bare_sizer(hot=[], access=[])
+    spec = {"limit": LIMITS, "targets": TARGETS, "assumptions": {"sampling_time_ns": 3}}
+    found = report.misses(sizer, spec, {COLD: item})
+    assert bool(found) == listed
+    if listed:
+        assert found[0][:2] == ["swing of the weakest 1", COLD.name] and found[0][-1] == "0.01 mV"
+
+
+# nfet_01v8 against its low-threshold device
+
+def meeting_sizer(swings, areas):
+    sizer, drawn = area_sizer({})
+    sizer.spec = {"limit": LIMITS}
+    sizer.area = lambda cell: areas.get((cell["mw_l"], cell["ms_l"]), 5.0)
+    sizer.swing_at = lambda cell, condition: SimpleNamespace(
+        sample_swing=swings.get((cell["mw_l"], cell["ms_l"]), 0.0) * MILLI)
+    return sizer
+
+
+@pytest.mark.parametrize("swing, found", [(60.0, True), (59.99, False)])
+def test_the_least_meeting_candidate_holds_the_swing_target(swing, found):
+    sizer = meeting_sizer({(0.3, tables.LENGTHS[3]): swing}, {})
+    least = sizer.least_meeting_at(COLD, [(0.84, 0.23), (0.84, 0.3)])
+    assert (least is not None) == found
+    if found:
+        assert (least[0]["mw_l"], least[0]["ms_l"]) == (0.3, tables.LENGTHS[3])
+
+
+@pytest.mark.parametrize("order", [((0.84, 0.23), (0.84, 0.3)), ((0.84, 0.3), (0.84, 0.23))])
+def test_the_least_meeting_candidate_is_the_least_ms_area_that_fits(order):
+    # both MW sizes hold the swing with the shorter MS, but the longer MW draws that cell over the limit
+    short, long = tables.LENGTHS[2], tables.LENGTHS[5]
+    sizer = meeting_sizer({(0.23, short): 61.0, (0.3, short): 70.0, (0.3, long): 80.0}, {(0.3, short): 6.001})
+    cell, figures = sizer.least_meeting_at(COLD, list(order))
+    assert (cell["mw_l"], cell["ms_l"]) == (0.23, short) and figures.sample_swing == pytest.approx(0.061)
+
+
+def test_the_reference_position_is_given_at_tt_at_the_middle_supply_and_the_hot_temperature():
+    conditions = [size.Condition(process, temperature, supply) for process in ("ss", "tt")
+                  for temperature in (-40.0, 85.0) for supply in (1.62, 1.8, 1.98)]
+    sizer = bare_sizer(conditions=conditions, supplies=[1.62, 1.8, 1.98], spec={"hot": 85.0},
+                       hot=[condition for condition in conditions if condition.temperature == 85.0])
+    assert size.nominal_condition(sizer) == size.Condition("tt", 85.0, 1.8)
+    # without tt, the first hot condition
+    sizer.conditions = [condition for condition in conditions if condition.process == "ss"]
+    sizer.hot = [condition for condition in sizer.conditions if condition.temperature == 85.0]
+    assert size.nominal_condition(sizer) == size.Condition("ss", 85.0, 1.62)
+
+
+# a stored 0 rising against MW, its own source
+
+class ExponentialDevice:
+    """A device of constant capacitances whose current is I0 exp(VGS / slope) at every VDS."""
+
+    def __init__(self, slope):
+        self.slope = slope
+
+    def current(self, vgs, vds):
+        return np.exp(np.asarray(vgs, dtype=float) / self.slope) * np.ones_like(np.asarray(vds, dtype=float))
+
+    def gate_capacitance(self, vgs, vds=0.0):
+        return np.full_like(np.asarray(vgs, dtype=float), 1e-15)
+
+    def junction(self, bias):
+        return np.full_like(np.asarray(bias, dtype=float), 0.5e-15)
+
+    def overlap(self, bias):
+        return np.full_like(np.asarray(bias, dtype=float), 0.25e-15)
+
+
+def test_zero_retention_against_the_closed_form():
+    device, slope, leakage, loss = ExponentialDevice(0.044), 0.044, 5e-12, 0.2
+    capacitance = 1e-15 + 2 * 0.25e-15 + 0.5e-15 + 0.25e-15 + 0.4e-15
+    expected = capacitance * slope / leakage * (math.exp(loss / slope) - 1)
+    found = hand.zero_retention(device, device, 1.8, 0.4e-15, leakage, loss, points=2000)
+    assert found == pytest.approx(expected, rel=1e-3)
+
+
+def test_zero_retention_grows_with_the_loss_and_is_zero_without_one():
+    device = ExponentialDevice(0.044)
+    assert hand.zero_retention(device, device, 1.8, 0.0, 5e-12, 0.0) == 0.0
+    shorter, longer = (hand.zero_retention(device, device, 1.8, 0.0, 5e-12, loss) for loss in (0.1, 0.11))
+    assert 0 < shorter < longer

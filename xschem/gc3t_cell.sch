@@ -24,7 +24,7 @@ C {devices/iopin.sym} 40 -320 0 0 {name=p4 lab=RBL}
 C {devices/iopin.sym} 40 -290 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -200 0 0 {name=MW
 W=0.84
-L=0.23
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -37,8 +37,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 520 -100 0 0 {name=MS
-W=0.42
-L=0.29
+W=0.84
+L=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,7 +51,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 520 -200 0 0 {name=MR
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
