@@ -4,16 +4,20 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set undo_type memory'
+# benches keep the kit's diffusion areas on every device, which the LVS format drops
+XSCHEM_BENCH := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 CELLS := gc3t_cell gc3t_tile
 SIZE_ARGUMENTS := --spec specs/gc3t.yaml --corners tt,ss,ff,sf,fs --temps -40,85
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
+BENCHES := retention
+DECKS := $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all kit netlists layout signoff test lock venv clean tables size
+.PHONY: all kit netlists layout benches signoff test lock venv clean tables size
 .DELETE_ON_ERROR:
 
-all: netlists layout
+all: netlists layout benches
 
 # a wrong or missing PDK_ROOT stops here with a plain message
 kit:
@@ -33,6 +37,18 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) | k
 build/netlist/gc3t_tile.spice: xschem/gc3t_cell.sch
 
 layout: $(LAYOUTS)
+
+benches: $(DECKS)
+
+# typed out by the package from the sizes file and committed
+benches/retention.sch: rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml
+	$(PYTHON) -m rajcellsizer.retention schematic $@
+
+build/benches/%.spice: benches/%.sch xschem/xschemrc xschem/gc3t_cell.sch $(wildcard xschem/*.sym) | kit
+	@mkdir -p $(XSCHEM_HOME) build/benches
+	rm -f $@
+	$(XSCHEM_BENCH) -o build/benches -N $*.spice $<
+	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing"; exit 1; fi
 
 # magic's own chatter goes to a log; the generator's errors reach stderr
 build/layout/gc3t_cell.gds: layout/gc3t_cell.tcl layout/rules.tcl specs/gc3t_sizes.yaml | kit

@@ -1,0 +1,73 @@
+# test case: an isolation switch given by its width alone
+# Sizing specification of gc3t_array for rajcellsizer size. The limits are
+# read from the locked specification table through the rows named here; the
+# targets and assumptions below are the design's own.
+
+kit: sky130A
+limits: ../../signoff/gc3t_array.limits.toml
+
+rows:
+  retention: retention_85c
+  write_time: write_time
+  swing: read_swing
+  access: read_access
+  offset: offset_sigma
+  area: cell_area
+
+# the generator that draws the cell, for its area
+layout: ../../layout/gc3t_cell.tcl
+
+# every supply of the block's range is crossed with each corner and temperature
+supplies: [1.62, 1.8, 1.98]
+
+targets:
+  # hand retention at every hot condition, as a multiple of the limit
+  retention_margin: 3
+  # hand write time at every condition, as a fraction of the limit; the rest
+  # is left to the row driver and to mismatch of the write device
+  write_fraction: 0.5
+  offset_sigma_mv: 6
+
+assumptions:
+  rows: 8
+  write_pulse_ns: 3
+  # the write row's final level is the one reached at the end of a 20 ns pulse
+  settle_pulse_ns: 20
+  # The timing bitline samples when a fresh 1 has dropped by the timing drop.
+  # t_RS is the latest such edge at the read access corners, which leaves the
+  # rest of the read access to the row driver, the latch and the output. Where
+  # the timing bitline has not fired within the maximum delay, the latch fires.
+  timing_drop_mv: 300
+  sampling_time_ns: 3
+  maximum_delay_ns: 20
+  # f, the reference drop as a fraction of a fresh 1's drop
+  reference_position: 0.5
+  # wiring on SN and on RBL for each row, from signoff's extraction of gc3t_cell
+  # drawn at the sizes of specs/gc3t_sizes.yaml (the total capacitance of the
+  # extracted net less the device terminals); a new drawing is extracted again
+  # and the figures carried back here until the sizes repeat
+  sn_wiring_ff: 0.38
+  rbl_wiring_ff: 0.51
+  # amplifier input behind its isolation switch, the switch and the precharge
+  # drain, until gc3t_sa is drawn
+  rbl_load_ff: 12
+  # The retention bench stands in for gc3t_sa on every read bitline with a
+  # capacitor on each amplifier input, a pfet_01v8 isolation switch and a
+  # pfet_01v8 precharge device (W and L in um), which together make up
+  # rbl_load_ff.
+  amplifier_input_ff: 10
+  isolation_switch_um: [1]
+  precharge_um: [1, 0.15]
+  latch_gain: 4
+
+choices:
+  cell_device: nfet_01v8
+  cell_widths_um: [0.42, 0.63, 0.84, 1.0]
+  # a longer write device grows the cell past its read strip
+  mw_max_length_um: 0.3
+  # the read device stays at the shortest length, for the largest read current
+  mr_length_um: 0.15
+  amplifier_device: nfet_01v8
+  latch_p_device: pfet_01v8
+  latch_min_width_um: 1.0
+  latch_min_length_um: 0.5
