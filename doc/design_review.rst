@@ -1,7 +1,7 @@
 Design review
 =============
 
-The gc3t_array architecture went through two design reviews. The first, recorded in Design review of the gc3t_array plan (R1 to R9), was made before design work by reviewers who had no part in the architecture. The second raised six more cases (S1 to S6) by reading the architecture and the specification, with no simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A key such as ``gc3t_array:spec:read_swing`` is a row of the pending list and stays listed until the covering test exists and passes. Figures quoted from the review probes were simulated on one cell, and figures from extraction come from signoff's extraction of gc3t_cell and gc3t_tile. The other figures are the reviews' own and were not simulated here.
+The gc3t_array architecture went through three design reviews. The first, recorded in Design review of the gc3t_array plan (R1 to R9), was made before design work by reviewers who had no part in the architecture. The second raised six more cases (S1 to S6) by reading the architecture and the specification, with no simulation. The third, recorded in Review of the changed read sequence and reference (R10 to R14), read the read sequence and reference that the second review changed. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A key such as ``gc3t_array:spec:read_swing`` is a row of the pending list and stays listed until the covering test exists and passes. Figures quoted from the review probes were simulated on one cell, and figures from extraction come from signoff's extraction of gc3t_cell and gc3t_tile. The other figures are the reviews' own and were not simulated here.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - The nfet_01v8 off current is not monotonic in L, so the short_write_length patch may raise the leakage too little for retention to fail. From the first MW length of 0.5 um the factor at sf_hot was only 1.2.
      - high
      - size sweeps L in 0.01 um steps and judges each length by the worst leakage within 0.02 um. The sizing report gives the fault's leakage factor against the measured retention margin. If the margin is larger, the fault stays as a listed miss, because the design is not weakened to catch it.
-     - ``rajcellsizer:fault:short_write_length``; the window in tests/test_size.py (a spike on either side, one just past it). Review probes (Case 1) measured 1.65 pA for MW at L 0.18 um, sf and 85 C. The sizing report of ``make size`` chose L 0.23 um at W 0.84 um and puts the fault's factor at 0.98 to 9.6 over the hot conditions, below the nominal margin at every one.
+     - ``gc3t_array:faults:short_write_length``, a listed miss; the window in tests/test_size.py (a spike on either side, one just past it). Review probes (Case 1) measured 1.65 pA for MW at L 0.18 um, sf and 85 C. The sizing report now draws MW at L 0.30 um for the least threshold mismatch and puts the fault's factor at 0.68 to 6.78 over the hot conditions. On a patched copy the retention bench gave 100.0 us at ff_hot and 36.3 us for the worst cell of 30 mismatch samples, so no retention row fails.
    * - R4
      - With the reference at the midpoint, the swing is half the difference of the two bitline drops. Sizing on I_read t_RS / C_RBL overstates the swing by a factor of two.
      - medium
@@ -103,6 +103,62 @@ Second review
      - high
      - sf_hot_low and fs_hot_low (sf and fs at 1.62 V and 85 C) are corners of the locked specification, so every row without its own corner list runs there too, and the locked row ``retention_85c_low_supply`` holds retention at both. rajcellsizer size crosses every process corner with 1.62 V, 1.80 V and 1.98 V at -40 C and 85 C.
      - ``gc3t_array:spec:retention_85c_low_supply``, ``gc3t_array:spec:read_swing`` and ``gc3t_array:spec:pattern_errors``. Figures from Review probes (Case 6).
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - R10
+     - Eight corners, three 30-sample rows and the first one-run budgets make about 5,600 core-seconds of benches, about 47 minutes on two cores, so CI would take about 77 minutes against 60.
+     - high
+     - One-run budgets of 25 s (retention), 15 s (swing), 60 s (pattern) and 20 s (decision), measured on one core before a bench lands. A bench over its budget is made cheaper, never its row weaker, and the sample counts stay at 30.
+     - The retention bench runs both patterns in one transient, 14.0 s for one ngspice run at sf_hot under ``taskset`` on one core. The CI budget report gives the spec step of ``.ci/run`` under ``taskset -c 0,1``.
+   * - R11
+     - At ss_cold MS is near threshold, so a written 1 about 28 mV low halves its read current and sits on a midpoint reference. The worst of 64 cells then reads below the reference, and the timing drop cannot help, because it scales both swings alike.
+     - high
+     - The reference count places RBL_REF between the weakest 1 and the strongest 0 over the mismatch samples. The timing drop is the largest that keeps MR in saturation and the amplifier inputs in range. MS and MR are compared on nfet_01v8 and nfet_01v8_lvt at ss_cold, and the swing equation takes the reference position f.
+     - The reference count, timing drop and device comparison sections of the sizing report, with their tests in tests/test_size.py. With one reference unit (f = 0.18) and a 500 mV drop, the weakest-sample swing at ss_cold is 65.6 mV by hand with nfet_01v8 and 160 mV with nfet_01v8_lvt, so nfet_01v8 is kept; at fs -40 C 1.62 V, outside the specification's corners, it is 36.6 mV and stays unmet in the report. ``gc3t_array:spec:read_swing_mismatch`` stays pending until the swing bench exists.
+   * - R12
+     - The leakiest of 64 write devices at sf_hot leaks about 31 pA, and 30 samples reach about 3.3 sigma, so a 1 read against a midpoint reference lasts about 2.4 us. A WBL_REF held high for a whole hold is also not a state that the ports can force.
+     - high
+     - MW is sized on the worst cell over the samples, and C_SN, the reference position and the timing drop are sized together. The opposite reference pattern is a write of 0 to another row held through the hold, which the ports can apply and which bounds back-to-back writes.
+     - The retention bench on the extracted cells (``retention_85c_mismatch``, 30 samples at sf_hot, every device with its own mismatch, worst cell of each sample) gave 131.7 us at the worst sample. The held-write pattern is the bench's second phase. The sizing report's worst-cell hand retention is 42.4 us at sf 85 C 1.62 V.
+   * - R13
+     - A row whose timing cells hold no 1 (after power-up, or never written) discharges RBL_TIM only by leakage, so a latch gated by the detector never fires. A WBL_REF that falls 20 ps to 50 ps before WWL drains the reference and timing 1s of the row being written.
+     - high
+     - The latch fires at a maximum delay after SAE when the detector has not, every row is written after power-up before it is read, and WBL_REF and the timing write line rise before WWL and fall only after the far end of WWL is below 0.3 V.
+     - The retention bench raises WBL_REF and WBL_TIM 0.5 ns before WWL and drops them 1 ns after it, which tests/test_retention.py holds, and counts a read whose detector has not fired within the maximum delay as lost, never as a pass. The write bench that reports the reference and timing storage nodes is pending (``gc3t_array:spec:write_time``).
+   * - R14
+     - Opening the switches on SAE in one place and on the detector in another, with the latch fired from the switch edge, puts about 0.8 fC of kickback into every input. Eight of them on RBL_REF leave the reference about 15 mV low, taken straight off a 60 mV swing.
+     - high
+     - One sequence: the detector opens the switches, and after a fixed delay sized at ss_cold the latch clock follows, gated by SAE. gc3t_sa has separate isolation and clock inputs, and sa_offset drives them in that order.
+     - ``rajcellsizer:cell:gc3t_sa`` and ``gc3t_array:spec:offset_total``. The retention bench takes the swing at the latch inputs once its detector has opened the switches, with no latch (``rajcellsizer:standin:timing_detector``).
+
+Found in the retention bench
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - B1
+     - At the fast hot corners the timing bitline falls by the timing drop in about 0.17 ns, so the isolation switch must pass the whole drop to the amplifier input in a small part of that time. With a pfet_01v8 W 1 L 0.15 switch on a 10 fF input, the inputs lag their lines, the reference inputs (eight switches on one line) lag least, and the reference sits close to the 1. With the cell sized before this bench (MW 0.84 / 0.23, MS and MR 0.42 wide), three reference units and a 300 mV timing drop, the least swing of a fresh 1 at sf_hot was 99 mV with a W 1 switch, 157 mV with W 2 and 228 mV with W 4 (W 0.42 gave 15.8 mV), and the nominal retention 30.6 us, 62.3 us and 72.8 us. Over the 30 mismatch samples the W 1 switch left the worst cell below 60 mV at its first read, and the W 4 switch gave 22.3 us at the worst sample.
+     - high
+     - The bench stands in for the switches of gc3t_sa with pfet_01v8 W 4 L 0.15. The switches of gc3t_sa must keep their RC on the amplifier input well below the sampling edge at ff_hot and sf_hot, and the swing bench must judge them on the extracted array.
+     - ``rajcellsizer:standin:isolation_switches`` and ``rajcellsizer:cell:gc3t_sa``. Runs of ``signoff sim signoff/gc3t_array.toml retention --corner sf_hot`` with each switch size.
 
 Found in layout
 ---------------

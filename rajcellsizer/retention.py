@@ -28,6 +28,8 @@ RECOVERY = 3.9 * NANO
 READS_PER_DECADE = 3
 FIRST_HOLD = 10 ** (1 / READS_PER_DECADE) * MICRO
 WINDOW_END = 2 * MILLI
+# Between reads the bench only leaks, so the step may grow to 10 us; every
+# corner of the stimulus is a breakpoint, and each edge is taken in fine steps.
 LONGEST_STEP = "10u"
 
 DEFAULT_SPEC = Path("specs/gc3t.yaml")

@@ -999,6 +999,9 @@ def sized_figures(spec_path, sizes_path, condition, tables_root="build/tables"):
     access = spec["access_corners"][0]
     processes = sorted({condition.process, access.process})
     temperatures = sorted({condition.temperature, access.temperature})
+    device = spec["choices"]["cell_device"]
+    tables.build(kits.load(spec["kit"]), processes, temperatures, root=tables_root, devices=[device], pairs=[],
+                 cells=[device])
     sizer = Sizer(spec, tables_root, processes, temperatures)
     if condition not in sizer.hot:
         raise SizeError(f"{condition.name} is not a hot condition of the sizing")

@@ -2,7 +2,7 @@
 
 rajcellsizer sizes gain-cell eDRAM on the SKY130 1.8 V devices. It is proved on one block, gc3t_array: an 8x8 array of three-transistor NMOS gain cells with separate write and read ports, a reference column and clocked sense amplifiers, for microcontrollers that need dense scratch memory without foundry bit cells. Cells are drawn from xschem schematics and Magic Tcl, and every layout and netlist is built from source.
 
-`rajcellsizer size` chooses the sizes of the cell and of the sense amplifier from device tables that `rajcellsizer tables` sweeps from the kit's models, and writes them to `specs/gc3t_sizes.yaml`. The first cell, gc3t_cell, is drawn from that file and is clean in DRC, LVS and extraction. Everything not yet built or not yet met is listed, with its reason, in `signoff/pending`.
+`rajcellsizer size` chooses the sizes of the cell and of the sense amplifier from device tables that `rajcellsizer tables` sweeps from the kit's models, and writes them to `specs/gc3t_sizes.yaml`. The first cell, gc3t_cell, is drawn from that file and is clean in DRC, LVS and extraction. The retention bench holds a block's worth of extracted cells with the reference and timing unit cells of every row, and signoff runs it for every retention row of the specification. Everything not yet built or not yet met is listed, with its reason, in `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ On a fresh machine two commands do all the set-up, from the repository root:
 | `make signoff` | builds every layout and netlist from source and runs `signoff run signoff/gc3t_array.toml` |
 | `make test` | installs the package with its test extras into `build/venv` and runs the tests |
 
-Both need `PDK_ROOT` to name the folder that holds sky130A, and these tools on the PATH: Magic, Netgen, KLayout, xschem, ngspice and `signoff`. `make` stops with a plain message when the kit is not where `PDK_ROOT` says. CI runs `.ci/run`, which installs what it uses, sweeps the tables and runs `make size` on a clean tree and fails if the committed sizes file differs from what it writes, builds every layout and netlist, runs `make test` and then `signoff run` whole, and prints the pending list.
+Both need `PDK_ROOT` to name the folder that holds sky130A, and these tools on the PATH: Magic, Netgen, KLayout, xschem, ngspice and `signoff`. `make` stops with a plain message when the kit is not where `PDK_ROOT` says. CI runs `.ci/run`, which installs what it uses, sweeps the tables and runs `make size` on a clean tree and fails if the committed sizes file or bench schematic differs from what its generator writes, builds every layout and netlist, runs `make test` and then `signoff run` whole, and prints the pending list.
 
 ## Sign-off
 
@@ -23,14 +23,14 @@ The project needs the machine's `signoff` command, which runs the kit's DRC deck
 
 | cell | contents | pitch (um) | signoff area figure |
 |---|---|---|---|
-| gc3t_cell | MW, MS and MR, a contacted p-tap, WWL and RWL on metal 1, WBL, RBL and two VSS shields on metal 2 | 2.620 x 1.495 (3.917 um2) | 4.816 um2 |
-| gc3t_tile | nine gc3t_cell mirrored about both axes as in the array, so that every edge and corner meets its mirror image | 7.860 x 4.485 | 37.88 um2 |
+| gc3t_cell | MW, MS and MR, a contacted p-tap, WWL and RWL on metal 1, WBL, RBL and two VSS shields on metal 2 | 3.040 x 1.580 (4.803 um2) | 5.819 um2 |
+| gc3t_tile | nine gc3t_cell mirrored about both axes as in the array, so that every edge and corner meets its mirror image | 9.120 x 4.740 | 46.21 um2 |
 
 | device | role | W / L (um) |
 |---|---|---|
-| MW | write, gate WWL, WBL to SN | 0.84 / 0.23 |
-| MS | storage and gain, gate SN, source VSS | 0.42 / 0.29 |
-| MR | read, gate RWL, drain RBL | 0.42 / 0.15 |
+| MW | write, gate WWL, WBL to SN | 0.84 / 0.30 |
+| MS | storage and gain, gate SN, source VSS | 0.84 / 0.60 |
+| MR | read, gate RWL, drain RBL | 0.84 / 0.15 |
 
 The sizes are those of `specs/gc3t_sizes.yaml`. The signoff area figure is the bounding box of the GDS, which includes the implants that Magic grows 0.125 um past the diffusion shared at the cell edges. In the array those implants overlap their mirror images, so the cell occupies its pitch. The pitches are those the generators print in `make all`, and the area figures come from `signoff run signoff/gc3t_array.toml` on the same build, in the CI run that the CI budget document describes.
 
@@ -40,12 +40,65 @@ The cell is mirrored about both axes in the array. Shapes of a net that the mirr
 
 ## Faults
 
-Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project before it rebuilds the layout with `make layout`. Each must turn a passing check into a failing one.
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project before it rebuilds what the patch touches (`make layout`, or `make all` for a change of the sizes file). Each must turn a passing check into a failing one.
 
 | fault | patch changes | must fail |
 |---|---|---|
 | sn_rbl_short | a local interconnect strap joins SN to RBL in gc3t_cell, so every cell of the array carries it | lvs |
 | spacing_cut | the WWL strap on metal 1 is drawn 0.10 um from the bitline pads | drc |
+| short_write_length | MW at L 0.15 um in the sizes file and the schematic, which the layout follows | spec:retention_85c, a listed miss |
+
+short_write_length does not fail. The table gives the leakage factor of MW at L 0.15 um over the drawn L 0.30 um for a stored 1, from the sizing report at each corner's supply, beside the retention that the bench measured on the drawn cells and on a copy with the patch applied (`signoff sim signoff/gc3t_array.toml retention` in each):
+
+| corner | leakage factor, stored 1 | drawn (us) | margin over the 10 us limit | with the fault (us) |
+|---|---|---|---|---|
+| ss_hot | 0.68 | 464.2 | 46 | 1000.1 |
+| ff_hot | 4.48 | 366.5 | 37 | 100.0 |
+| sf_hot | 2.18 | 298.1 | 30 | 166.6 |
+| fs_hot | 0.99 | 1000.1 | 100 | 1373.8 |
+| sf_hot_low | 1.98 | 212.5 | 21 | 128.2 |
+| fs_hot_low | 0.93 | 795.5 | 80 | 1000.1 |
+| sf_hot, worst of 30 samples | 2.18 nominal | 131.7 | 13 | 36.3 |
+
+The margin exceeds the factor at every corner, so every retention row still holds under the fault. It stays in `signoff/pending` with these figures, because the design is not weakened to catch it.
+
+## Benches
+
+The retention bench `benches/retention.sch` is typed out by `python3 -m rajcellsizer.retention schematic` from the sizes file and the stand-ins of `specs/gc3t.yaml`, committed, and netlisted by `make benches` into `build/benches/retention.spice`, which signoff runs on the extracted gc3t_cell. It holds a block's worth of cells: 64 data cells on WBL0 to WBL7 and RBL0 to RBL7, the reference unit cells of each row on WBL_REF and RBL_REF, and one timing unit cell a row on WBL_TIM and RBL_TIM, every one a gc3t_cell with its own MW on the row's WWL. The rest of the block is stood in for until gc3t_sa, gc3t_ref and gc3t_array exist, and each stand-in is a row of `signoff/pending`.
+
+| stand-in | in the bench | for |
+|---|---|---|
+| Cin_* | 10 fF on each amplifier input | the input pair of gc3t_sa |
+| Miso_* | pfet_01v8 W 4 L 0.15 between each bitline and its amplifier input, eight on RBL_REF | the isolation switches |
+| Mpre_* | pfet_01v8 W 1 L 0.15 on every read bitline, gate PRE_N | the precharge devices |
+| Bdet, Rdet, Cdet | opens the switches when RBL_TIM has fallen by the timing drop, through 50 ps of RC | the timing detector |
+| V* | ideal sources with 0.1 ns edges | the row and write drivers |
+
+Each row is written with a 3 ns WWL pulse, with WBL_REF and WBL_TIM raised 0.5 ns before WWL and dropped 1 ns after it. The bench then holds and reads every row at 2.15 us to 2 ms after its write, three reads a decade, each read with RWL and PRE_N raised together and a window of 20 ns, the latch's maximum delay. It runs two patterns in one transient:
+
+| pattern | data | during the hold | rows read |
+|---|---|---|---|
+| leakage | 1 in even columns, 0 in odd | every WBL opposite to its data, WBL_REF and WBL_TIM low | all eight |
+| held write | 1 in columns 0 to 6, 0 in column 7 | every WBL opposite to its data, row 7 written throughout (a 0 into every column storing 1), WBL_REF and WBL_TIM high | 0 to 6 |
+
+The swing of a cell is taken at its amplifier inputs at the end of the window, V(IN_REF) - V(IN) for a stored 1 and the opposite for a 0. A read whose detector has not fired within the window is lost and ends the cell at the read before it. The post step (`python3 -m rajcellsizer.retention measure`) interpolates each cell's crossing of 60 mV in log time and prints retention_us, the least over every cell and pattern, and the least of each pattern and stored value (retention_one_leakage_us, retention_one_held_us, retention_zero_leakage_us, retention_zero_held_us). A cell that never crosses reports its last read, about 2 ms, logged as a lower bound. One ngspice run of the deck that signoff wrote at sf_hot took 14.0 s under `taskset` on one core, against the 25 s budget.
+
+Signoff runs the bench at the four hot corners (retention_85c), at sf_hot_low and fs_hot_low (retention_85c_low_supply), over 30 mismatch samples at sf_hot with every device of the bench drawn (retention_85c_mismatch) and at tt (retention_25c, stretch). The figures below come from `signoff sim signoff/gc3t_array.toml retention` on the sizes of this README, and the signoff run in the CI run of commit 38cf130 (the CI budget document) gave the same for every row:
+
+| row | corner | retention_us | worst cell |
+|---|---|---|---|
+| retention_85c | ss_hot | 464.2 | a stored 1 and 0 under the leakage pattern, ended by a lost read |
+| retention_85c | ff_hot | 366.5 | a stored 1, held write |
+| retention_85c | sf_hot | 298.1 | a stored 1, held write |
+| retention_85c | fs_hot | 1000.1 | ended by a lost read |
+| retention_85c_low_supply | sf_hot_low | 212.5 | a stored 1, held write |
+| retention_85c_low_supply | fs_hot_low | 795.5 | a stored 1, held write |
+| retention_85c_mismatch | sf_hot, 30 samples | 131.7 at the worst sample (sample 8), 202.4 at the best | a stored 1, held write |
+| retention_25c (stretch) | tt | 2000.1, a lower bound | no cell crossed |
+
+Under the leakage pattern the reference and timing cells decay with the data, so the swing holds until the timing cell no longer pulls RBL_TIM down by 500 mV within the window, and the read is lost. Under the held-write pattern the reference and timing cells keep their charge while a stored 1 decays, which is the binding case at every hot corner but ss_hot and fs_hot. The configuration sets gmin and abstol to 1e-15. The same deck at sf_hot with ngspice's default gmin of 1e-12 S (abstol kept) gave 215.5 us in place of 298.1 us: the added conductance drains the timing cells, so the leakage pattern loses its reads earlier, and the held-write 1 lasts 250.3 us in place of 298.1 us.
+
+The proof against the hand figures runs the bench at sf_hot (`tests/test_bench_proofs.py`). The retention of a stored 1 under the held-write pattern, 298.1 us, lies between 1.0 and 1.9 times the hand figure of the sizing report, 195.1 us, which takes the worst leakage within 0.02 um of the MW length. A stored 0 fails neither in the bench nor by hand, whose figure is 18 s. The rise of that 0 over 1990 us, 95.7 mV in the bench against 216.6 mV by hand, misses the factor of 2, because the hand figure leaves out the body effect of MW, whose source is the storage node; that case stays in as a listed miss, and the hand rise is held as an upper bound.
 
 ## Commands
 
@@ -59,48 +112,56 @@ The commands `pss` and `offset` are not built yet and stand in `signoff/pending`
 
 ### Tables
 
-Each device is swept at every corner (tt, ss, ff, sf, fs) and temperature (-40 C, 25 C, 85 C) through the kit's combined model library: drain current, gm, gds and cgg against VGS (0 to 1.98 V in 30 mV steps) and VDS (0 to 1.98 V in 90 mV steps); the off current, drain junction and overlap capacitance at VGS 0 against VDS in 20 mV steps, with gmin 1e-15; and, for NMOS, the follower current with gate and drain at 1.62, 1.80 and 1.98 V against the source. W runs over 0.42, 0.63, 0.84, 1, 2 and 4 um; L in 0.01 um steps from 0.15 um to 0.30 um, because the off current is not monotonic in L, and then 0.35 to 1 um. The pair mismatch is the gate-voltage difference sigma of 64 diode-connected pairs of each of eight sizes at 1 uA/um, with seeds 31, 37 and 41. One ngspice run sweeps one device at one corner over the temperatures, in its own folder with one thread, and the runs are spread over the cores with a progress bar. A table's header holds the kit's model library path, the device, corner, temperature, the ngspice version and a signature of the grid; a table is swept again only when one of them changes. A cold `rajcellsizer tables --jobs 6` made 18 runs in 84.8 s on a machine that showed 8 cores; the `make size` above then took 15.0 s, drawing its candidates in Magic afresh.
+Each device is swept at every corner (tt, ss, ff, sf, fs) and temperature (-40 C, 25 C, 85 C) through the kit's combined model library: drain current, gm, gds and cgg against VGS (0 to 1.98 V in 30 mV steps) and VDS (0 to 1.98 V in 90 mV steps); the off current, drain junction and overlap capacitance at VGS 0 against VDS in 20 mV steps, with gmin 1e-15; and, for NMOS, the follower current with gate and drain at 1.62, 1.80 and 1.98 V against the source. W runs over 0.42, 0.63, 0.84, 1, 2 and 4 um; L in 0.01 um steps from 0.15 um to 0.30 um, because the off current is not monotonic in L, and then 0.35 to 1 um. The pair mismatch is the gate-voltage difference sigma of 64 diode-connected pairs of each of eight sizes at 1 uA/um, with seeds 31, 37 and 41. The threshold sigma of a single cell device is the spread of the threshold shift (delvto) that the kit's tt_mm section gives 64 instances of each cell width (0.42 to 1 um) at every length, for nfet_01v8 and nfet_01v8_lvt, in three runs of 32 sizes each. One ngspice run sweeps one device at one corner over the temperatures, in its own folder with one thread, and the runs are spread over the cores with a progress bar. A table's header holds the kit's model library path, the device, corner, temperature, the ngspice version and a signature of the grid; a table is swept again only when one of them changes. The cold sizing run below swept the 20 table runs it needs and sized in 173.5 s on two cores.
 
 ### Sizing
 
-`specs/gc3t.yaml` names the kit, the rows of the locked specification whose limits it reads (retention_85c, write_time, read_swing, read_access, offset_sigma, cell_area), the supplies crossed with every corner and temperature, the design targets (hand retention three times its limit, hand write time half its limit, offset sigma 6 mV) and the design assumptions (3 ns write pulse, 300 mV timing drop, t_RS 3 ns at the read access corner, a 20 ns latest sampling edge, f = 1/2, the wiring that signoff extracted from gc3t_cell and a 12 fF stand-in for the amplifier and precharge on each bitline). For every choice the report gives the equation, the table values used, the result and the condition that set it:
+`specs/gc3t.yaml` names the kit, the rows of the locked specification whose limits it reads (retention_85c, write_time, read_swing, read_access, offset_sigma, cell_area, and the mismatch rows retention_85c_mismatch and read_swing_mismatch, whose 30 samples of 64 cells put the worst cell 3.28 sigma of each device's threshold from nominal), the supplies crossed with every corner and temperature, the design targets (hand retention three times its limit on nominal devices and one and a half times on the worst cell, hand write time half its limit, offset sigma 6 mV) and the design assumptions (an 8 x 8 array, 3 ns write pulse, t_RS 3 ns at the read access corner, a 20 ns latest sampling edge, a 0.8 V least input of the amplifier, the wiring that signoff extracted from gc3t_cell and a 12 fF stand-in for the amplifier and precharge on each bitline). For every choice the report gives the equation, the table values used, the result and the condition that set it:
 
-- MW length: the least off current judged as the worst within 0.02 um of each length, at VGS 0 and VDS at the supply over every hot condition, up to 0.30 um.
+- MW length: the least off current of the worst cell, the worst within 0.02 um of each length raised by the cell's own threshold shift, at VGS 0 and VDS at the supply over every hot condition, up to 0.30 um; the longest length, of least threshold mismatch, is tried as well when a target is missed.
 - MW width: the narrowest whose write time, the integral of C_SN / I over the storage node's own voltage, stays within its target everywhere.
-- MS and MR: the least MS gate area whose swing min((1 - f) I_1, f I_1 - I_0) t_S / C_RBL holds everywhere, whose retention C_SN dV / I_off holds at every hot condition for each stored value with its own C_SN, whose self-timed sampling edge t_S = min(D_T C_RBL / I_1, 20 ns) comes within t_RS at ss_hot, and whose cell, drawn by the generator in Magic, fits the area limit.
+- Timing drop D_T: the largest drop of the timing bitline, in 50 mV steps, that keeps MR of a fresh 1 saturated and the bitline above the amplifier's least input at every condition.
+- Reference unit count N: the count whose position f = N C_RBL / C_RBL_REF gives the greatest margin, with C_RBL_REF the N unit cells of every row and the eight amplifier loads.
+- MS and MR: the least MS gate area whose swing of the weakest sample, min(I_w1 - f I_1, f I_1 - I_s0) t_S / C_RBL, holds everywhere, whose retention C_SN dV / I_off holds at every hot condition on nominal devices and on the worst cell, for each stored value with its own C_SN, whose self-timed sampling edge t_S = min(D_T C_RBL / I_1, 20 ns) comes within t_RS at ss_hot, and whose cell, drawn by the generator in Magic, fits the area limit. The report compares MS and MR in nfet_01v8 with nfet_01v8_lvt at ss_cold.
 - Sense amplifier: the least gate area with sigma_in^2 + (sigma_latch_n^2 + sigma_latch_p^2) / G^2 within 6 mV, latch devices at least W 1 L 0.5.
 
-`rajcellsizer size` with these arguments, on the sources of commit ee5cbb2 with the tables swept above, printed:
+`rajcellsizer size` with these arguments, in the CI run of commit 38cf130 that the CI budget document describes, swept its 20 table runs from nothing on two cores and printed:
 
 ```
-mw = W 0.84 L 0.23
-ms = W 0.42 L 0.29
-mr = W 0.42 L 0.15
+mw = W 0.84 L 0.3
+ms = W 0.84 L 0.6
+mr = W 0.84 L 0.15
 sa_input = W 4 L 0.5
 sa_latch_n = W 1 L 0.5
 sa_latch_p = W 1 L 0.5
+reference_units = 1
+reference_position = 0.181
+timing_drop_mv = 500
 report = build/size/gc3t_sizing.md
 sizes = specs/gc3t_sizes.yaml
-seconds = 15.0
+unmet: swing of the weakest 1 at fs -40 C 1.62 V is 0.61 of its target
+unmet: write time of a 1 at fs 85 C 1.62 V is 1.77 ns
+seconds = 173.5
 ```
 
-A second run wrote the same sizes file and report, in 16.7 s. The CI run of that commit that the CI budget document describes printed the same sizes after sweeping its 12 table runs from nothing on two cores, 114.5 s in all. Figures of the first run's report:
+The sizes file it wrote equals the committed one. With the tables in place the same command takes about 35 to 60 s. Figures of that report:
 
 | figure | value | where |
 |---|---|---|
-| judged MW leakage at L 0.23, W 0.84 | 7.02 pA | sf 85 C 1.98 V, from L 0.21 |
-| worst write time | 1.395 ns, against a target of 1.50 ns | a 1 at fs 85 C 1.62 V |
-| write time with MW W 0.42 L 0.18 | 1.530 ns, just over the target, so the width went on to 0.84 um (W 0.63 needs L 0.30 for leakage and gave 1.766 ns) | a 1 at fs 85 C 1.62 V |
-| shortest hand retention | 30.3 us, against a target of 30 us; MS L 0.28 fell short on swing, so L 0.29 is the shortest that holds both | sf 85 C 1.62 V, a stored 1 |
-| swing of a fresh 1 | 150 mV at every condition where the timing bitline fires | f = 1/2, 300 mV timing drop |
-| weakest swing | 61.8 mV, against 60 mV: the timing bitline does not fire and the edge comes at the 20 ns latest edge | fs -40 C 1.62 V |
-| sampling edge at ss_hot | 1.10 ns, against t_RS 3 ns | ss 85 C 1.62 V |
-| short_write_length leakage factor | 0.98 to 9.6 (stored 1 and 0) | ss 85 C 1.62 V to ff 85 C 1.98 V |
-| retention with MW at L 0.15, by hand | 9.5 us at the least, below the 10 us limit, but not at a corner of row retention_85c (ff_hot is at 1.98 V, where it is 14.6 us) | ff 85 C 1.62 V |
+| worst-cell threshold shift, z = 3.28 of 1920 draws | 36.4 mV for MW, 26.7 mV for MS, 85.3 mV for MR | tt_mm sigma at the cell's sizes |
+| judged MW leakage at L 0.30, W 0.84, worst cell | 21 pA (9.21 pA nominal) | sf 85 C 1.98 V |
+| worst write time | 1.77 ns, over the 1.5 ns target and within the 3 ns limit | a 1 at fs 85 C 1.62 V |
+| timing drop D_T | 500 mV, the largest with MR saturated | set at sf 85 C 1.62 V |
+| reference units N and position f | 1 unit, f = 0.181 (0.177 to 0.188 over the conditions) | N = 2 fails the weakest 1 |
+| weakest-sample swing | 36.6 mV against 60 mV, unmet; 65.6 mV at ss -40 C 1.62 V, the corner of row read_swing_mismatch | a stored 1 at fs -40 C 1.62 V |
+| nfet_01v8_lvt for MS and MR | 160 mV of weakest-sample swing at ss -40 C 1.62 V, not needed there | ss -40 C 1.62 V |
+| sampling edge at ss_hot | 1.08 ns, against t_RS 3 ns | ss 85 C 1.62 V |
+| shortest hand retention | 144.6 us nominal and 42.4 us for the worst cell, against targets of 30 us and 15 us | sf 85 C 1.62 V, a stored 1 |
+| short_write_length leakage factor | 0.68 to 6.78 (stored 1 and 0), below the margin at every hot condition | ss 85 C 1.62 V to ff 85 C 1.98 V |
 | offset sigma | 5.22 mV (input pair 3.93 mV, latch pairs 9.66 and 9.71 mV over a gain of 4) | tt_mm, 25 C |
-| drawn cell area | 4.816 um2 (2.760 x 1.745 um bounding box), against 6 um2 | as drawn |
+| drawn cell area | 5.819 um2 (3.180 x 1.830 um bounding box), against 6 um2 | as drawn |
 
-The hand retention counts nominal devices only; sizing MW on the worst cell over mismatch samples waits for the retention bench. By hand the short_write_length fault takes retention below its limit only at ff 85 C 1.62 V, which no corner of row retention_85c holds, so it stays a listed miss in `signoff/pending` until the bench shows whether it fails over mismatch and at the low-supply corners.
+The two unmet targets are the design's own, not the specification's: fs -40 C 1.62 V is no corner of a row, and the write time target is half its limit. The report shows every attempt made on them (six MW sizes, every MS area, N from 1 to 7, D_T from 50 to 500 mV). A stored 0 is the source of MW, so its leakage falls as it rises and its hand retention runs to seconds; the retention bench agrees that no stored 0 fails within its window.
 
 The storage node capacitance counts the overlap of the MS gate to its drain and source (twice cgdo, 0.2 fF at W 0.42), which the model's cgg leaves out: the proof against a simulated charge of the storage node at 0 V (`tests/test_proofs.py`) found C_SN 22.9 % low without it.
 
@@ -112,7 +173,7 @@ The storage node capacitance counts the overlap of the MS gate to its drain and 
 | `specs/` | the sizing specification and the generated sizes file |
 | `xschem/` | cell schematics and symbols, the script that types out the tile's schematic, and the xschem rc file |
 | `layout/` | Magic Tcl generators and their rules |
-| `benches/probes/` | short ngspice probes of the cell for the design review, run outside CI by `benches/probes/run` |
+| `benches/` | the retention bench schematic, typed out by `rajcellsizer.retention`, and `benches/probes/`, short ngspice probes of the cell for the design review, run outside CI by `benches/probes/run` |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `doc/` | design review table, probe report and CI budget |
 | `tests/` | pytest tests, cases written here (`tests/cases/`), fixtures from elsewhere (`tests/fixtures/`) and fault patches (`tests/faults/`) |
