@@ -233,13 +233,15 @@ def parse_device(folder, device, temperature):
     return arrays
 
 
+def mismatch_header(kit, title, seed):
+    return [f"rajcellsizer tables: {title}", f".lib {kit.model_library} {kit.mismatch(MISMATCH_CORNER)}",
+            f".temp {MISMATCH_TEMPERATURE:g}", f".option gmin=1e-15 abstol=1e-15 seed={seed}"]
+
+
 def mismatch_deck(kit, device):
     model = kit.model(device)
     sign = polarity(device)
-    lines = [f"rajcellsizer tables: {device} threshold mismatch at {MISMATCH_CORNER}",
-             f".lib {kit.model_library} {kit.mismatch(MISMATCH_CORNER)}",
-             f".temp {MISMATCH_TEMPERATURE:g}",
-             f".option gmin=1e-15 abstol=1e-15 seed={MISMATCH_SEEDS[device]}"]
+    lines = mismatch_header(kit, f"{device} threshold mismatch at {MISMATCH_CORNER}", MISMATCH_SEEDS[device])
     names = []
     for size, (w, l) in enumerate(MISMATCH_SIZES):
         current = MISMATCH_CURRENT_DENSITY * w
@@ -278,10 +280,8 @@ def parse_mismatch(text, device, source):
 def cell_mismatch_deck(kit, device, part):
     model = kit.model(device)
     inner = instance(device)
-    lines = [f"rajcellsizer tables: {device} threshold shift of single devices at {MISMATCH_CORNER}, part {part + 1}",
-             f".lib {kit.model_library} {kit.mismatch(MISMATCH_CORNER)}",
-             f".temp {MISMATCH_TEMPERATURE:g}",
-             f".option gmin=1e-15 abstol=1e-15 seed={CELL_MISMATCH_SEEDS[device] + part}"]
+    lines = mismatch_header(kit, f"{device} threshold shift of single devices at {MISMATCH_CORNER}, part {part + 1}",
+                            CELL_MISMATCH_SEEDS[device] + part)
     saves = []
     for size, (w, l) in enumerate(cell_mismatch_parts()[part]):
         for copy in range(CELL_MISMATCH_COUNT):
