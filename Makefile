@@ -11,10 +11,10 @@ CELLS := gc3t_cell gc3t_tile
 SIZE_ARGUMENTS := --spec specs/gc3t.yaml --corners tt,ss,ff,sf,fs --temps -40,85
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
-BENCHES := retention
+BENCHES := retention retention_refresh
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all kit netlists layout benches signoff test lock venv clean tables size
+.PHONY: all kit netlists layout benches signoff test lock venv clean tables size pss
 .DELETE_ON_ERROR:
 
 all: netlists layout benches
@@ -44,6 +44,9 @@ benches: $(DECKS)
 benches/retention.sch: rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml
 	$(PYTHON) -m rajcellsizer.retention schematic $@
 
+benches/retention_refresh.sch: rajcellsizer/refresh.py rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml
+	$(PYTHON) -m rajcellsizer.refresh schematic $@
+
 build/benches/%.spice: benches/%.sch xschem/xschemrc xschem/gc3t_cell.sch $(wildcard xschem/*.sym) | kit
 	@mkdir -p $(XSCHEM_HOME) build/benches
 	rm -f $@
@@ -68,6 +71,10 @@ tables: venv
 # writes build/size/gc3t_sizing.md and specs/gc3t_sizes.yaml, which the cell is drawn from
 size: venv
 	$(VENV)/bin/rajcellsizer size $(SIZE_ARGUMENTS)
+
+# periodic steady state of the refresh bench at sf_hot, report under build/pss
+pss: venv
+	$(VENV)/bin/rajcellsizer pss benches/retention_refresh.sch --period 10u
 
 venv: $(VENV)/bin/rajcellsizer
 

@@ -2,7 +2,9 @@ import argparse
 import sys
 import time
 
-from rajcellsizer import __version__, area, kit, raw, size, spice, tables
+import numpy as np
+
+from rajcellsizer import __version__, area, kit, pss, raw, size, spice, tables
 
 
 def show_kit(arguments):
@@ -59,6 +61,26 @@ def make_sizes(arguments, argv):
     return 0
 
 
+def periodic_state(arguments):
+    result = pss.find(arguments.bench, pss.period_of(arguments.period), arguments.output)
+    solution = result.solution
+    print(f"bench = {arguments.bench}")
+    print(f"period_us = {result.period * 1e6:g}")
+    print(f"iterations = {solution.iterations}")
+    print(f"simulated_periods = {result.periods}")
+    print(f"residual_mv = {np.max(np.abs(solution.residual)) * 1e3:.4g}")
+    print(f"largest_multiplier = {np.max(np.abs(solution.multipliers)):.4f}")
+    print("multipliers = " + " ".join(pss.multiplier_text(value).replace(" ", "") for value in solution.multipliers))
+    for node, value in zip(result.states, solution.state):
+        print(f"state {node} = {value:.5f}")
+    for name, value in result.figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"seconds = {result.seconds:.1f}")
+    print(f"report = {result.files['report']}")
+    print(f"plot = {result.files['plot']}")
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="rajcellsizer", description="Sizing of gain-cell eDRAM on SKY130 1.8 V devices.")
     top.add_argument("--version", action="version", version=f"rajcellsizer {__version__}")
@@ -84,15 +106,21 @@ def parser():
     size_command.add_argument("--sizes", default=None, help="sizes file (default: SPEC_sizes.yaml beside the spec)")
     size_command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores)")
     size_command.set_defaults(run=make_sizes)
+
+    pss_command = commands.add_parser("pss", help="find a bench's periodic steady state by shooting-Newton")
+    pss_command.add_argument("bench", help="bench schematic, such as benches/retention_refresh.sch")
+    pss_command.add_argument("--period", required=True, help="period of the bench's pattern, such as 10u")
+    pss_command.add_argument("--output", default="build/pss", help="report folder (default build/pss)")
+    pss_command.set_defaults(run=periodic_state)
     return top
 
 
 def joined(argv):
-    """--temps -40,85 as --temps=-40,85, which argparse would take for an option."""
+    """--temps -40,85 as --temps=-40,85, and --period -2u as --period=-2u, which argparse would take for options."""
     out = []
     values = iter(argv)
     for argument in values:
-        if argument in ("--temps", "--corners"):
+        if argument in ("--temps", "--corners", "--period"):
             following = next(values, None)
             out.append(argument if following is None else f"{argument}={following}")
         else:
@@ -108,6 +136,6 @@ def main(argv=None):
             return make_sizes(arguments, argv)
         return arguments.run(arguments)
     except (kit.KitError, size.SizeError, tables.TableError, spice.SpiceError, raw.RawError,
-            area.AreaError) as error:
+            area.AreaError, pss.PssError) as error:
         print(f"rajcellsizer: {error}", file=sys.stderr)
         return 2

@@ -221,6 +221,7 @@ def schedule(bench):
 PINS = {
     "gc3t_cell.sym": {"WWL": (-80, -20), "RWL": (-80, 20), "WBL": (80, -20), "RBL": (80, 20), "VSS": (0, 60)},
     "sky130_fd_pr/pfet_01v8.sym": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
+    "sky130_fd_pr/nfet_01v8.sym": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "devices/vsource.sym": {"p": (0, -30), "m": (0, 30)},
     "devices/capa.sym": {"p": (0, -30), "m": (0, 30)},
     "devices/bsource.sym": {"p": (0, -30), "m": (0, 30)},

@@ -40,13 +40,14 @@ The cell is mirrored about both axes in the array. Shapes of a net that the mirr
 
 ## Faults
 
-Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project before it rebuilds what the patch touches (`make layout`, or `make all` for a change of the sizes file). Each must turn a passing check into a failing one.
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project before it rebuilds what the patch touches (`make layout`, or `make all` for a change of the sizes file). Each must turn a passing check or test into a failing one.
 
 | fault | patch changes | must fail |
 |---|---|---|
 | sn_rbl_short | a local interconnect strap joins SN to RBL in gc3t_cell, so every cell of the array carries it | lvs |
 | spacing_cut | the WWL strap on metal 1 is drawn 0.10 um from the bitline pads | drc |
 | short_write_length | MW at L 0.15 um in the sizes file and the schematic, which the layout follows | spec:retention_85c, a listed miss |
+| newton_sign | the shooting solver of `rajcellsizer pss` steps against its Newton update | the brute-force comparison test of `tests/test_pss.py` |
 
 short_write_length does not fail. The table gives the leakage factor of MW at L 0.15 um over the drawn L 0.30 um for a stored 1, from the sizing report at each corner's supply, beside the retention that the bench measured on the drawn cells and on a copy with the patch applied (`signoff sim signoff/gc3t_array.toml retention` in each):
 
@@ -107,8 +108,9 @@ The proof against the hand figures runs the bench at sf_hot (`tests/test_bench_p
 | `rajcellsizer kit [--kit sky130A]` | checks and prints the kit the tool uses |
 | `rajcellsizer tables [--corners ...] [--temps ...] [--jobs N]` | sweeps nfet_01v8, pfet_01v8 and nfet_01v8_lvt into gm/ID, leakage and follower tables under `build/tables/`, and measures pair mismatch at the kit's tt_mm corner; `make tables` |
 | `rajcellsizer size --spec specs/gc3t.yaml --corners tt,ss,ff,sf,fs --temps -40,85` | chooses MW, MS, MR and the sense amplifier pairs, writes `build/size/gc3t_sizing.md` with its plots and `specs/gc3t_sizes.yaml`; `make size` |
+| `rajcellsizer pss BENCH --period T [--output build/pss]` | finds the periodic steady state of a bench by shooting-Newton and writes a report and a plot of its storage nodes; `make pss` runs the refresh bench at 10 us |
 
-The commands `pss` and `offset` are not built yet and stand in `signoff/pending`.
+The command `offset` is not built yet and stands in `signoff/pending`.
 
 ### Tables
 
