@@ -160,6 +160,34 @@ Found in the retention bench
      - The bench stands in for the switches of gc3t_sa with pfet_01v8 W 4 L 0.15. The switches of gc3t_sa must keep their RC on the amplifier input well below the sampling edge at ff_hot and sf_hot, and the swing bench must judge them on the extracted array.
      - ``rajcellsizer:standin:isolation_switches`` and ``rajcellsizer:cell:gc3t_sa``. Runs of ``signoff sim signoff/gc3t_array.toml retention --corner sf_hot`` with each switch size.
 
+Found in the periodic steady state
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - P1
+     - The first review left open whether ngspice's default tolerances allow a pointwise agreement of 1 mV between the shooting result and a brute-force run. At the fast edges of the refresh bench the waveform depends on the time steps. Copy 0 of a Newton run, which shares its steps with eleven perturbed copies, differs from the brute-force run's last period by up to 1.02 mV on the victim's storage node just after RWL0 rises. Tighter tolerances do not help: a one-copy deck from the periodic state differed by 0.89 mV with reltol 1e-4 and by 1.7 mV with chgtol 1e-18, against 0.016 mV at the defaults.
+     - medium
+     - The periodic state is run for two periods in a deck of one copy at the bench's own tolerances (ngspice's defaults, gmin and abstol 1e-15), and the second period is the waveform reported and compared. It agrees with the brute-force run to 0.012 mV. The Jacobian still comes from the deck of copies, whose shared steps keep its differences free of step noise.
+     - ``tests/test_pss.py`` (the brute-force comparison).
+   * - P2
+     - The first review found that a flipped Newton sign doubles the error each iteration and cannot converge in 20.
+     - medium
+     - Held as found. With the sign flipped the largest component of F grew to 21.3 V after 20 updates, each cut to 1 V, and pss stopped with no periodic state.
+     - The newton_sign fault, which fails the brute-force comparison test.
+   * - P3
+     - The retention bench writes each cell once from 0 V. A write of 1 ends with MW in subthreshold and is not finished in 3 ns, so a cell refreshed every 10 us at sf_hot starts each hold at 1.116 V, against 1.061 V after a write from a decayed cell. The retention bench therefore understates the 1 that a refreshed block holds, which makes it conservative, not wrong.
+     - low
+     - None. A single write is the block's state after power-up, when every row is written once before it is read (R13), so the retention rows keep it.
+     - ``rajcellsizer pss`` at 10 us and 1 ms (README, Periodic steady state).
+
 Found in layout
 ---------------
 
