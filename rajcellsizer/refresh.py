@@ -5,7 +5,7 @@ from pathlib import Path
 import yaml
 
 from rajcellsizer import retention, size
-from rajcellsizer.retention import EDGE, LINE_LEAD, LINE_TAIL, NANO, SETUP, BenchError, Sheet, pfet
+from rajcellsizer.retention import EDGE, LINE_LEAD, LINE_TAIL, NANO, SETUP, BenchError, Sheet
 
 # The events of one refresh period, as fractions of the period with an offset
 # in seconds. The victim row is read and then written at the end of the
@@ -180,32 +180,16 @@ def schematic(bench, read_device, wiring):
                     {"p": line, "m": "GND"})
 
     # bitline periphery stand-ins; the reference line feeds every column's amplifier
-    y = 800
-    for index, line in enumerate(["RBL", "RBL_REF", "RBL_TIM"]):
-        pfet(sheet, f"Mpre_{line.lower()}", 200 * index, y, line, "PRE_N", "VDD", bench.precharge)
     inputs = [("RBL", "IN")] + [("RBL_REF", f"IN_REF{column}") for column in range(REFERENCE_INPUTS)]
-    inputs += [("RBL_TIM", "IN_TIM")]
-    for index, (line, node) in enumerate(inputs):
-        x = 200 * index
-        pfet(sheet, f"Miso_{node.lower()}", x, y + 200, line, "ISO", node, bench.isolation)
-        sheet.place("devices/capa.sym", x + 100, y + 200, {"name": f"Cin_{node.lower()}", "m": 1,
-                                                           "value": f"{bench.amplifier_input / retention.FEMTO:g}f"},
-                    {"p": node, "m": "GND"})
-
-    drop = f"{bench.timing_drop:g}"
-    sheet.place("devices/bsource.sym", 0, y + 400, {
-        "name": "Bdet", "VAR": "V", "m": 1,
-        "FUNC": f"{{vdd}} * (0.5 + 0.5 * tanh(({{vdd}} - {drop} - v(RBL_TIM)) / 0.01))"}, {"p": "FIRED", "m": "GND"})
-    sheet.place("devices/res.sym", 150, y + 400, {"name": "Rdet", "m": 1, "value": "1k"}, {"P": "FIRED", "M": "ISO"})
-    sheet.place("devices/capa.sym", 300, y + 400, {"name": "Cdet", "m": 1, "value": "50f"}, {"p": "ISO", "m": "GND"})
+    retention.periphery(sheet, bench, 800, ["RBL", "RBL_REF", "RBL_TIM"], inputs + [("RBL_TIM", "IN_TIM")])
 
     # condition, start state and swing measure
-    sheet.place("sky130_fd_pr/corner.sym", 600, y + 400, {"name": "CORNER", "only_toplevel": "true",
+    sheet.place("sky130_fd_pr/corner.sym", 600, 1200, {"name": "CORNER", "only_toplevel": "true",
                                                           "corner": CONDITION["process"]})
-    sheet.place("devices/code_shown.sym", 900, y + 400, {"name": "CONDITION", "only_toplevel": "true",
+    sheet.place("devices/code_shown.sym", 900, 1200, {"name": "CONDITION", "only_toplevel": "true",
                                                          "value": "\n" + condition_lines(bench) + "\n"})
     # the state nodes of the periodic steady state and their start
-    sheet.place("devices/code_shown.sym", 900, y + 700, {"name": "STATE", "only_toplevel": "true",
+    sheet.place("devices/code_shown.sym", 900, 1500, {"name": "STATE", "only_toplevel": "true",
                                                          "value": "\n" + start_line(bench) + "\n"})
     return sheet.source()
 

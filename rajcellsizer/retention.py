@@ -295,6 +295,26 @@ def control(bench, stop):
     ])
 
 
+def periphery(sheet, bench, y, bitlines, inputs):
+    """Precharge on every read bitline, a switch and capacitor for every amplifier input, the timing detector."""
+    for index, line in enumerate(bitlines):
+        pfet(sheet, f"Mpre_{line.lower()}", 200 * index, y, line, "PRE_N", "VDD", bench.precharge)
+    for index, (line, node) in enumerate(inputs):
+        x = 200 * index
+        pfet(sheet, f"Miso_{node.lower()}", x, y + 200, line, "ISO", node, bench.isolation)
+        sheet.place("devices/capa.sym", x + 100, y + 200, {"name": f"Cin_{node.lower()}", "m": 1,
+                                                           "value": f"{bench.amplifier_input / FEMTO:g}f"},
+                    {"p": node, "m": "GND"})
+
+    # timing detector: the switches open once RBL_TIM has fallen by the timing drop
+    drop = f"{bench.timing_drop:g}"
+    sheet.place("devices/bsource.sym", 0, y + 400, {
+        "name": "Bdet", "VAR": "V", "m": 1,
+        "FUNC": f"{{vdd}} * (0.5 + 0.5 * tanh(({{vdd}} - {drop} - v(RBL_TIM)) / 0.01))"}, {"p": "FIRED", "m": "GND"})
+    sheet.place("devices/res.sym", 150, y + 400, {"name": "Rdet", "m": 1, "value": "1k"}, {"P": "FIRED", "M": "ISO"})
+    sheet.place("devices/capa.sym", 300, y + 400, {"name": "Cdet", "m": 1, "value": "50f"}, {"p": "ISO", "m": "GND"})
+
+
 def schematic(bench):
     waves, reads, stop = schedule(bench)
     sheet = Sheet()
@@ -327,24 +347,9 @@ def schematic(bench):
     # bitline periphery stand-ins
     y = 200 * ROWS + 200
     bitlines = [f"RBL{column}" for column in range(COLUMNS)] + ["RBL_REF", "RBL_TIM"]
-    for index, line in enumerate(bitlines):
-        pfet(sheet, f"Mpre_{line.lower()}", 200 * index, y, line, "PRE_N", "VDD", bench.precharge)
     inputs = ([(f"RBL{column}", f"IN{column}") for column in range(COLUMNS)]
               + [("RBL_REF", f"IN_REF{column}") for column in range(COLUMNS)] + [("RBL_TIM", "IN_TIM")])
-    for index, (line, node) in enumerate(inputs):
-        x = 200 * index
-        pfet(sheet, f"Miso_{node.lower()}", x, y + 200, line, "ISO", node, bench.isolation)
-        sheet.place("devices/capa.sym", x + 100, y + 200, {"name": f"Cin_{node.lower()}", "m": 1,
-                                                           "value": f"{bench.amplifier_input / FEMTO:g}f"},
-                    {"p": node, "m": "GND"})
-
-    # timing detector: the switches open once RBL_TIM has fallen by the timing drop
-    drop = f"{bench.timing_drop:g}"
-    sheet.place("devices/bsource.sym", 0, y + 400, {
-        "name": "Bdet", "VAR": "V", "m": 1,
-        "FUNC": f"{{vdd}} * (0.5 + 0.5 * tanh(({{vdd}} - {drop} - v(RBL_TIM)) / 0.01))"}, {"p": "FIRED", "m": "GND"})
-    sheet.place("devices/res.sym", 150, y + 400, {"name": "Rdet", "m": 1, "value": "1k"}, {"P": "FIRED", "M": "ISO"})
-    sheet.place("devices/capa.sym", 300, y + 400, {"name": "Cdet", "m": 1, "value": "50f"}, {"p": "ISO", "m": "GND"})
+    periphery(sheet, bench, y, bitlines, inputs)
 
     sheet.place("sky130_fd_pr/corner.sym", 600, y + 400, {"name": "CORNER", "only_toplevel": "true",
                                                           "corner": "tt"})
