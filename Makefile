@@ -11,7 +11,7 @@ CELLS := gc3t_cell gc3t_tile
 SIZE_ARGUMENTS := --spec specs/gc3t.yaml --corners tt,ss,ff,sf,fs --temps -40,85
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
-BENCHES := retention retention_refresh
+BENCHES := retention
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
 .PHONY: all kit netlists layout benches signoff test lock venv clean tables size pss

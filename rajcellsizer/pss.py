@@ -160,13 +160,13 @@ def time_step(period):
     return period / POINTS_PER_PERIOD
 
 
-def condition(value):
+def spice_value(value):
     return f"{value:.12g}"
 
 
 def control(saved, stop, period):
     return [".control", "set num_threads=1", "save " + " ".join(saved),
-            f"tran {condition(time_step(period) / 10)} {condition(stop)} 0 {condition(time_step(period))}",
+            f"tran {spice_value(time_step(period) / 10)} {spice_value(stop)} 0 {spice_value(time_step(period))}",
             f"write {RAW}", "quit", ".endc"]
 
 
@@ -176,13 +176,13 @@ def probe(node, copy=0):
 
 def shooting_deck(deck, period, starts):
     """Copy 0 at the top level from starts[0], and one copy of the circuit for each further start."""
-    lines = [deck.title, f".param period={condition(period)}"] + deck.top + deck.elements
+    lines = [deck.title, f".param period={spice_value(period)}"] + deck.top + deck.elements
     if len(starts) > 1:
         lines += [f".subckt {COPY}"] + deck.elements + [".ends"]
         lines += [f"{COPY_PREFIX}{copy} {COPY}" for copy in range(1, len(starts))]
     lines += deck.definitions
     for copy, start in enumerate(starts):
-        lines.append(".ic " + " ".join(f"{probe(node, copy)}={condition(value)}"
+        lines.append(".ic " + " ".join(f"{probe(node, copy)}={spice_value(value)}"
                                        for node, value in zip(deck.states, start)))
     saved = [probe(node, copy) for copy in range(len(starts)) for node in deck.states]
     lines += control(saved + measured_nodes(deck), period, period) + [".end"]
@@ -190,8 +190,8 @@ def shooting_deck(deck, period, starts):
 
 
 def transient_deck(deck, period, periods, start):
-    lines = [deck.title, f".param period={condition(period)}"] + deck.top + deck.elements + deck.definitions
-    lines.append(".ic " + " ".join(f"v({node})={condition(value)}" for node, value in zip(deck.states, start)))
+    lines = [deck.title, f".param period={spice_value(period)}"] + deck.top + deck.elements + deck.definitions
+    lines.append(".ic " + " ".join(f"v({node})={spice_value(value)}" for node, value in zip(deck.states, start)))
     lines += control([probe(node) for node in deck.states] + measured_nodes(deck), periods * period, period)
     return "\n".join(lines + [".end"]) + "\n"
 
@@ -235,21 +235,13 @@ def end_states(vectors, deck, copies, period):
     return np.array([[vector(vectors, probe(node, copy))[-1] for node in deck.states] for copy in range(copies)])
 
 
-@dataclass
-class Evaluation:
-    end: np.ndarray
-    jacobian: np.ndarray
-    vectors: dict
-
-
 def evaluate(deck, period, start, folder, name):
-    """One period from start, with one perturbed copy of the circuit for each state."""
+    """x(T) and dx(T)/dx(0) from one period, with one perturbed copy of the circuit for each state."""
     size = len(start)
     starts = [start] + [start + PERTURBATION * np.eye(size)[index] for index in range(size)]
     log, vectors = run(shooting_deck(deck, period, starts), folder, name)
     ends = end_states(vectors, deck, len(starts), period)
-    jacobian = ((ends[1:] - ends[0]) / PERTURBATION).T
-    return Evaluation(ends[0], jacobian, vectors)
+    return ends[0], ((ends[1:] - ends[0]) / PERTURBATION).T
 
 
 # Newton
@@ -263,7 +255,6 @@ class Solution:
     iterations: int
     evaluations: int
     history: list
-    last: object = None
 
 
 def multipliers_of(jacobian):
@@ -277,12 +268,12 @@ def limited(step):
 
 
 def newton(shoot, start, tolerance=TOLERANCE, most=MOST_ITERATIONS):
-    """Shooting-Newton on F(x) = x(T) - x(0). shoot(x, iteration) returns x(T), dx(T)/dx(0) and what else the
-    run gave; at most `most` Newton updates are made."""
+    """Shooting-Newton on F(x) = x(T) - x(0). shoot(x, iteration) returns x(T) and dx(T)/dx(0); at most
+    `most` Newton updates are made."""
     state = np.array(start, dtype=float)
     history = []
     for iteration in range(most + 1):
-        end, jacobian, last = shoot(state, iteration)
+        end, jacobian = shoot(state, iteration)
         residual = end - state
         largest = float(np.max(np.abs(residual)))
         if not math.isfinite(largest) or not np.all(np.isfinite(jacobian)):
@@ -293,7 +284,7 @@ def newton(shoot, start, tolerance=TOLERANCE, most=MOST_ITERATIONS):
             if np.max(np.abs(multipliers)) >= 1:
                 raise PssError(f"no stable periodic state: a Floquet multiplier has magnitude "
                                f"{np.max(np.abs(multipliers)):.4f}, at or above 1")
-            return Solution(state, residual, jacobian, multipliers, iteration, iteration + 1, history, last)
+            return Solution(state, residual, jacobian, multipliers, iteration, iteration + 1, history)
         if iteration == most:
             break
         try:
@@ -343,14 +334,13 @@ def shoot_bench(bench, period, folder):
 
     def shoot(state, iteration):
         try:
-            done = evaluate(deck, period, state, runs, f"iteration{iteration:02d}")
+            return evaluate(deck, period, state, runs, f"iteration{iteration:02d}")
         except PssError as error:
             raise PssError(f"no periodic state: the run of iteration {iteration} failed: {error}") from None
-        return done.end, done.jacobian, done
 
     started = time.monotonic()
     solution = newton(shoot, deck.start)
-    log, vectors = run(transient_deck(deck, period, SETTLING_PERIODS, solution.state), folder / "settle", "settle")
+    log, vectors = transient(deck, period, SETTLING_PERIODS, folder / "settle", "settle", solution.state)
     seconds = time.monotonic() - started
     try:
         figures = {name: values[0] for name, values in spice.figures(log, "settle").items()}
@@ -457,15 +447,16 @@ def report(result, picture):
 
 # brute force
 
-def transient(deck, period, periods, folder, name="transient"):
-    """The bench run from its start for a whole number of periods."""
+def transient(deck, period, periods, folder, name="transient", start=None):
+    """The log and vectors of a deck of one copy run for a whole number of periods, from the bench's start
+    unless another is given."""
     if periods < 1 or int(periods) != periods:
         raise PssError(f"a transient runs a whole number of periods, not {periods}")
-    log, vectors = run(transient_deck(deck, period, periods, deck.start), folder, name)
+    log, vectors = run(transient_deck(deck, period, periods, deck.start if start is None else start), folder, name)
     times = vector(vectors, "time")
     if abs(times[-1] - periods * period) > 1e-6 * period:
         raise PssError(f"the transient ends at {times[-1]:g} s, not after {periods} periods")
-    return vectors
+    return log, vectors
 
 
 def last_period(vectors, node, period, periods):

@@ -50,7 +50,7 @@ def linear(matrix, offset):
     matrix, offset = np.array(matrix, float), np.array(offset, float)
 
     def shoot(state, iteration):
-        return matrix @ state + offset, matrix, None
+        return matrix @ state + offset, matrix
     return shoot
 
 
@@ -104,7 +104,7 @@ def slowed(ratio, deviation=1.0):
     jacobian = np.array([[1 + 0.5 / (ratio - 1)]])
 
     def shoot(state, iteration):
-        return 0.4 + 0.5 * (state - 0.4), jacobian, None
+        return 0.4 + 0.5 * (state - 0.4), jacobian
     return shoot, [0.4 + deviation]
 
 
@@ -142,7 +142,7 @@ def test_a_step_is_cut_to_the_largest_step():
 
 def test_a_value_that_is_not_finite_fails():
     def shoot(state, iteration):
-        return np.array([math.nan]), np.array([[0.0]]), None
+        return np.array([math.nan]), np.array([[0.0]])
     with pytest.raises(PssError, match="not finite"):
         pss.newton(shoot, [0.0])
 
@@ -325,7 +325,7 @@ def proof(tmp_path_factory, tools):
     def brute_force():
         started = time.monotonic()
         deck = pss.read_deck(pss.netlist(BENCH, folder / "brute"), str(BENCH))
-        vectors = pss.transient(deck, PERIOD, BRUTE_PERIODS, folder / "brute" / "run")
+        log, vectors = pss.transient(deck, PERIOD, BRUTE_PERIODS, folder / "brute" / "run")
         return deck, vectors, time.monotonic() - started
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
