@@ -11,7 +11,10 @@ CELLS := gc3t_cell gc3t_tile
 SIZE_ARGUMENTS := --spec specs/gc3t.yaml --corners tt,ss,ff,sf,fs --temps -40,85
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
-BENCHES := retention
+BENCHES := retention retention_short
+# the short form reads to 12 us, past the 10 us retention limit, for the
+# cold mismatch row, where no cell decays
+SHORT_READ_US := 12
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
 .PHONY: all kit netlists layout benches signoff test lock venv clean tables size pss
@@ -43,6 +46,9 @@ benches: $(DECKS)
 # typed out by the package from the sizes file and committed
 benches/retention.sch: rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml
 	$(PYTHON) -m rajcellsizer.retention schematic $@
+
+benches/retention_short.sch: rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml
+	$(PYTHON) -m rajcellsizer.retention schematic $@ --last-read-us $(SHORT_READ_US)
 
 benches/retention_refresh.sch: rajcellsizer/refresh.py rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml
 	$(PYTHON) -m rajcellsizer.refresh schematic $@

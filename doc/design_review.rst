@@ -1,7 +1,7 @@
 Design review
 =============
 
-The gc3t_array architecture went through three design reviews. The first, recorded in Design review of the gc3t_array plan (R1 to R9), was made before design work by reviewers who had no part in the architecture. The second raised six more cases (S1 to S6) by reading the architecture and the specification, with no simulation. The third, recorded in Review of the changed read sequence and reference (R10 to R14), read the read sequence and reference that the second review changed. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A key such as ``gc3t_array:spec:read_swing`` is a row of the pending list and stays listed until the covering test exists and passes. Figures quoted from the review probes were simulated on one cell, and figures from extraction come from signoff's extraction of gc3t_cell and gc3t_tile. The other figures are the reviews' own and were not simulated here.
+The gc3t_array architecture went through four design reviews. The first, recorded in Design review of the gc3t_array plan (R1 to R9), was made before design work by reviewers who had no part in the architecture. The second raised six more cases (S1 to S6) by reading the architecture and the specification, with no simulation. The third, recorded in Review of the changed read sequence and reference (R10 to R14), read the read sequence and reference that the second review changed. The fourth, recorded in Review of the sense amplifier step (R15 to R18), read the plan and the measured figures of the drawn cell and the retention bench before gc3t_sa is drawn. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A key such as ``gc3t_array:spec:read_swing`` is a row of the pending list and stays listed until the covering test exists and passes. Figures quoted from the review probes were simulated on one cell, and figures from extraction come from signoff's extraction of gc3t_cell and gc3t_tile. The other figures are the reviews' own and were not simulated here.
 
 First review
 ------------
@@ -48,7 +48,7 @@ First review
    * - R7
      - Reading every microsecond until the swing falls below 60 mV costs about 300 us of clocked reads at ss_hot and tens of milliseconds at 25 C. A shorter window leaves no crossing, and a good design fails a binding row.
      - high
-     - The retention bench holds under the leakage pattern and reads at log-spaced times up to 2 ms, interpolating the crossing in log time. A crossing beyond the window is printed as the window and logged as a lower bound. The dynamic pattern runs over the 10 us hold of the swing and pattern benches.
+     - The retention bench holds under the leakage pattern and reads at log-spaced times up to 2 ms, interpolating the crossing in log time (linearly in time since B7). A crossing beyond the window is printed as the window and logged as a lower bound. The dynamic pattern runs over the 10 us hold of the swing and pattern benches.
      - ``gc3t_array:spec:retention_85c``.
    * - R8
      - The first input pair used the whole offset target. A minimum-size latch pair (86 mV difference sigma at W 0.42 L 0.15) over a gain of about 4 exceeds the 10 mV limit on its own.
@@ -142,6 +142,39 @@ Third review
      - One sequence: the detector opens the switches, and after a fixed delay sized at ss_cold the latch clock follows, gated by SAE. gc3t_sa has separate isolation and clock inputs, and sa_offset drives them in that order.
      - ``rajcellsizer:cell:gc3t_sa`` and ``gc3t_array:spec:offset_total``. The retention bench takes the swing at the latch inputs once its detector has opened the switches, with no latch (``rajcellsizer:standin:timing_detector``).
 
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - R15
+     - A stored 0's swing is the reference's drop at the edge that the timing units set, so with one reference unit and one timing unit a row its spread is that of the ratio of two cells' read currents. At ss_cold the retention bench over the 30 mismatch samples of read_swing_mismatch, with those counts, gave a stored 0 below 60 mV at its first read in 15 of 30 samples (main at 90cc60e, ngspice's default truncation tolerance). With the tolerance of B2 the worst of the 240 rows was -1.2 mV, while every stored 1 held at least 126.5 mV.
+     - high
+     - ``rajcellsizer size`` takes the weakest sample as the lesser of two cases: the worst cell of the block against a nominal row, and the worst row, whose reference units are weaker for a 0 and stronger for a 1 and whose timing units are stronger, every device of the units at the row's z (2.64 of 240 rows) over the square root of its count, read with the weakest of its row's cells (z = 1.15). It tries 1 to 4 reference and 1 to 4 timing units with MS and MR in nfet_01v8 and in nfet_01v8_lvt, loads RBL_REF with nfet_01v8 MOS capacitors chosen for the best balance of the two swings, loads RBL_TIM as that many data lines, and keeps the least block area that holds every target, the weakest-sample swing at least 1.1 times the limit at ss_cold and the limit at every other condition. No nfet_01v8 candidate holds fs -40 C 1.62 V within the area limit. It chose MS and MR in nfet_01v8_lvt (MS W 0.42 L 0.8), MW W 1 L 0.3, four reference and four timing units, eight W 4 L 0.8 capacitors and a 400 mV timing drop.
+     - The own row ``retention_cold_mismatch`` (the retention bench read to 12 us over 30 samples at ss_cold), met in every sample with a worst first read of 86.0 mV for a 1 and 126.9 mV for a 0 in the signoff run of this change. tests/test_units_proof.py holds the hand figures of the weakest sample at ss_cold (90.1 mV for a 1, 68.4 mV for a 0) to those worst first reads. ``gc3t_array:spec:read_swing_mismatch`` stays pending until the swing bench exists.
+   * - R16
+     - An ABBA input pair in one diffusion row gives A's drain both end strips, so the two drains differ by about 1 fF of junction and dummy overlap, about 26 mV of systematic offset at gm/ID near 7.
+     - high
+     - A finger order in which every drain strip is shared by two fingers of one device, the dummies beside the tail, or a two-row cross-quad; the guard ring check compares the extracted drain capacitances within 2 %.
+     - ``rajcellsizer:cell:gc3t_sa``, ``rajcellsizer:check:guard_ring`` and ``gc3t_array:spec:offset_total``.
+   * - R17
+     - Eight reference switches share RBL_REF, so at the isolation edge a reference input rises about 1.5 times as far as a data input, and at ss_cold a 0 keeps about 41 mV of swing on nominal devices.
+     - high
+     - Smaller switches with half-width dummy switches on the amplifier side driven by the inverted isolation signal, and a sa_offset bench with all eight reference switches on one extracted RBL_REF. The retention and refresh benches take the dummies already (B3).
+     - ``rajcellsizer:cell:gc3t_sa``, ``rajcellsizer:standin:isolation_switches`` and ``gc3t_array:spec:offset_total``.
+   * - R18
+     - A PMOS switch is off against its line only once its gate passes the line less its threshold, about 80 % of the supply at ff_hot, so a latch delay sized at ss_cold alone fires the latch while the switches still conduct.
+     - high
+     - The delay is sized at ff_hot and sf_hot as well as ss_cold, or the latch clock waits for a replica switch gate.
+     - ``rajcellsizer:cell:gc3t_array`` and the sequence bench of the periphery.
+
 Found in the retention bench
 ----------------------------
 
@@ -159,6 +192,37 @@ Found in the retention bench
      - high
      - The bench stands in for the switches of gc3t_sa with pfet_01v8 W 4 L 0.15. The switches of gc3t_sa must keep their RC on the amplifier input well below the sampling edge at ff_hot and sf_hot, and the swing bench must judge them on the extracted array.
      - ``rajcellsizer:standin:isolation_switches`` and ``rajcellsizer:cell:gc3t_sa``. Runs of ``signoff sim signoff/gc3t_array.toml retention --corner sf_hot`` with each switch size.
+
+   * - B2
+     - ngspice's default truncation tolerance (trtol 7) lets the time step grow to about 1 ns across the isolation edge, so the switch turns off at the wrong moment and the sampled swing moves with the step. At ss_cold, on the first reads of a bench with two reference and two timing units, the swings of a 1 and a 0 came out 391 and 166 mV against 363 and 150 mV with a 5 ps step, and 357 and 201 mV against 326 and 187 mV on the next rows.
+     - high
+     - The retention bench sets trtol to 1, which came within 5 mV of the 5 ps step (363 and 150, 325 and 184 mV) at about 1.4 times the time steps. reltol 1e-4 agreed as well at twice the steps, and trtol 2 missed by 20 mV.
+     - The retention bench's control block. One run of the full bench on one core (``signoff sim``, main at e4d3330) took 73 s at ss_cold and 71 s at sf_hot with the chosen design, against the 25 s budget of R10; see ``rajcellsizer:budget:retention``.
+   * - B3
+     - A pfet_01v8 W 4 L 0.15 switch turning off puts its channel charge on its amplifier input, and the input of a line near the supply takes the most. With four reference and four timing units at ss_cold on nominal devices the first read of a 1 and a 0 gave 241 and 161 mV, where the ideal sampling of the hand equations gives about 300 mV between them.
+     - medium
+     - Each amplifier input carries a half-width dummy switch (W 2 L 0.15, source and drain on the input) driven by the inverted isolation signal, as R17 plans for gc3t_sa. The same read then gave 192 and 129 mV.
+     - The retention and refresh benches, ``rajcellsizer:standin:isolation_switches``.
+   * - B4
+     - The sizing took 12 fF for an amplifier input, its switch and a precharge drain on each line, while the benches' stand-ins, with the switch on, hang 22.8 fF (tt 85 C 1.8 V) on it: the switch's gate and junctions join line and input. The timing line, loaded by MOS capacitors sized for 12 fF a unit, then fell 1.32 times as fast as a data line.
+     - medium
+     - The sizing takes each line's load from the stand-in devices' tables at every condition, and RBL_TIM carries an amplifier input and a precharge device for each timing unit, so that it is that many data lines in parallel whatever the stand-ins are.
+     - The line capacitances in section Reference and timing units of the sizing report, tests/test_size.py, and the netlist test of tests/test_retention.py.
+   * - B5
+     - A 3 ns write of a 1 is not finished at ss_cold, so a 1 written over a 0 stands lower than the reference and timing units' 1, which every write of the row rewrites over a 1. With the chosen design on nominal devices the first read of a 1 written over a 0 (the held-write pattern's odd columns) gave 179 mV against 255 mV for a 1 written over a 1.
+     - medium
+     - None yet in the sizing, whose 1 is written from 0 V for cells and units alike; the bench's held-write pattern carries the case. At ss_cold its worst first read of a 1 over the 30 samples, 86.0 mV, came within 5 % of the hand figure, but at fs_cold, a crossing, it was 44.4 mV against 64.2 mV by hand, in 7 of 30 samples below 60 mV, while every 0 kept 148 mV or more.
+     - ``retention_cold_mismatch``, tests/test_units_proof.py, doc/crossings.md and ``rajcellsizer:crossings:fs_cold``.
+   * - B6
+     - The weakest read of the kit's process corners at -40 C and 1.62 V is fs, not ss: a fresh 1 reads 1.95 uA at fs against 2.54 uA at ss with the chosen cell, while read_swing_mismatch runs its samples at ss_cold only.
+     - medium
+     - ``rajcellsizer size`` holds the weakest sample to the limit at fs -40 C 1.62 V as at every other condition, which sets the counts of units; no row of the specification runs mismatch there.
+     - Section Reference and timing units of the sizing report, and ``rajcellsizer:review:mismatch_corner``.
+   * - B7
+     - The plan interpolates a cell's crossing of 60 mV in log time between reads a third or half a decade apart, but a cell's leakage current changes little over its decay, so its swing falls about linearly in time and the geometric mean of two reads lies below the crossing. At sf_hot on nominal devices (main at 0b971a4) the worst cell read 278.7, 267.2, 214.1, 136.6 and -19.1 mV at 2.25, 10.1, 46.5, 100.1 and 215.5 us, a fall of 1.45, 1.45 and 1.35 mV/us between the last four reads. Interpolated in log time, three reads a decade gave 146.0 us and two a decade 137.3 us (main at 6914b81), the second below the hand figure of 137.7 us, which bounds the bench from below, while the short form read twelve times a decade to 464 us gave 155.0 us, interpolated in log time between reads 1.21 times apart. Three reads a decade took the spec step of CI to 2784 s on two cores, which left no room in the 60 minutes.
+     - medium
+     - The post step interpolates linearly in time, and the bench reads twice a decade from 2.15 us. Between the same two reads of the run above, linear interpolation gives 156.9 us, 1.2 % above the twelve-a-decade run, and the bench read twice a decade gives 157.8 us, 1.8 % above; the fall slows a little as the storage node drops, so a straight line between reads reads slightly long, by far less than the log interpolation read short.
+     - tests/test_retention.py (interpolation), the proof against the hand figures in tests/test_bench_proofs.py, and the runs above, outside CI.
 
 Found in the periodic steady state
 ----------------------------------

@@ -15,6 +15,10 @@ if {[info exists ::env(GC3T_SIZES)]} {
 set gc3t::transistors {mw ms mr}
 set gc3t::size_keys {mw_w mw_l ms_w ms_l mr_w mr_l}
 
+# MW is nfet_01v8; MS and MR share one strip and one device, each with the
+# magic gate type that draws it
+set gc3t::read_devices {nfet_01v8 nfet nfet_01v8_lvt nfetlvt}
+
 proc gc3t::check_sizes {sizes} {
     foreach key $gc3t::size_keys {
         if {![dict exists $sizes $key] || [dict get $sizes $key] eq ""} {
@@ -66,6 +70,9 @@ proc gc3t::off_grid {value} {
 proc gc3t::draw_cell {sizes} {
     gc3t::check_sizes $sizes
     dict with sizes {}
+    if {![info exists read_device]} {
+        set read_device nfet_01v8
+    }
 
     set cut [rule licon_size]
     set half_cut_space [expr {[rule licon_spacing] / 2.0}]
@@ -107,6 +114,7 @@ proc gc3t::draw_cell {sizes} {
     # diffusion
     rect ndiff $x_write $y_write $x_write_end $height
     rect ndiff $x_read 0 $x_read_end $height
+    set read_gate [dict get $gc3t::read_devices $read_device]
     set x_write_cut [expr {$x_write + ($mw_w - $cut) / 2.0}]
     set x_read_cut [expr {$x_read + ($mr_w - $cut) / 2.0}]
     square ndc $x_write_cut $y_bitline_cut $cut
@@ -141,6 +149,19 @@ proc gc3t::draw_cell {sizes} {
     rect poly [expr {$x_read - [rule gate_extension]}] $y_ms [expr {$x_read_end + [rule gate_extension]}] $y_ms_end
     rect poly [expr {$x_sn_cut - $enclose}] [expr {$y_sn_gate_cut - $enclose_end}] [expr {$x_read - [rule gate_extension]}] [expr {$y_sn_gate_cut + $cut + $enclose_end}]
     square pc $x_sn_cut $y_sn_gate_cut $cut
+
+    # the read strip's gates in their own device; magic grows the lvt implant
+    # from them
+    rect $read_gate $x_read $y_ms $x_read_end $y_ms_end
+    rect $read_gate $x_read $y_mr $x_read_end $y_mr_end
+
+    # The lvt implant runs to the top, bottom and right edges, where it meets
+    # its mirror images; grown from the gates alone it would stop 0.13 um from
+    # the edge and leave a gap under the 0.38 um implant spacing.
+    if {$read_gate eq "nfetlvt"} {
+        set x_implant [expr {$x_read - [rule lvtn_gate_enclosure]}]
+        property MASKHINTS_LVTN "[internal $x_implant] 0 [internal $width] [internal $height]"
+    }
 
     # local interconnect; the bitline mcon sits lower than the contact, to
     # keep the mcon spacing to its mirror above
@@ -244,13 +265,18 @@ proc gc3t::read_sizes {path} {
         error "gc3t_cell: the cell section of $path is not a mapping"
     }
     foreach key [dict keys $cell] {
-        if {$key ne "device" && $key ni $gc3t::transistors} {
+        if {$key ni {device read_device} && $key ni $gc3t::transistors} {
             error "gc3t_cell: sizes file $path names an unknown transistor $key (the cell has mw, ms and mr)"
         }
     }
     set device [expr {[dict exists $cell device] ? [dict get $cell device] : ""}]
     if {$device ne "nfet_01v8"} {
         error "gc3t_cell: sizes file $path gives the cell device \"$device\", but the generator draws nfet_01v8 only"
+    }
+    set read_device [expr {[dict exists $cell read_device] ? [dict get $cell read_device] : $device}]
+    if {![dict exists $gc3t::read_devices $read_device]} {
+        error "gc3t_cell: sizes file $path gives MS and MR the device \"$read_device\", but the generator draws\
+            [join [dict keys $gc3t::read_devices] { or }]"
     }
 
     # flatten to mw_w, mw_l and so on
@@ -271,6 +297,7 @@ proc gc3t::read_sizes {path} {
             dict set sizes $key $value
         }
     }
+    dict set sizes read_device $read_device
     return $sizes
 }
 

@@ -25,6 +25,7 @@ set sky130_rules [dict create \
     via1_drawn_spacing     0.06 \
     m1_via_enclosure_end   0.03 \
     m2_via_enclosure_end   0.03 \
+    lvtn_gate_enclosure    0.18 \
 ]
 
 proc rule {name} {

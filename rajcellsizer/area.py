@@ -49,7 +49,7 @@ class Drawing:
         return width * height
 
     def dimensions(self, cell):
-        key = tuple(sorted((name, round(value, 6)) for name, value in cell.items()))
+        key = tuple(sorted((name, value if isinstance(value, str) else round(value, 6)) for name, value in cell.items()))
         if key not in self.cache:
             self.cache[key] = self.draw(cell)
         return self.cache[key]

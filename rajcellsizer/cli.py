@@ -4,7 +4,7 @@ import time
 
 import numpy as np
 
-from rajcellsizer import __version__, area, kit, pss, raw, size, spice, tables
+from rajcellsizer import __version__, area, kit, pss, raw, report, size, spice, tables
 
 
 def show_kit(arguments):
@@ -41,7 +41,7 @@ def make_tables(arguments):
 
 def make_sizes(arguments, argv):
     start = time.monotonic()
-    result = size.run(arguments.spec, corner_list(arguments.corners), temperature_list(arguments.temps),
+    result = size.run(arguments.spec, corner_list(arguments.corners), temperature_list(arguments.temps), report.write,
                       tables_root=arguments.tables, report_path=arguments.report, sizes_path=arguments.sizes,
                       command=size.command_line(argv[2:]), jobs=arguments.jobs)
     cell = result.sizes["cell"]
@@ -50,8 +50,14 @@ def make_sizes(arguments, argv):
         print(f"{name} = W {cell[name]['w']:g} L {cell[name]['l']:g}")
     for name in ("input", "latch_n", "latch_p"):
         print(f"sa_{name} = W {amplifier[name]['w']:g} L {amplifier[name]['l']:g}")
-    print(f"reference_units = {result.sizes['reference']['units']}")
-    print(f"reference_position = {result.sizes['reference']['position']:.3f}")
+    reference, load = result.sizes["reference"], result.sizes["reference"]["load"]
+    print(f"read_device = {cell['read_device']}")
+    print(f"reference_units = {reference['units']}")
+    print(f"timing_units = {result.sizes['timing']['units']}")
+    print("reference_capacitors = " + (f"{load['count']} x {load['device']} W {load['w']:g} L {load['l']:g}"
+                                       if load["count"] else "none"))
+    print(f"reference_precharge = {reference['precharge']}")
+    print(f"reference_position = {reference['position']:.3f}")
     print(f"timing_drop_mv = {result.sizes['timing']['drop_mv']}")
     print(f"report = {result.report}")
     print(f"sizes = {result.sizes_path}")

@@ -199,12 +199,12 @@ def lower_threshold_factor(device, shift, vds):
     return float(device.current(shift, vds) / device.current(0.0, vds))
 
 
-def sampling_time(one_current, bitline_capacitance, timing_drop, maximum_delay):
-    """t_S: the timing bitline, discharged by a fresh 1, has fallen by the timing drop; the latch fires at the
-    maximum delay if it has not."""
-    if one_current <= 0:
+def sampling_time(timing_current, timing_capacitance, timing_drop, maximum_delay):
+    """t_S = D_T C_RBL_TIM / I_TIM: the timing line, discharged by its units' current, has fallen by the timing
+    drop; the latch fires at the maximum delay if it has not."""
+    if timing_current <= 0:
         return maximum_delay
-    return min(timing_drop * bitline_capacitance / one_current, maximum_delay)
+    return min(timing_drop * timing_capacitance / timing_current, maximum_delay)
 
 
 def sampled_drop(one_current, sampling_time, bitline_capacitance):
@@ -217,10 +217,24 @@ def swing(one_current, zero_current, position, drop):
     return drop * min(1.0 - position, position - zero_current / one_current)
 
 
-def sample_swings(one_current, weak_one, strong_zero, position, drop):
-    """Swings of the weakest 1 and the strongest 0 against a reference at f of a fresh 1's drop:
-    (I_w1 - f I_1) t_S / C_RBL and (f I_1 - I_s0) t_S / C_RBL."""
-    return drop * (weak_one / one_current - position), drop * (position - strong_zero / one_current)
+def sample_swings(weak_one, strong_zero, position, strong_reference, weak_reference, sampling_time, bitline):
+    """Swings of the weakest 1 and the strongest 0 against a reference of unit cells at f:
+    (I_w1 - f I_ref) t_S / C_RBL and (f I_ref - I_s0) t_S / C_RBL, with the unit current of the reference the
+    stronger for the 1 and the weaker for the 0, and t_S the edge that the timing units set."""
+    scale = sampling_time / bitline
+    return scale * (weak_one - position * strong_reference), scale * (position * weak_reference - strong_zero)
+
+
+def line_capacitance(units, column, load):
+    """A reference or timing line: N C_column for its unit cells' read devices and wiring, and its load (the
+    amplifier or detector inputs on it and its MOS capacitors)."""
+    return units * column + load
+
+
+def precharge_count(line, bitline):
+    """As many precharge devices as the line carries data bitlines' load, rounded up, so that it recovers as
+    fast as a data bitline."""
+    return max(1, math.ceil(line / bitline - 1e-6))
 
 
 def reference_position(units, bitline, reference):

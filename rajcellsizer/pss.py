@@ -13,6 +13,10 @@ from rajcellsizer import raw, spice
 
 TOLERANCE = 1e-4
 MOST_ITERATIONS = 20
+# Newton's updates shrink F near a periodic state; F grown at this many
+# updates running means the iterate is moving away from one, and each further
+# update costs a whole run of the copies
+DIVERGING_UPDATES = 3
 PERTURBATION = 1e-3
 # Newton steps are cut to this size, as SPICE limits its junction steps, so
 # that one update moves no node by much more than half the supply.
@@ -279,6 +283,10 @@ def newton(shoot, start, tolerance=TOLERANCE, most=MOST_ITERATIONS):
         if not math.isfinite(largest) or not np.all(np.isfinite(jacobian)):
             raise PssError(f"no periodic state: iteration {iteration} gave a value that is not finite")
         history.append(largest)
+        recent = history[-DIVERGING_UPDATES - 1:]
+        if len(recent) > DIVERGING_UPDATES and all(later > earlier for earlier, later in zip(recent, recent[1:])):
+            raise PssError(f"no periodic state: the largest component of F grew at {DIVERGING_UPDATES} updates "
+                           f"running, to {largest * 1e3:.4g} mV at iteration {iteration}")
         if largest < tolerance:
             multipliers = multipliers_of(jacobian)
             if np.max(np.abs(multipliers)) >= 1:

@@ -27,6 +27,9 @@ IDLE_ROWS = 6
 REFERENCE_INPUTS = 8
 STATE_LINES = ("rbl", "rbl_ref", "rbl_tim")
 START_LINE_LEVEL = 1.8
+# a stored 1 starts near where the write leaves it through an unboosted NMOS,
+# which spares Newton the first updates from 0 V
+START_ONE_LEVEL = 1.0
 VICTIM_DATA = 1
 
 CONDITION = {"process": "sf", "temp": 85, "vdd": 1.8}
@@ -116,13 +119,15 @@ def cell(sheet, name, x, y, wwl, rwl, wbl, rbl):
 
 def state_nodes(bench):
     cells = ["xvictim", "xother"] + [f"xref{row}_{unit}" for row in (0, 1) for unit in range(bench.reference_units)]
-    cells += ["xtim0", "xtim1"]
+    cells += [f"xtim{row}_{unit}" for row in (0, 1) for unit in range(bench.timing_units)]
     nodes = [f"{name}.sn" for name in cells] + ["xvictim.mid", "xother.mid"]
     return nodes + list(STATE_LINES)
 
 
 def start_line(bench):
-    values = [f"v({node})=0" for node in state_nodes(bench) if node not in STATE_LINES]
+    ones = {"xvictim.sn"} | {node for node in state_nodes(bench) if node.startswith(("xref", "xtim"))}
+    values = [f"v({node})={START_ONE_LEVEL if node in ones else 0:g}" for node in state_nodes(bench)
+              if node not in STATE_LINES]
     values += [f"v({node})={START_LINE_LEVEL:g}" for node in STATE_LINES]
     return ".ic " + " ".join(values)
 
@@ -157,31 +162,32 @@ def schematic(bench, read_device, wiring):
         sheet.place("devices/vsource.sym", 120 + 120 * index, -200, {"name": f"V{name}", "value": lines.wave(name)},
                     {"p": name, "m": "GND"})
 
-    # rows 0 and 1: data, reference units and timing unit
+    # rows 0 and 1: data, reference units and timing units
     for row, data in ((0, "Xvictim"), (1, "Xother")):
         y = 200 * row
         cell(sheet, data, 0, y, f"WWL{row}", f"RWL{row}", "WBL", "RBL")
         for unit in range(bench.reference_units):
             cell(sheet, f"Xref{row}_{unit}", 300 * (1 + unit), y, f"WWL{row}", f"RWL{row}", "WBL_REF", "RBL_REF")
-        cell(sheet, f"Xtim{row}", 300 * (1 + bench.reference_units), y, f"WWL{row}", f"RWL{row}", "WBL_TIM",
-             "RBL_TIM")
+        for unit in range(bench.timing_units):
+            cell(sheet, f"Xtim{row}_{unit}", 300 * (1 + bench.reference_units + unit), y, f"WWL{row}", f"RWL{row}",
+                 "WBL_TIM", "RBL_TIM")
 
-    # idle rows, with as many reference units on the reference line as a row has
+    # idle rows, with as many reference and timing units on those lines as a row has
     y = 400
-    idle = [("RBL", 1), ("RBL_REF", bench.reference_units), ("RBL_TIM", 1)]
+    idle = [("RBL", 1), ("RBL_REF", bench.reference_units), ("RBL_TIM", bench.timing_units)]
+    model, width, length = read_device
     for index, (line, units) in enumerate(idle):
         x = 300 * index
-        width, length = read_device
-        sheet.place("sky130_fd_pr/nfet_01v8.sym", x, y, {
+        sheet.place(f"sky130_fd_pr/{model}.sym", x, y, {
             "name": f"Midle_{line.lower()}", "W": f"{IDLE_ROWS * units * width:g}", "L": f"{length:g}", "nf": 1,
-            "mult": 1, "model": "nfet_01v8", "spiceprefix": "X"}, {"D": line, "G": "GND", "S": "GND", "B": "GND"})
+            "mult": 1, "model": model, "spiceprefix": "X"}, {"D": line, "G": "GND", "S": "GND", "B": "GND"})
         sheet.place("devices/capa.sym", x + 100, y, {"name": f"Cidle_{line.lower()}", "m": 1,
                                                      "value": f"{IDLE_ROWS * units * wiring / retention.FEMTO:g}f"},
                     {"p": line, "m": "GND"})
 
     # bitline periphery stand-ins; the reference line feeds every column's amplifier
-    inputs = [("RBL", "IN")] + [("RBL_REF", f"IN_REF{column}") for column in range(REFERENCE_INPUTS)]
-    retention.periphery(sheet, bench, 800, ["RBL", "RBL_REF", "RBL_TIM"], inputs + [("RBL_TIM", "IN_TIM")])
+    inputs = [("RBL", "IN", 1)] + retention.line_inputs(bench, REFERENCE_INPUTS)
+    retention.periphery(sheet, bench, 800, ["RBL", "RBL_REF", "RBL_TIM"], inputs)
 
     # condition, start state and swing measure
     sheet.place("sky130_fd_pr/corner.sym", 600, 1200, {"name": "CORNER", "only_toplevel": "true",
@@ -195,7 +201,7 @@ def schematic(bench, read_device, wiring):
 
 
 def idle_load(spec_path, sizes_path):
-    """MR's W and L in um and the bitline wiring of one row in F."""
+    """MR's model, W and L in um and the bitline wiring of one row in F."""
     try:
         spec = size.read_spec(spec_path)
         sizes = yaml.safe_load(Path(sizes_path).read_text())
@@ -207,13 +213,16 @@ def idle_load(spec_path, sizes_path):
         raise BenchError(f"{sizes_path} is not valid YAML: {error}") from None
     try:
         device = sizes["cell"]["mr"]
+        model = sizes["cell"].get("read_device", sizes["cell"]["device"])
         read_device = (float(device["w"]), float(device["l"]))
-    except (TypeError, KeyError, ValueError):
-        raise BenchError(f"{sizes_path}: cell.mr must give w and l") from None
+    except (TypeError, KeyError, ValueError, AttributeError):
+        raise BenchError(f"{sizes_path}: cell.mr must give w and l, and the cell its device") from None
+    if model not in retention.READ_DEVICES:
+        raise BenchError(f"{sizes_path}: MR must be one of {', '.join(retention.READ_DEVICES)}, not {model!r}")
     wiring = spec["assumptions"].get("rbl_wiring_ff")
     if not all(retention.positive(value) for value in read_device) or not retention.positive(wiring):
         raise BenchError(f"{sizes_path} and {spec_path} must give a positive MR size and rbl_wiring_ff")
-    return read_device, wiring * retention.FEMTO
+    return (model,) + read_device, wiring * retention.FEMTO
 
 
 def main(argv=None):

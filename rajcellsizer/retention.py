@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import os
 import sys
@@ -25,8 +26,12 @@ PHASE_GAP = 10 * NANO
 # reads: RWL and PRE_N rise together, the window is the latch's maximum
 # delay, then the lines are precharged again
 RECOVERY = 3.9 * NANO
-READS_PER_DECADE = 3
-FIRST_HOLD = 10 ** (1 / READS_PER_DECADE) * MICRO
+# Two reads a decade from 2.15 us: a read costs the bench most of its time
+# steps. A cell's leakage current changes little over its decay, so its swing
+# falls about linearly in time, and the crossing of 60 mV is interpolated
+# linearly in time between reads (design review, B7)
+READS_PER_DECADE = 2
+FIRST_HOLD = 10 ** (1 / 3) * MICRO
 WINDOW_END = 2 * MILLI
 # Between reads the bench only leaks, so the step may grow to 10 us; every
 # corner of the stimulus is a breakpoint, and each edge is taken in fine steps.
@@ -75,24 +80,50 @@ class Read:
         return self.sample - self.written
 
 
+@dataclass(frozen=True)
+class Load:
+    """MOS capacitors on a line: count devices of W and L in um, gate on the line, the rest at VSS."""
+    device: str
+    w: float
+    l: float
+    count: int
+
+
+LOAD_DEVICES = ("nfet_01v8",)
+READ_DEVICES = ("nfet_01v8", "nfet_01v8_lvt")
+
+
 @dataclass
 class Bench:
     write_pulse: float
     window: float
     swing_limit: float
     reference_units: int
+    timing_units: int
+    reference_load: "Load"
+    reference_precharge: int
     timing_drop: float
     amplifier_input: float
     isolation: tuple
+    isolation_dummy: tuple
     precharge: tuple
+    last_read: float = WINDOW_END
 
 
-def hold_times():
-    count = round(math.log10(WINDOW_END / FIRST_HOLD) * READS_PER_DECADE)
+def hold_times(end=WINDOW_END):
+    count = round(math.log10(end / FIRST_HOLD) * READS_PER_DECADE)
     # on a 10 ns grid, so that every edge of the stimulus is a round time
     times = [round(FIRST_HOLD * 10 ** (index / READS_PER_DECADE) / (10 * NANO)) * 10 * NANO
              for index in range(count)]
-    return [value for value in times if value < WINDOW_END * 0.99] + [WINDOW_END]
+    return [value for value in times if value < end * 0.99] + [end]
+
+
+def last_read(value):
+    """The hold of the last read, in us, between the first read's and the full window."""
+    if not positive(value) or not FIRST_HOLD < value * MICRO <= WINDOW_END:
+        raise BenchError(f"the last read must come after {FIRST_HOLD / MICRO:.3g} us and by "
+                         f"{WINDOW_END / MICRO:g} us, not {value!r} us")
+    return value * MICRO
 
 
 def positive(value):
@@ -120,24 +151,42 @@ def load(spec_path=DEFAULT_SPEC, sizes_path=DEFAULT_SIZES):
     except yaml.YAMLError as error:
         raise BenchError(f"{sizes_path} is not valid YAML: {error}") from None
 
-    def need(path, whole):
+    def need(path, whole, zero=False, text=False):
         value = sizes
         for key in path:
             if not isinstance(value, dict) or key not in value:
                 raise BenchError(f"{sizes_path}: {'.'.join(path)} is missing")
             value = value[key]
+        if text:
+            if not isinstance(value, str):
+                raise BenchError(f"{sizes_path}: {'.'.join(path)} must be a device name")
+            return value
+        if zero and value == 0 and isinstance(value, (int, float)) and not isinstance(value, bool):
+            return value
         if not positive(value) or (whole and not isinstance(value, int)):
-            raise BenchError(f"{sizes_path}: {'.'.join(path)} must be a positive {'whole ' if whole else ''}number")
+            kind = (("a whole number of 0 or more" if whole else "0 or a positive number") if zero else
+                    f"a positive {'whole ' if whole else ''}number")
+            raise BenchError(f"{sizes_path}: {'.'.join(path)} must be {kind}")
         return value
 
-    units = need(("reference", "units"), True)
-    if need(("timing", "units"), True) != 1:
-        raise BenchError(f"{sizes_path}: the bench draws one timing unit cell a row")
+    def load_of(line):
+        device = need((line, "load", "device"), False, text=True)
+        if device not in LOAD_DEVICES:
+            raise BenchError(f"{sizes_path}: {line}.load.device must be one of {', '.join(LOAD_DEVICES)}, "
+                             f"not {device!r}")
+        count = need((line, "load", "count"), True, zero=True)
+        # a line without capacitors gives their size as 0
+        w, l = (need((line, "load", key), False, zero=not count) for key in ("w", "l"))
+        return Load(device, float(w), float(l), count)
+
     return Bench(write_pulse=assume["write_pulse_ns"] * NANO, window=assume["maximum_delay_ns"] * NANO,
-                 swing_limit=spec["limit"]["swing"]["min"] * MILLI, reference_units=units,
+                 swing_limit=spec["limit"]["swing"]["min"] * MILLI, reference_units=need(("reference", "units"), True),
+                 timing_units=need(("timing", "units"), True), reference_load=load_of("reference"),
+                 reference_precharge=need(("reference", "precharge"), True),
                  timing_drop=need(("timing", "drop_mv"), False) * MILLI,
                  amplifier_input=assume["amplifier_input_ff"] * FEMTO,
                  isolation=device_size(assume.get("isolation_switch_um"), "isolation_switch_um", spec_path),
+                 isolation_dummy=device_size(assume.get("isolation_dummy_um"), "isolation_dummy_um", spec_path),
                  precharge=device_size(assume.get("precharge_um"), "precharge_um", spec_path))
 
 
@@ -170,7 +219,7 @@ def schedule(bench):
         initial[f"WBL{column}"] = 1 - PHASES[0].data[column]
     waves = Waves(lines(), initial)
     reads = []
-    holds = hold_times()
+    holds = hold_times(bench.last_read)
     cycle = bench.window + EDGE + RECOVERY
     time = PHASE_GAP
     for number, phase in enumerate(PHASES):
@@ -222,6 +271,7 @@ PINS = {
     "gc3t_cell.sym": {"WWL": (-80, -20), "RWL": (-80, 20), "WBL": (80, -20), "RBL": (80, 20), "VSS": (0, 60)},
     "sky130_fd_pr/pfet_01v8.sym": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
     "sky130_fd_pr/nfet_01v8.sym": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+    "sky130_fd_pr/nfet_01v8_lvt.sym": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "devices/vsource.sym": {"p": (0, -30), "m": (0, 30)},
     "devices/capa.sym": {"p": (0, -30), "m": (0, 30)},
     "devices/bsource.sym": {"p": (0, -30), "m": (0, 30)},
@@ -263,10 +313,13 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.12g} {level(value)}" for time, value in points) + ")"
 
 
-def pfet(sheet, name, x, y, drain, gate, source, dimensions):
+def pfet(sheet, name, x, y, drain, gate, source, dimensions, fingers=1):
+    """A pfet_01v8 of the given W a finger; several fingers stand for as many devices in parallel in one
+    instance, which costs the simulator one device."""
     w, l = dimensions
-    sheet.place("sky130_fd_pr/pfet_01v8.sym", x, y, {"name": name, "W": f"{w:g}", "L": f"{l:g}", "nf": 1,
-                                                       "mult": 1, "model": "pfet_01v8", "spiceprefix": "X"},
+    sheet.place("sky130_fd_pr/pfet_01v8.sym", x, y, {"name": name, "W": f"{w * fingers:g}", "L": f"{l:g}",
+                                                       "nf": fingers, "mult": 1, "model": "pfet_01v8",
+                                                       "spiceprefix": "X"},
                 {"D": drain, "G": gate, "S": source, "B": "VDD"})
 
 
@@ -286,6 +339,10 @@ def saved(bench):
 
 def control(bench, stop):
     return "\n".join([
+        # ngspice's default truncation tolerance (trtol 7) steps over the
+        # sampling edge in 1 ns strides and misplaces the sampled swing by
+        # about 30 mV at ss_cold; at 1 it comes within 5 mV of a 5 ps step
+        ".option trtol=1",
         ".control",
         "set num_threads=1",
         "save " + " ".join(saved(bench)),
@@ -295,15 +352,39 @@ def control(bench, stop):
     ])
 
 
+def line_inputs(bench, columns):
+    """Amplifier inputs on the reference and timing lines, with the devices in parallel that each stands for:
+    one a column on RBL_REF, and on RBL_TIM one for each timing unit, drawn as one input of that many, so that
+    the timing line is as many data lines in parallel."""
+    return [("RBL_REF", f"IN_REF{column}", 1) for column in range(columns)] + [("RBL_TIM", "IN_TIM",
+                                                                                bench.timing_units)]
+
+
+def line_load(sheet, name, x, y, line, capacitor):
+    # the capacitors as the fingers of one instance
+    if capacitor.count:
+        sheet.place(f"sky130_fd_pr/{capacitor.device}.sym", x, y, {
+            "name": name, "W": f"{capacitor.w * capacitor.count:g}", "L": f"{capacitor.l:g}", "nf": capacitor.count,
+            "mult": 1, "model": capacitor.device, "spiceprefix": "X"}, {"D": "GND", "G": line, "S": "GND", "B": "GND"})
+
+
 def periphery(sheet, bench, y, bitlines, inputs):
-    """Precharge on every read bitline, a switch and capacitor for every amplifier input, the timing detector."""
+    """Precharge on every read bitline, a switch, a dummy switch and a capacitor for every amplifier input, the
+    timing detector and the reference line's capacitors."""
+    # the reference and timing lines carry several data lines' load, and as
+    # many precharge devices, drawn as the fingers of one
+    counts = {"RBL_REF": bench.reference_precharge, "RBL_TIM": bench.timing_units}
     for index, line in enumerate(bitlines):
-        pfet(sheet, f"Mpre_{line.lower()}", 200 * index, y, line, "PRE_N", "VDD", bench.precharge)
-    for index, (line, node) in enumerate(inputs):
+        pfet(sheet, f"Mpre_{line.lower()}", 200 * index, y, line, "PRE_N", "VDD", bench.precharge,
+             counts.get(line, 1))
+    for index, (line, node, fingers) in enumerate(inputs):
         x = 200 * index
-        pfet(sheet, f"Miso_{node.lower()}", x, y + 200, line, "ISO", node, bench.isolation)
+        pfet(sheet, f"Miso_{node.lower()}", x, y + 200, line, "ISO", node, bench.isolation, fingers)
+        # half-width dummy on the amplifier side, turned on as the switch
+        # turns off, takes back the channel charge the switch injects
+        pfet(sheet, f"Mdum_{node.lower()}", x, y + 300, node, "ISO_N", node, bench.isolation_dummy, fingers)
         sheet.place("devices/capa.sym", x + 100, y + 200, {"name": f"Cin_{node.lower()}", "m": 1,
-                                                           "value": f"{bench.amplifier_input / FEMTO:g}f"},
+                                                           "value": f"{fingers * bench.amplifier_input / FEMTO:g}f"},
                     {"p": node, "m": "GND"})
 
     # timing detector: the switches open once RBL_TIM has fallen by the timing drop
@@ -313,13 +394,19 @@ def periphery(sheet, bench, y, bitlines, inputs):
         "FUNC": f"{{vdd}} * (0.5 + 0.5 * tanh(({{vdd}} - {drop} - v(RBL_TIM)) / 0.01))"}, {"p": "FIRED", "m": "GND"})
     sheet.place("devices/res.sym", 150, y + 400, {"name": "Rdet", "m": 1, "value": "1k"}, {"P": "FIRED", "M": "ISO"})
     sheet.place("devices/capa.sym", 300, y + 400, {"name": "Cdet", "m": 1, "value": "50f"}, {"p": "ISO", "m": "GND"})
+    sheet.place("devices/bsource.sym", 450, y + 400, {"name": "Binv", "VAR": "V", "m": 1,
+                                                      "FUNC": "{vdd} - v(ISO)"}, {"p": "ISO_N", "m": "GND"})
+
+    # MOS capacitors that set the reference position
+    line_load(sheet, "Mload_ref", 0, y + 600, "RBL_REF", bench.reference_load)
 
 
 def schematic(bench):
     waves, reads, stop = schedule(bench)
     sheet = Sheet()
     sheet.text("generated by rajcellsizer.retention (make benches), do not edit", 0, -400)
-    sheet.text("retention bench: 8 x 8 gc3t_cell, reference and timing unit cells of each row", 0, -360)
+    sheet.text("retention bench: 8 x 8 gc3t_cell, reference and timing unit cells of each row, reads to "
+               f"{bench.last_read / MICRO:g} us", 0, -360)
     sheet.text("stand-ins until gc3t_sa exists: Cin* amplifier inputs, Miso* isolation switches, "
                "Mpre* precharge, Bdet ideal timing detector", 0, -330, 0.3)
 
@@ -330,7 +417,7 @@ def schematic(bench):
                                                                     "value": pwl(waves.points[name])},
                     {"p": name, "m": "GND"})
 
-    # cells: data, reference units and the timing unit of each row
+    # cells: data, reference units and timing units of each row
     for row in range(ROWS):
         y = 200 * row
         for column in range(COLUMNS):
@@ -341,15 +428,16 @@ def schematic(bench):
             sheet.place("gc3t_cell.sym", 300 * (COLUMNS + unit), y, {"name": f"Xref{row}_{unit}"},
                         {"WWL": f"WWL{row}", "RWL": f"RWL{row}", "WBL": "WBL_REF", "RBL": "RBL_REF",
                          "VSS": "GND"})
-        sheet.place("gc3t_cell.sym", 300 * (COLUMNS + bench.reference_units), y, {"name": f"Xtim{row}"},
-                    {"WWL": f"WWL{row}", "RWL": f"RWL{row}", "WBL": "WBL_TIM", "RBL": "RBL_TIM", "VSS": "GND"})
+        for unit in range(bench.timing_units):
+            sheet.place("gc3t_cell.sym", 300 * (COLUMNS + bench.reference_units + unit), y,
+                        {"name": f"Xtim{row}_{unit}"},
+                        {"WWL": f"WWL{row}", "RWL": f"RWL{row}", "WBL": "WBL_TIM", "RBL": "RBL_TIM", "VSS": "GND"})
 
     # bitline periphery stand-ins
     y = 200 * ROWS + 200
     bitlines = [f"RBL{column}" for column in range(COLUMNS)] + ["RBL_REF", "RBL_TIM"]
-    inputs = ([(f"RBL{column}", f"IN{column}") for column in range(COLUMNS)]
-              + [("RBL_REF", f"IN_REF{column}") for column in range(COLUMNS)] + [("RBL_TIM", "IN_TIM")])
-    periphery(sheet, bench, y, bitlines, inputs)
+    inputs = [(f"RBL{column}", f"IN{column}", 1) for column in range(COLUMNS)]
+    periphery(sheet, bench, y, bitlines, inputs + line_inputs(bench, COLUMNS))
 
     sheet.place("sky130_fd_pr/corner.sym", 600, y + 400, {"name": "CORNER", "only_toplevel": "true",
                                                           "corner": "tt"})
@@ -374,7 +462,7 @@ class CellRetention:
 
 def crossing(elapsed, swings, limit):
     """Retention of one cell from its reads in time order, and whether it is only a lower bound. A lost read
-    (None) ends the cell at the read before it; a crossing is interpolated in log time."""
+    (None) ends the cell at the read before it; a crossing is interpolated linearly in time."""
     previous = None
     for time, swing in zip(elapsed, swings):
         if swing is None:
@@ -384,7 +472,7 @@ def crossing(elapsed, swings, limit):
                 return 0.0, False
             (t0, s0), (t1, s1) = previous, (time, swing)
             fraction = (s0 - limit) / (s0 - s1)
-            return float(math.exp(math.log(t0) + fraction * (math.log(t1) - math.log(t0)))), False
+            return float(t0 + fraction * (t1 - t0)), False
         previous = (time, swing)
     if previous is None:
         raise BenchError("a cell has no reads")
@@ -460,6 +548,17 @@ def report(cells):
         first = [cell.fresh_swing for cell in cells if cell.stored == stored and not math.isnan(cell.fresh_swing)]
         if first:
             notes.append(f"least swing of a stored {stored} at its first read: {min(first) / MILLI:.1f} mV")
+        # a lost first read has no swing, so the least of the others is no figure
+        if first and len(first) == sum(cell.stored == stored for cell in cells):
+            figures.append((f"first_swing_{'one' if stored else 'zero'}_mv", min(first) / MILLI))
+    for row in sorted({cell.row for cell in cells}):
+        parts = []
+        for stored in (1, 0):
+            first = [cell.fresh_swing for cell in cells if cell.row == row and cell.stored == stored]
+            if first:
+                least = "lost" if any(math.isnan(value) for value in first) else f"{min(first) / MILLI:.1f} mV"
+                parts.append(f"stored {stored} {least}")
+        notes.append(f"first-read swing of row {row}, least over its columns and patterns: {', '.join(parts)}")
     lost = sum(cell.lost for cell in cells)
     if lost:
         notes.append(f"{lost} cell reads were lost (the timing detector had not fired within the window)")
@@ -480,9 +579,12 @@ def main(argv=None):
     for command in (draw, post):
         command.add_argument("--spec", type=Path, default=DEFAULT_SPEC)
         command.add_argument("--sizes", type=Path, default=DEFAULT_SIZES)
+        command.add_argument("--last-read-us", type=float, default=WINDOW_END / MICRO,
+                             help="hold of the last read; a shorter window decides a limit below it for less time")
     arguments = parser.parse_args(argv)
     try:
-        bench = load(arguments.spec, arguments.sizes)
+        bench = dataclasses.replace(load(arguments.spec, arguments.sizes),
+                                    last_read=last_read(arguments.last_read_us))
         if arguments.command == "schematic":
             try:
                 arguments.output.write_text(schematic(bench))

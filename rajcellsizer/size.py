@@ -28,7 +28,7 @@ class SizeError(Exception):
 NUMBERS = {
     "targets": ("retention_margin", "write_fraction", "offset_sigma_mv"),
     "assumptions": ("rows", "write_pulse_ns", "settle_pulse_ns", "sampling_time_ns", "maximum_delay_ns",
-                    "sn_wiring_ff", "rbl_wiring_ff", "rbl_load_ff", "latch_gain"),
+                    "sn_wiring_ff", "rbl_wiring_ff", "latch_gain"),
     "choices": ("mw_max_length_um", "mr_length_um", "latch_min_width_um", "latch_min_length_um"),
 }
 NAMES = {"choices": ("cell_device", "amplifier_device", "latch_p_device")}
@@ -127,14 +127,21 @@ def row_corners(spec, row):
 
 # keys that only the sizing reads, not the benches that share the specification
 
-SIZING_NUMBERS = {"targets": ("worst_cell_retention_margin",), "assumptions": ("columns", "amplifier_common_mode_v")}
-SIZING_NAMES = {"choices": ("comparison_device",)}
+SIZING_NUMBERS = {"targets": ("worst_cell_retention_margin", "swing_margin"),
+                  "assumptions": ("columns", "amplifier_common_mode_v", "amplifier_input_ff")}
+# the benches' stand-ins for the amplifier side of a line, pfet_01v8 W and L
+STAND_IN_DEVICE = "pfet_01v8"
+STAND_INS = ("isolation_switch_um", "isolation_dummy_um", "precharge_um")
+SIZING_NAMES = {"choices": ("comparison_device", "load_device")}
+# counts of unit cells and load capacitors, with the least each may take
+SIZING_COUNTS = {"reference_units_max": 1, "timing_units_max": 1, "load_count_max": 1}
 MISMATCH_ROWS = ("retention_mismatch", "swing_mismatch")
 
 
 def read_sizing(spec):
-    """The worst-cell target, the columns of the array, the amplifier's least input and the mismatch rows, whose
-    sample count sets how far the worst cell lies from nominal."""
+    """The worst-cell and swing targets, the columns of the array, the amplifier's least input, the largest counts
+    of reference and timing units and of load capacitors, and the mismatch rows, whose sample count sets how far
+    the worst cell and the worst row lie from nominal."""
     path = spec["path"]
     for group, keys in SIZING_NUMBERS.items():
         for key in keys:
@@ -148,9 +155,26 @@ def read_sizing(spec):
         for key in keys:
             if not isinstance(spec[group].get(key), str):
                 raise SizeError(f"{path}: {group}.{key} must be a device name")
+    for key, least in SIZING_COUNTS.items():
+        value = spec["choices"].get(key)
+        if value is None:
+            raise SizeError(f"{path}: choices.{key} is missing")
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise SizeError(f"{path}: choices.{key} must be a whole number of at least {least}, not {value!r}")
     columns = spec["assumptions"]["columns"]
     if not isinstance(columns, int) or columns < 2:
         raise SizeError(f"{path}: assumptions.columns must be a whole number of at least 2, not {columns!r}")
+    for key in STAND_INS:
+        value = spec["assumptions"].get(key)
+        if not isinstance(value, list) or len(value) != 2 or not all(
+                isinstance(item, (int, float)) and not isinstance(item, bool) for item in value) or not any(
+                abs(value[0] - grid) < 1e-9 for grid in tables.WIDTHS) or not any(
+                abs(value[1] - grid) < 1e-9 for grid in tables.LENGTHS):
+            raise SizeError(f"{path}: assumptions.{key} must be a W and L of the tables in um, not {value!r}")
+    width = spec["choices"].get("load_width_um")
+    if isinstance(width, bool) or not isinstance(width, (int, float)) or not any(
+            abs(width - grid) < 1e-9 for grid in tables.WIDTHS):
+        raise SizeError(f"{path}: choices.load_width_um must be a width of the tables, not {width!r}")
     found = spec["limit_rows"]
     spec["mismatch"] = {}
     for key in MISMATCH_ROWS:
@@ -285,9 +309,25 @@ class CellFigures:
     sampling_time: float = NAN
     drop: float = NAN
     units: int = 0
+    timing_units: int = 0
+    reference_load: "Capacitor" = None
+    reference_precharge: int = 0
+    input_capacitance: float = NAN
+    precharge_capacitance: float = NAN
     reference_capacitance: float = NAN
+    timing_capacitance: float = NAN
     position: float = NAN
+    weak_reference_current: float = NAN
+    strong_reference_current: float = NAN
+    strong_timing_current: float = NAN
+    row_one_current: float = NAN
+    row_zero_current: float = NAN
+    early_sampling_time: float = NAN
     swing: float = NAN
+    cell_one_swing: float = NAN
+    cell_zero_swing: float = NAN
+    row_one_swing: float = NAN
+    row_zero_swing: float = NAN
     weak_one_swing: float = NAN
     strong_zero_swing: float = NAN
     write_one: float = NAN
@@ -336,9 +376,25 @@ class TimingLimit:
     overdrive: float
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    """count MOS capacitors of W and L in um on a line, gate on the line; a count of 0 is no load."""
+    count: int
+    w: float
+    l: float
+
+    @property
+    def gate_area(self):
+        return self.count * self.w * self.l
+
+
+NO_LOAD = Capacitor(0, 0.0, 0.0)
+
+
 @dataclass
 class Trial:
-    """One candidate of MS and MR with its reference count and timing drop, and its tightest figure."""
+    """One candidate of MS and MR with its device, its reference and timing unit counts, the capacitors of its
+    reference line, its timing drop, and its tightest figure."""
     cell: dict
     units: int
     drop: float
@@ -346,6 +402,13 @@ class Trial:
     condition: Condition | None
     what: str
     area: float = NAN
+    timing_units: int = 1
+    reference_load: "Capacitor" = None
+    device: str = ""
+
+    @property
+    def unit_cells(self):
+        return self.units + self.timing_units
 
 
 def worst_draw(draws):
@@ -356,7 +419,7 @@ def worst_draw(draws):
 
 
 def cell_key(cell):
-    return tuple(sorted((name, round(value, 6)) for name, value in cell.items()))
+    return tuple(sorted((name, value if isinstance(value, str) else round(value, 6)) for name, value in cell.items()))
 
 
 class Sizer:
@@ -378,12 +441,35 @@ class Sizer:
         samples = max(row["samples"] for row in spec["mismatch"].values())
         self.draws = samples * self.assume["rows"] * self.assume["columns"]
         self.z = worst_draw(self.draws)
+        # the reference and timing units of a row are shared by its cells, so
+        # the worst row is one of rows x samples draws
+        self.row_draws = samples * self.assume["rows"]
+        self.row_z = worst_draw(self.row_draws)
+        # the weakest of the cells that share one row's reference
+        self.in_row_z = worst_draw(self.assume["columns"])
         self.read_curves_cache, self.bases, self.limits, self.thresholds, self.sigmas = {}, {}, {}, {}, {}
+        self.unit_cache, self.load_cache = {}, {}
+        self.load_library = Library(root, self.choices["load_device"], processes, temperatures) \
+            if self.choices["load_device"] != self.cell.device else self.cell
+        self.stand_in = Library(root, STAND_IN_DEVICE, processes, temperatures)
         self.area = area
         self.area_limit = spec["limit"]["area"]["max"]
         self.drawings = {}
 
     # mismatch of the worst cell (R12)
+
+    def library_of(self, cell):
+        """The tables of MS and MR for a candidate: the cell's own device unless it names another."""
+        device = cell.get("read_device", self.cell.device)
+        for library in self.libraries:
+            if library.device == device:
+                return library
+        raise SizeError(f"MS and MR of {device} are not among the devices sized")
+
+    @property
+    def libraries(self):
+        """The devices that MS and MR are judged in: the cell's own, then the comparison device."""
+        return [self.cell] + ([self.comparison] if self.comparison is not None else [])
 
     def sigma(self, device, w, l):
         key = (device, round(w, 6), round(l, 6))
@@ -393,7 +479,7 @@ class Sizer:
 
     def shifts(self, cell, storage=None):
         """z sigma of the thresholds of MW, MS and MR; MS and MR may be of another device than MW."""
-        storage = storage or self.cell
+        storage = storage or self.library_of(cell)
         return (self.z * self.sigma(self.cell.device, cell["mw_w"], cell["mw_l"]),
                 self.z * self.sigma(storage.device, cell["ms_w"], cell["ms_l"]),
                 self.z * self.sigma(storage.device, cell["mr_w"], cell["mr_l"]))
@@ -459,7 +545,7 @@ class Sizer:
         return float(np.interp(math.log(target), np.log(currents), levels))
 
     def curves_of(self, cell, condition, library=None):
-        library = library or self.cell
+        library = library or self.library_of(cell)
         _, _, read_shift = self.shifts(cell, library)
         curves = self.read_curves(library, condition.process, condition.temperature, (cell["ms_w"], cell["ms_l"]),
                                   (cell["mr_w"], cell["mr_l"]), read_shift)
@@ -468,7 +554,7 @@ class Sizer:
     # one candidate at one condition
 
     def devices(self, cell, condition, library=None):
-        library = library or self.cell
+        library = library or self.library_of(cell)
         process, temperature = condition.process, condition.temperature
         return (self.cell.size(process, temperature, cell["mw_w"], cell["mw_l"]),
                 library.size(process, temperature, cell["ms_w"], cell["ms_l"]),
@@ -476,7 +562,7 @@ class Sizer:
 
     def base(self, cell, condition, library=None):
         """Figures that depend on neither the reference count nor the timing drop."""
-        library = library or self.cell
+        library = library or self.library_of(cell)
         key = (library.device, cell_key(cell), condition)
         if key in self.bases:
             return self.bases[key]
@@ -494,10 +580,11 @@ class Sizer:
             one_capacitance=float(hand.sn_capacitance(mw, ms, one, wiring)),
             zero_capacitance=float(hand.sn_capacitance(mw, ms, 0.0, wiring)),
             one_current=float(np.interp(one, *curves["nominal"])), zero_current=float(curves["nominal"][1][0]),
-            bitline_capacitance=column + assume["rbl_load_ff"] * FEMTO, column_capacitance=column,
+            bitline_capacitance=column + sum(self.line_parts(condition)), column_capacitance=column,
             write_shift=write_shift, storage_shift=storage_shift, read_shift=read_shift, weak_level=weak_level,
             weak_one_current=float(np.interp(weak_level - storage_shift, *curves["weak"])),
             strong_zero_current=float(np.interp(storage_shift, *curves["strong"])))
+        figures.input_capacitance, figures.precharge_capacitance = self.line_parts(condition)
         if condition.temperature == self.spec["hot"]:
             table = self.cell.table(condition.process, condition.temperature)
             figures.leakage_one, _ = window_leakage(table, cell["mw_w"], cell["mw_l"], one)
@@ -512,22 +599,138 @@ class Sizer:
         self.bases[key] = figures
         return figures
 
-    def evaluate(self, cell, condition, units, drop_target, hot=False, write=False, library=None):
-        library = library or self.cell
+    def shifted_zs(self):
+        """Every z that the weakest sample asks for: the worst row over each count of units, and the weakest
+        cell of a row."""
+        largest = max(self.choices["reference_units_max"], self.choices["timing_units_max"])
+        return [round(self.row_z / math.sqrt(count), 9) for count in range(1, largest + 1)] + [round(self.in_row_z, 9)]
+
+    def shifted_currents(self, cell, condition, z, library=None):
+        """Read currents of a cell with every device z sigma of its threshold from nominal: a 1 that is weaker
+        (MW writes it lower, MS and MR take higher thresholds), a 1 that is stronger and a 0 that is stronger.
+        MW and MS move the level, MR its own threshold. One stack solution serves every z and supply of a
+        process and temperature."""
+        library = library or self.library_of(cell)
+        key = (library.device, cell_key(cell), condition.process, condition.temperature)
+        if key not in self.unit_cache:
+            sigma_write = self.sigma(self.cell.device, cell["mw_w"], cell["mw_l"])
+            sigma_storage = self.sigma(library.device, cell["ms_w"], cell["ms_l"])
+            sigma_read = self.sigma(library.device, cell["mr_w"], cell["mr_l"])
+            points = [(supply, value) for supply in self.supplies for value in self.shifted_zs()]
+            levels, supplies, shifts = [], [], []
+            for supply, value in points:
+                one = self.base(cell, Condition(condition.process, condition.temperature, supply), library).one_level
+                moved = value * (sigma_write + sigma_storage)
+                levels += [one - moved, one + moved, value * sigma_storage]
+                shifts += [value * sigma_read, -value * sigma_read, -value * sigma_read]
+                supplies += [supply] * 3
+            _, ms, mr = self.devices(cell, condition, library)
+            currents = hand.read_current(ms, mr, levels, supplies, supplies, shifts)
+            self.unit_cache[key] = {point: tuple(float(current) for current in currents[3 * index:3 * index + 3])
+                                    for index, point in enumerate(points)}
+        found = self.unit_cache[key].get((condition.supply, round(z, 9)))
+        if found is None:
+            raise SizeError(f"no shifted read current at z = {z:g} and {condition.name}")
+        return found
+
+    def unit_currents(self, cell, condition, count, library=None):
+        """Read current of the average of count unit cells, every device shifted by the worst row's z over the
+        square root of the count: weaker and stronger."""
+        weaker, stronger, _ = self.shifted_currents(cell, condition, self.row_z / math.sqrt(count), library)
+        return weaker, stronger
+
+    def load_capacitance(self, load, condition):
+        """C = count (cgg + 2 cgdo) of the load device at VGS at the supply, its source and drain at VSS; the
+        line stays within a timing drop of the supply, where the channel is inverted."""
+        if not load.count:
+            return 0.0
+        key = (load, condition)
+        if key not in self.load_cache:
+            table = self.load_library.table(condition.process, condition.temperature)
+            device = hand.Device(table, load.w, load.l)
+            self.load_cache[key] = load.count * (float(device.gate_capacitance(condition.supply))
+                                                 + 2 * float(device.overlap(0.0)))
+        return self.load_cache[key]
+
+    def option_capacitances(self, options, condition):
+        key = ("options", condition)
+        if key not in self.load_cache:
+            self.load_cache[key] = np.array([self.load_capacitance(load, condition) for load in options])
+        return self.load_cache[key]
+
+    def load_options(self):
+        """Every load of a line: none, or up to the largest count of capacitors of the load width at each length
+        of the tables, in order of gate area."""
+        if "options" in self.load_cache:
+            return self.load_cache["options"]
+        width = float(self.choices["load_width_um"])
+        options = [Capacitor(count, width, length) for count in range(1, self.choices["load_count_max"] + 1)
+                   for length in tables.LENGTHS]
+        self.load_cache["options"] = [NO_LOAD] + sorted(options, key=lambda load: (round(load.gate_area, 9),
+                                                                                    load.count))
+        return self.load_cache["options"]
+
+    def line_parts(self, condition):
+        """What the benches hang on a read line besides its cells, from the stand-in device's tables: an amplifier
+        input (its capacitor, the isolation switch on, whose gate and both junctions then join line and input,
+        and the off dummy switch's junctions and overlaps) and a precharge device (off, its drain junction and
+        overlap). Every node sits near the supply, so each junction is at no bias."""
+        key = ("parts", condition)
+        if key not in self.load_cache:
+            def device(name):
+                return self.stand_in.size(condition.process, condition.temperature, *self.assume[name])
+
+            switch, dummy, precharge = (device(name) for name in STAND_INS)
+            on = float(switch.gate_capacitance(condition.supply)) + 2 * float(switch.overlap(0.0)) \
+                + 2 * float(switch.junction(0.0))
+            off = 2 * float(dummy.overlap(0.0)) + 2 * float(dummy.junction(0.0))
+            self.load_cache[key] = (self.assume["amplifier_input_ff"] * FEMTO + on + off,
+                                    float(precharge.junction(0.0)) + float(precharge.overlap(0.0)))
+        return self.load_cache[key]
+
+    def evaluate(self, cell, condition, units, drop_target, hot=False, write=False, library=None, timing_units=1,
+                 reference_load=NO_LOAD):
+        library = library or self.library_of(cell)
         assume = self.assume
+        latest = assume["maximum_delay_ns"] * NANO
         figures = copy.copy(self.base(cell, condition, library))
-        figures.sampling_time = hand.sampling_time(figures.one_current, figures.bitline_capacitance, drop_target,
-                                                   assume["maximum_delay_ns"] * NANO)
+        figures.units, figures.timing_units, figures.reference_load = units, timing_units, reference_load
+        # RBL_REF: an amplifier input a column, the capacitors and as many
+        # precharge devices as it carries data lines' load
+        inputs = hand.line_capacitance(units, figures.column_capacitance,
+                                       assume["columns"] * figures.input_capacitance
+                                       + self.load_capacitance(reference_load, condition))
+        figures.reference_precharge = hand.precharge_count(inputs, figures.bitline_capacitance)
+        figures.reference_capacitance = inputs + figures.reference_precharge * figures.precharge_capacitance
+        # RBL_TIM is M data lines in parallel: an amplifier input and a
+        # precharge device a unit
+        figures.timing_capacitance = timing_units * figures.bitline_capacitance
+        figures.sampling_time = hand.sampling_time(timing_units * figures.one_current, figures.timing_capacitance,
+                                                   drop_target, latest)
         figures.drop = drop = hand.sampled_drop(figures.one_current, figures.sampling_time,
                                                  figures.bitline_capacitance)
-        figures.units = units
-        figures.reference_capacitance = (units * figures.column_capacitance
-                                         + assume["columns"] * assume["rbl_load_ff"] * FEMTO)
         figures.position = position = hand.reference_position(units, figures.bitline_capacitance,
                                                                figures.reference_capacitance)
         figures.swing = hand.swing(figures.one_current, figures.zero_current, position, drop)
-        figures.weak_one_swing, figures.strong_zero_swing = hand.sample_swings(
-            figures.one_current, figures.weak_one_current, figures.strong_zero_current, position, drop)
+
+        # the weakest sample is the lesser of two: the worst cell of the block
+        # read against a nominal row, and the worst row, whose reference and
+        # timing units are each drawn against its weakest cell
+        figures.cell_one_swing, figures.cell_zero_swing = hand.sample_swings(
+            figures.weak_one_current, figures.strong_zero_current, position, figures.one_current,
+            figures.one_current, figures.sampling_time, figures.bitline_capacitance)
+        figures.weak_reference_current, figures.strong_reference_current = self.unit_currents(
+            cell, condition, units, library)
+        figures.strong_timing_current = self.unit_currents(cell, condition, timing_units, library)[1]
+        figures.row_one_current, _, figures.row_zero_current = self.shifted_currents(
+            cell, condition, self.in_row_z, library)
+        figures.early_sampling_time = hand.sampling_time(timing_units * figures.strong_timing_current,
+                                                         figures.timing_capacitance, drop_target, latest)
+        figures.row_one_swing, figures.row_zero_swing = hand.sample_swings(
+            figures.row_one_current, figures.row_zero_current, position, figures.strong_reference_current,
+            figures.weak_reference_current, figures.early_sampling_time, figures.bitline_capacitance)
+        figures.weak_one_swing = min(figures.cell_one_swing, figures.row_one_swing)
+        figures.strong_zero_swing = min(figures.cell_zero_swing, figures.row_zero_swing)
 
         if write:
             figures.write_one, figures.write_zero = self.write_times(cell, condition)
@@ -576,7 +779,7 @@ class Sizer:
         """At each condition, the largest drop of a fresh 1's bitline, in steps, that keeps MR saturated
         (V_DS at least V_GS - V_th, the middle node from the stack) and the bitline at or above the amplifier's
         least common-mode input."""
-        library = library or self.cell
+        library = library or self.library_of(cell)
         key = (library.device, cell_key(cell))
         if key in self.limits:
             return self.limits[key]
@@ -625,11 +828,17 @@ class Sizer:
 
     # judging a candidate
 
-    def judge(self, cell, units, drop_target):
+    def swing_target(self, condition):
+        """The weakest-sample swing's target: the limit times the design margin at the corners of the swing
+        mismatch row, the limit elsewhere."""
+        limit = self.spec["limit"]["swing"]["min"] * MILLI
+        corners = self.spec["mismatch"]["swing_mismatch"]["corners"]
+        return limit * self.spec["targets"]["swing_margin"] if condition in corners else limit
+
+    def judge(self, cell, units, drop_target, timing_units=1, reference_load=NO_LOAD, library=None):
         """Smallest margin of the weakest-sample swing, the nominal and worst-cell retention and the sampling time
         over the conditions, as a ratio to its target."""
         spec = self.spec
-        swing_target = spec["limit"]["swing"]["min"] * MILLI
         retention_limit = spec["limit"]["retention"]["min"] * MICRO
         nominal_target = retention_limit * spec["targets"]["retention_margin"]
         worst_target = retention_limit * spec["targets"]["worst_cell_retention_margin"]
@@ -637,7 +846,9 @@ class Sizer:
         worst = (math.inf, None, None)
         for condition in self.conditions:
             hot = condition in self.hot
-            figures = self.evaluate(cell, condition, units, drop_target, hot=hot)
+            figures = self.evaluate(cell, condition, units, drop_target, hot=hot, library=library,
+                                    timing_units=timing_units, reference_load=reference_load)
+            swing_target = self.swing_target(condition)
             margins = [(figures.weak_one_swing / swing_target, "swing of the weakest 1"),
                        (figures.strong_zero_swing / swing_target, "swing of the strongest 0")]
             if hot:
@@ -652,52 +863,118 @@ class Sizer:
                     worst = (margin, condition, what)
         return worst
 
-    def choose_units(self, cell, drop_target):
-        """The reference count of the greatest margin, the fewer units winning a tie; every count below the number
-        of columns is tried, because at that count the reference falls as fast as a fresh 1."""
-        judged = [(units,) + self.judge(cell, units, drop_target) for units in range(1, self.assume["columns"])]
-        best = max(judged, key=lambda entry: (entry[1], -entry[0]))
-        return best, judged
+    def balance(self, cell, drop, units, timing_units, library=None):
+        """The MOS capacitors on RBL_REF, of every load option, that give the weakest-sample swing its greatest
+        margin over every condition, the least gate area winning a tie. The swings are linear in f, so every load
+        is judged from the figures without one: (load, margin, condition, figure)."""
+        options = self.load_options()
+        rows = []
+        for condition in self.conditions:
+            item = self.evaluate(cell, condition, units, drop, library=library, timing_units=timing_units)
+            added = self.option_capacitances(options, condition)
+            lines = item.reference_capacitance - item.reference_precharge * item.precharge_capacitance + added
+            precharges = np.ceil(lines / item.bitline_capacitance - 1e-6)
+            position = units * item.bitline_capacitance / (lines + precharges * item.precharge_capacitance)
+            for one, zero, strong, weak, edge in (
+                    (item.weak_one_current, item.strong_zero_current, item.one_current, item.one_current,
+                     item.sampling_time),
+                    (item.row_one_current, item.row_zero_current, item.strong_reference_current,
+                     item.weak_reference_current, item.early_sampling_time)):
+                scale = edge / item.bitline_capacitance / self.swing_target(condition)
+                rows += [(scale * (one - position * strong), condition, "swing of the weakest 1"),
+                         (scale * (position * weak - zero), condition, "swing of the strongest 0")]
+        margins = np.min([row[0] for row in rows], axis=0)
+        best = int(np.argmax(margins))
+        tightest = min(rows, key=lambda row: row[0][best])
+        return options[best], float(margins[best]), tightest[1], tightest[2]
 
-    def candidate(self, mw_w, mw_l, ms_w, ms_l):
-        return {"mw_w": mw_w, "mw_l": mw_l, "ms_w": ms_w, "ms_l": ms_l, "mr_w": ms_w,
+    def arrangements(self):
+        """Every count of reference units and of timing units a row, the fewest unit cells first."""
+        pairs = itertools.product(range(1, self.choices["reference_units_max"] + 1),
+                                  range(1, self.choices["timing_units_max"] + 1))
+        return sorted(pairs, key=lambda pair: (sum(pair), pair))
+
+    def candidate(self, mw_w, mw_l, ms_w, ms_l, read_device=None):
+        cell = {"mw_w": mw_w, "mw_l": mw_l, "ms_w": ms_w, "ms_l": ms_l, "mr_w": ms_w,
                 "mr_l": self.choices["mr_length_um"]}
+        if read_device is not None and read_device != self.cell.device:
+            cell["read_device"] = read_device
+        return cell
 
     def storage_candidates(self):
         return sorted(itertools.product(self.choices["cell_widths_um"], tables.LENGTHS),
                       key=lambda size: (round(size[0] * size[1], 9), size[0], size[1]))
 
-    def trial(self, cell):
-        drop, _ = self.timing_drop(cell)
-        (units, margin, condition, what), _ = self.choose_units(cell, drop)
-        return Trial(cell, units, drop, margin, condition, what)
+    def trial(self, cell, units, timing_units, library=None):
+        """One candidate with one count of each unit: the load of its reference line; where the swing holds, the
+        cell as drawn; where that fits the area limit, every target."""
+        library = library or self.library_of(cell)
+        drop, _ = self.timing_drop(cell, library)
+        reference_load, margin, condition, what = self.balance(cell, drop, units, timing_units, library)
+        area = NAN
+        if margin >= 1.0 and self.area is not None:
+            area = self.drawn_area(cell)
+            if area > self.area_limit:
+                margin, condition = self.area_limit / area, None
+                what = "area" if math.isinf(area) else f"area {area:.3f} um2"
+        if margin >= 1.0:
+            margin, condition, what = self.judge(cell, units, drop, timing_units, reference_load, library)
+        return Trial(cell, units, drop, margin, condition, what, area, timing_units=timing_units,
+                     reference_load=reference_load, device=library.device)
 
     def choose_read(self, mw_w, mw_l):
-        """MS and MR width and MS length: the least MS gate area that, with its own timing drop and reference
-        count, holds every target and, as drawn, the cell area."""
-        tried = []
+        """For MS and MR in each device and every count of reference and timing units, the least MS gate area
+        that holds every target with the reference load that balances its swing and whose cell fits the area limit
+        as drawn; of those, the one of least block area. Without any, the one of greatest margin that fits."""
+        options = []
+        for library in self.libraries:
+            options += self.least_for(library, mw_w, mw_l)
+        meeting = [option for option in options if option.margin >= 1.0]
+        if meeting:
+            return min(meeting, key=self.block_order), options, True
+        return self.best_drawn(options), options, False
+
+    def least_for(self, library, mw_w, mw_l):
+        """One trial for each count of units with MS and MR in one device: the first in order of MS gate area
+        that meets every target, or else the one of the greatest margin."""
+        pending = self.arrangements()
+        found, best = {}, {}
         for ms_w, ms_l in self.storage_candidates():
-            cell = self.candidate(mw_w, mw_l, ms_w, ms_l)
+            if not pending:
+                break
+            cell = self.candidate(mw_w, mw_l, ms_w, ms_l, library.device)
             if self.over_limit(cell):
-                tried.append(Trial(cell, 0, NAN, 0.0, None, "area", math.inf))
                 continue
-            trial = self.trial(cell)
-            if trial.margin >= 1.0 and self.area is not None:
-                trial = dataclasses.replace(trial, area=self.drawn_area(trial.cell))
-                if trial.area > self.area_limit:
-                    trial = dataclasses.replace(trial, margin=self.area_limit / trial.area, condition=None,
-                                                what="area" if math.isinf(trial.area) else
-                                                f"area {trial.area:.3f} um2")
-            tried.append(trial)
-            if trial.margin >= 1.0:
-                return trial, tried, True
-        return self.best_drawn(tried), tried, False
+            for arrangement in list(pending):
+                trial = self.trial(cell, *arrangement, library)
+                if trial.margin >= 1.0:
+                    found[arrangement] = trial
+                    pending.remove(arrangement)
+                elif arrangement not in best or trial.margin > best[arrangement].margin:
+                    best[arrangement] = trial
+        return [found.get(arrangement) or best.get(arrangement) for arrangement in self.arrangements()
+                if arrangement in found or arrangement in best]
+
+    def block_area(self, trial):
+        """The drawn area of the rows' cells (data, reference and timing units) and the gate area of the reference
+        capacitors."""
+        assume = self.assume
+        return assume["rows"] * (assume["columns"] + trial.unit_cells) * trial.area + trial.reference_load.gate_area
+
+    def block_order(self, trial):
+        return (round(self.block_area(trial), 6), round(trial.reference_load.gate_area, 6), -trial.margin)
 
     def over_limit(self, cell):
-        """Whether the cell is no smaller in any size than one already drawn over the area limit; the generator
-        grows the cell with every size, so it is over the limit too."""
-        return any(area > self.area_limit and all(cell[name] >= value - 1e-9 for name, value in other)
-                   for other, area in self.drawings.items())
+        """Whether the cell is no smaller in any size than one of the same devices already drawn over the area
+        limit; the generator grows the cell with every size, so it is over the limit too."""
+        device = cell.get("read_device")
+        for other, area in self.drawings.items():
+            sizes = dict(other)
+            if area <= self.area_limit or sizes.get("read_device") != device:
+                continue
+            if all(cell[name] >= value - 1e-9 for name, value in sizes.items() if name != "read_device"):
+                return True
+        return False
 
     def drawn_area(self, cell):
         """The area of the cell as drawn, or infinity for a cell that over_limit already rules out."""
@@ -719,6 +996,13 @@ class Sizer:
                 return tried[position]
         return best_of(tried)
 
+    def fastest_write(self, mw_w, mw_l):
+        """The worst write time over the conditions with the least MS gate area in any device, a bound below
+        the write time of every candidate of this MW."""
+        ms_w, ms_l = self.storage_candidates()[0]
+        return min(self.judge_write(self.candidate(mw_w, mw_l, ms_w, ms_l, library.device))[1][0]
+                   for library in self.libraries)
+
     def judge_write(self, cell):
         limit = self.spec["limit"]["write_time"]["max"] * NANO * self.spec["targets"]["write_fraction"]
         worst = (-1.0, None, None)
@@ -727,32 +1011,6 @@ class Sizer:
                 if value > worst[0]:
                     worst = (value, condition, what)
         return worst[0] <= limit, worst
-
-    # nfet_01v8 against its low-threshold device (R11)
-
-    def swing_at(self, cell, condition, library=None):
-        """The weakest-sample swing at one condition with the candidate's own timing drop and the best count."""
-        drop, _ = self.timing_drop(cell, library)
-        best = None
-        for units in range(1, self.assume["columns"]):
-            figures = self.evaluate(cell, condition, units, drop, library=library)
-            if best is None or figures.sample_swing > best.sample_swing:
-                best = figures
-        return best
-
-    def least_meeting_at(self, condition, write_sizes):
-        """The least MS gate area, with any of the given MW sizes, whose weakest-sample swing holds at one
-        condition and whose cell, as drawn, fits the area limit; None when no candidate does."""
-        target = self.spec["limit"]["swing"]["min"] * MILLI
-        for ms_w, ms_l in self.storage_candidates():
-            for mw_w, mw_l in write_sizes:
-                cell = self.candidate(mw_w, mw_l, ms_w, ms_l)
-                if self.over_limit(cell):
-                    continue
-                figures = self.swing_at(cell, condition)
-                if figures.sample_swing >= target and (self.area is None or self.drawn_area(cell) <= self.area_limit):
-                    return cell, figures
-        return None
 
 
 def best_of(tried):
@@ -798,8 +1056,10 @@ class Result:
     unmet: list = field(default_factory=list)
 
 
-def run(spec_path, processes, temperatures, tables_root="build/tables", report_path="build/size/gc3t_sizing.md",
-        sizes_path=None, command=None, jobs=None):
+def run(spec_path, processes, temperatures, write_report, tables_root="build/tables",
+        report_path="build/size/gc3t_sizing.md", sizes_path=None, command=None, jobs=None):
+    """Sizes the cell and the sense amplifier and writes the sizes file and, through write_report (the report
+    module's write), the sizing report."""
     spec = read_sizing(read_spec(spec_path))
     kit = kits.load(spec["kit"])
     for process in processes:
@@ -811,13 +1071,14 @@ def run(spec_path, processes, temperatures, tables_root="build/tables", report_p
     conditions = conditions_of(spec, processes, temperatures)
     check_access(spec, conditions)
     swing_condition = spec["mismatch"]["swing_mismatch"]["corners"][0]
-    zero_process = spec["mismatch"]["retention_mismatch"]["corners"][0].process
-    if swing_condition not in conditions or zero_process not in processes:
-        raise SizeError(f"MS and MR are compared at {swing_condition.name} and {zero_process} {spec['hot']:g} C, "
-                        "which the requested corners, temperatures and supplies do not cover")
+    if swing_condition not in conditions:
+        raise SizeError(f"the weakest sample is compared with the bench at {swing_condition.name}, the corner of row "
+                        f"{spec['mismatch']['swing_mismatch']['name']}, which the requested corners, temperatures "
+                        "and supplies do not cover")
     choices = spec["choices"]
-    devices = sorted({choices["cell_device"], choices["amplifier_device"], choices["latch_p_device"]})
-    for device in devices + [choices["comparison_device"]]:
+    devices = sorted({choices["cell_device"], choices["comparison_device"], choices["amplifier_device"],
+                      choices["latch_p_device"], choices["load_device"], STAND_IN_DEVICE})
+    for device in devices:
         kit.model(device)
     for device in (choices["cell_device"], choices["comparison_device"]):
         if device not in tables.CELL_MISMATCH_SEEDS:
@@ -831,13 +1092,10 @@ def run(spec_path, processes, temperatures, tables_root="build/tables", report_p
     report_path = Path(report_path)
     drawing = area.Drawing(kit, spec["layout_path"], report_path.parent / "drawings",
                            lambda candidate: sizes_text({"cell": cell_sizes(choices["cell_device"], candidate)}, None))
-    comparison_tables = [(swing_condition.process, swing_condition.temperature), (zero_process, spec["hot"])]
     build = tables.build(kit, processes, temperatures, root=tables_root, devices=devices, jobs=jobs,
                          pairs=[choices["amplifier_device"], choices["latch_p_device"]],
-                         cells=[choices["cell_device"], choices["comparison_device"]],
-                         extra=[(choices["comparison_device"], process, temperature)
-                                for process, temperature in comparison_tables])
-    comparison = Library(tables_root, choices["comparison_device"], processes, temperatures, comparison_tables)
+                         cells=[choices["cell_device"], choices["comparison_device"]])
+    comparison = Library(tables_root, choices["comparison_device"], processes, temperatures)
     sizer = Sizer(spec, tables_root, processes, temperatures, area=drawing, comparison=comparison)
 
     write_target = spec["limit"]["write_time"]["max"] * NANO * spec["targets"]["write_fraction"]
@@ -851,24 +1109,35 @@ def run(spec_path, processes, temperatures, tables_root="build/tables", report_p
                     continue
                 mw_l = max(sizer.write_lengths(mw_w))
             plan.append((mw_w, mw_l, judged, "least threshold mismatch" if longest else "least worst-cell leakage"))
-    attempts = []
+    # The least MS gate area writes fastest, so its write time bounds the margin of each MW size. The sizes that
+    # may meet the write target are sized in plan order; without one that meets every target, the rest are
+    # sized from the largest bound down while their bound can beat the margin kept.
+    bounds = [write_target / sizer.fastest_write(mw_w, mw_l) for mw_w, mw_l, _, _ in plan]
+    order = [index for index in range(len(plan)) if bounds[index] >= 1.0]
+    order += sorted((index for index in range(len(plan)) if bounds[index] < 1.0), key=lambda index: -bounds[index])
+    attempts, skipped = [], []
     chosen = None
-    for mw_w, mw_l, judged, why in plan:
+    for index in order:
+        mw_w, mw_l, judged, why = plan[index]
+        kept = max((attempt["margin"] for attempt in attempts), default=-math.inf)
+        if bounds[index] < 1.0 and bounds[index] <= kept:
+            skipped.append({"mw_w": mw_w, "mw_l": mw_l, "why": why, "bound": bounds[index]})
+            continue
         trial, tried, read_met = sizer.choose_read(mw_w, mw_l)
         write_met, write_worst = sizer.judge_write(trial.cell)
         attempts.append({"cell": trial.cell, "trial": trial, "judged": judged, "why": why, "tried": tried,
                          "read_met": read_met, "write_met": write_met, "write_worst": write_worst,
-                         "margin": min(trial.margin, write_target / write_worst[0])})
+                         "margin": min(trial.margin, write_target / write_worst[0]), "bound": bounds[index]})
         if read_met and write_met:
             chosen = attempts[-1]
             break
     if chosen is None:
         chosen = max(attempts, key=lambda attempt: attempt["margin"])
+    chosen["skipped"] = skipped
     trial = chosen["trial"]
     chosen["timing"] = sizer.timing_drop(trial.cell)[1]
-    chosen["storage"] = compare_storage(sizer, trial, swing_condition, zero_process,
-                                        [(mw_w, mw_l) for mw_w, mw_l, _, _ in plan])
     chosen["nominal"] = nominal_condition(sizer)
+    chosen["swing_condition"] = swing_condition
 
     unmet = []
     if not chosen["read_met"]:
@@ -877,15 +1146,13 @@ def run(spec_path, processes, temperatures, tables_root="build/tables", report_p
     if not chosen["write_met"]:
         value, condition, what = chosen["write_worst"]
         unmet.append(f"write time of a {what} at {condition.name} is {value / NANO:.2f} ns")
-    if chosen["storage"]["least"] is None:
-        unmet.append(f"no {choices['cell_device']} candidate within the area limit holds the weakest-sample swing "
-                     f"at {swing_condition.name}, so MS and MR need {choices['comparison_device']}")
 
     amplifier = choose_amplifier(spec, tables_root)
     if not amplifier["met"]:
         unmet.append(f"offset sigma {amplifier['sigma'] / MILLI:.2f} mV is above its target")
 
-    nominal = sizer.evaluate(trial.cell, chosen["nominal"], trial.units, trial.drop)
+    nominal = sizer.evaluate(trial.cell, chosen["nominal"], trial.units, trial.drop,
+                             timing_units=trial.timing_units, reference_load=trial.reference_load)
     sizes = {
         "cell": cell_sizes(choices["cell_device"], trial.cell),
         "sense_amplifier": {"input": {"device": choices["amplifier_device"], "w": amplifier["input"][0],
@@ -894,15 +1161,15 @@ def run(spec_path, processes, temperatures, tables_root="build/tables", report_p
                                         "l": amplifier["latch_n"][1]},
                             "latch_p": {"device": choices["latch_p_device"], "w": amplifier["latch_p"][0],
                                         "l": amplifier["latch_p"][1]}},
-        "reference": {"units": trial.units, "position": round(nominal.position, 3)},
-        "timing": {"units": 1, "drop_mv": round(trial.drop / MILLI)},
+        "reference": {"units": trial.units, "load": load_sizes(choices["load_device"], trial.reference_load),
+                      "precharge": nominal.reference_precharge, "position": round(nominal.position, 3)},
+        "timing": {"units": trial.timing_units, "drop_mv": round(trial.drop / MILLI)},
     }
     notes = {("reference", "position"): (".3f", f"at {chosen['nominal'].name}")}
 
-    from rajcellsizer import report as reports
     sizes_path = Path(sizes_path) if sizes_path else Path(spec["path"]).with_name(
         Path(spec["path"]).stem + "_sizes.yaml")
-    text = reports.write(sizer, spec, build, chosen, attempts, amplifier, unmet, report_path.parent, command)
+    text = write_report(sizer, spec, build, chosen, attempts, amplifier, unmet, report_path.parent, command)
     staged = [(report_path, text), (sizes_path, sizes_text(sizes, command, notes))]
     for path, content in staged:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -920,23 +1187,15 @@ def nominal_condition(sizer):
     return wanted if wanted in sizer.conditions else sizer.hot[0]
 
 
-def compare_storage(sizer, trial, condition, zero_process, write_sizes):
-    """MS and MR of the cell device against the comparison device: the weakest-sample read at one condition with
-    the chosen reference count and timing drop, the stored 0 at every supply of the hot process, and the least
-    candidate of the cell device that holds the swing there within the area limit."""
-    libraries = [sizer.cell, sizer.comparison]
-    cold = {library.device: sizer.evaluate(trial.cell, condition, trial.units, trial.drop, library=library)
-            for library in libraries}
-    hot = {library.device: [sizer.evaluate(trial.cell, Condition(zero_process, sizer.spec["hot"], supply), trial.units,
-                                           trial.drop, hot=True, library=library)
-                            for supply in sizer.supplies] for library in libraries}
-    least = sizer.least_meeting_at(condition, write_sizes)
-    return {"condition": condition, "cold": cold, "hot": hot, "least": least}
+def load_sizes(device, load):
+    return {"device": device, "w": load.w if load.count else 0, "l": load.l if load.count else 0, "count": load.count}
 
 
 def cell_sizes(device, cell):
-    return {"device": device, "mw": {"w": cell["mw_w"], "l": cell["mw_l"]},
-            "ms": {"w": cell["ms_w"], "l": cell["ms_l"]}, "mr": {"w": cell["mr_w"], "l": cell["mr_l"]}}
+    """The cell section of a sizes file: MW in the cell device, MS and MR in the read device."""
+    return {"device": device, "read_device": cell.get("read_device", device),
+            "mw": {"w": cell["mw_w"], "l": cell["mw_l"]}, "ms": {"w": cell["ms_w"], "l": cell["ms_l"]},
+            "mr": {"w": cell["mr_w"], "l": cell["mr_l"]}}
 
 
 def sizes_text(sizes, command, notes=None):
@@ -986,25 +1245,36 @@ class SizedCell:
 
 
 def sized_figures(spec_path, sizes_path, condition, tables_root="build/tables"):
-    """Hand figures of the cell that a sizes file holds, at one hot condition, from tables already swept, as
-    the sizing report computes them."""
+    """Hand figures of the cell that a sizes file holds, with its reference and timing units, at one condition,
+    from tables already swept, as the sizing report computes them."""
     spec = read_sizing(read_spec(spec_path))
+    device = spec["choices"]["cell_device"]
     try:
         sizes = yaml.safe_load(Path(sizes_path).read_text())
         cell, reference, timing = sizes["cell"], sizes["reference"], sizes["timing"]
         candidate = {f"{name}_{key}": float(cell[name][key]) for name in ("mw", "ms", "mr") for key in ("w", "l")}
-        units, drop = int(reference["units"]), float(timing["drop_mv"]) * MILLI
+        read_device = cell.get("read_device", device)
+        units, timing_units = int(reference["units"]), int(timing["units"])
+        load = Capacitor(int(reference["load"]["count"]), float(reference["load"]["w"]),
+                         float(reference["load"]["l"]))
+        drop = float(timing["drop_mv"]) * MILLI
     except (OSError, yaml.YAMLError, KeyError, TypeError, ValueError) as error:
         raise SizeError(f"the sizes file {sizes_path} cannot be read: {error}") from None
+    if read_device not in (device, spec["choices"]["comparison_device"]):
+        raise SizeError(f"{sizes_path}: MS and MR of {read_device} are not a device of the sizing")
     access = spec["access_corners"][0]
     processes = sorted({condition.process, access.process})
     temperatures = sorted({condition.temperature, access.temperature})
-    device = spec["choices"]["cell_device"]
-    tables.build(kits.load(spec["kit"]), processes, temperatures, root=tables_root, devices=[device], pairs=[],
-                 cells=[device])
-    sizer = Sizer(spec, tables_root, processes, temperatures)
-    if condition not in sizer.hot:
-        raise SizeError(f"{condition.name} is not a hot condition of the sizing")
-    figures = sizer.evaluate(candidate, condition, units, drop, hot=True)
+    cells = sorted({device, read_device})
+    tables.build(kits.load(spec["kit"]), processes, temperatures, root=tables_root,
+                 devices=sorted(set(cells) | {spec["choices"]["load_device"], STAND_IN_DEVICE}), pairs=[], cells=cells)
+    comparison = Library(tables_root, read_device, processes, temperatures) if read_device != device else None
+    sizer = Sizer(spec, tables_root, processes, temperatures, comparison=comparison)
+    if condition not in sizer.conditions:
+        raise SizeError(f"{condition.name} is not a condition of the sizing")
+    if read_device != device:
+        candidate["read_device"] = read_device
+    figures = sizer.evaluate(candidate, condition, units, drop, hot=condition in sizer.hot,
+                             timing_units=timing_units, reference_load=load)
     return SizedCell(figures, sizer.devices(candidate, condition), condition.supply,
                      spec["assumptions"]["sn_wiring_ff"] * FEMTO)

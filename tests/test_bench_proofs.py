@@ -11,24 +11,29 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gc3t_array.toml"
 CORNER = "sf_hot"
 CONDITION = size.Condition("sf", 85.0, 1.8)
-RUN = ROOT / "build/signoff/gc3t_array.sim.retention/spec/retention" / CORNER
+# signoff's own run at sf_hot when it is newer than the deck, else a run made here
+RUNS = (ROOT / "build/signoff/gc3t_array/spec/retention" / CORNER,
+        ROOT / "build/signoff/gc3t_array.sim.retention/spec/retention" / CORNER)
+DECK = ROOT / "build/benches/retention.spice"
 MICRO = 1e-6
 
-# the stored 0 is read from the first read at which it stands above 0 V,
-# because the falling WWL leaves it below ground at first
-ZERO_START = 2
 
 
 @pytest.fixture(scope="module")
 def bench_run():
     """One run of the retention bench on the extracted cells at sf_hot, nominal devices."""
+    bench = retention.load(ROOT / retention.DEFAULT_SPEC, ROOT / retention.DEFAULT_SIZES)
+    for run in RUNS:
+        result = run / retention.RAW
+        if result.is_file() and DECK.is_file() and result.stat().st_mtime > DECK.stat().st_mtime:
+            vectors = raw.read(result)
+            return bench, vectors, retention.measure(vectors, bench)
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on the PATH")
     finished = subprocess.run(["signoff", "sim", CONFIG, "retention", "--corner", CORNER, "--samples", "0"],
                               cwd=ROOT, capture_output=True, text=True)
     assert finished.returncode == 0, finished.stdout + finished.stderr
-    bench = retention.load(ROOT / retention.DEFAULT_SPEC, ROOT / retention.DEFAULT_SIZES)
-    vectors = raw.read(RUN / retention.RAW)
+    vectors = raw.read(RUNS[1] / retention.RAW)
     return bench, vectors, retention.measure(vectors, bench)
 
 
@@ -86,15 +91,19 @@ def zero_rise(bench_run):
     row, column = retention.PROBED[1]
     phase = next(number for number, phase in enumerate(retention.PHASES) if phase.held_row is not None)
     chosen = [read for read in reads if read.phase == phase and read.row == row]
-    start, end = chosen[ZERO_START], chosen[-1]
-    levels = np.interp([start.start, end.start], vectors["time"], vectors[retention.storage_node(row, column)])
+    node = vectors[retention.storage_node(row, column)]
     assert retention.PHASES[phase].data[column] == 0
-    assert levels[0] >= 0
+    # the stored 0 is read from the first read at which it stands above 0 V,
+    # because the falling WWL leaves it below ground at first
+    above = [read for read in chosen[:-1] if np.interp(read.start, vectors["time"], node) >= 0]
+    assert above, "the stored 0 stays below ground until its last read"
+    start, end = above[0], chosen[-1]
+    levels = np.interp([start.start, end.start], vectors["time"], node)
     return float(levels[1] - levels[0]), end.start - start.start
 
 
 @pytest.mark.xfail(strict=True, reason="the hand rise of a stored 0 leaves out the body effect of MW, whose source "
-                                       "is SN, and comes out 2.3 times the bench's at sf_hot")
+                                       "is SN, and comes out 2.8 times the bench's at sf_hot")
 def test_rise_of_a_stored_zero_against_hand(bench_run, sized):
     bench, hold = zero_rise(bench_run)
     hand = sized.zero_rise(hold)

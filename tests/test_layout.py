@@ -41,6 +41,31 @@ def test_first_sizes_build_the_cell_of_the_first_drawing(tools, tmp_path):
     assert bounding_box(tmp_path / "gc3t_cell.gds") == pytest.approx((2.34, 1.73), abs=1e-6)
 
 
+def implant(gds):
+    """The lvt implant (125/44) of a cell, as one box in um, or None."""
+    import klayout.db
+
+    layout = klayout.db.Layout()
+    layout.read(str(gds))
+    region = klayout.db.Region(layout.top_cell().begin_shapes_rec(layout.layer(125, 44)))
+    return None if region.is_empty() else (region.count(), region.bbox().to_dtype(layout.dbu))
+
+
+def test_an_lvt_read_strip_keeps_the_box_and_runs_its_implant_to_three_edges(tools, tmp_path):
+    plain, lvt = tmp_path / "plain", tmp_path / "lvt"
+    assert build_cell(plain, "sizes_first.yaml").returncode == 0
+    result = build_cell(lvt, "sizes_first_lvt.yaml")
+    assert result.returncode == 0, result.stderr
+    assert "gc3t_cell: 2.200 x 1.480 um" in result.stdout
+    assert bounding_box(lvt / "gc3t_cell.gds") == bounding_box(plain / "gc3t_cell.gds")
+    assert implant(plain / "gc3t_cell.gds") is None
+    count, box = implant(lvt / "gc3t_cell.gds")
+    # one piece from 0.18 um left of the read strip to the right edge, over the whole height, so that it
+    # meets its mirror images; the read strip starts 1.335 um in at W 0.42
+    assert count == 1
+    assert (box.left, box.bottom, box.right, box.top) == pytest.approx((1.155, 0.0, 2.2, 1.48), abs=1e-6)
+
+
 def test_missing_sizes_file_stops_the_build(tools, tmp_path):
     copy = tmp_path.resolve() / "project"
     (copy / "layout").mkdir(parents=True)
@@ -79,6 +104,7 @@ def test_longer_devices_make_a_taller_cell(tools, tmp_path):
     ("sizes_ms_missing.yaml", "has no transistor ms"),
     ("sizes_unknown_transistor.yaml", "names an unknown transistor mx"),
     ("sizes_pfet.yaml", 'cell device "pfet_01v8", but the generator draws nfet_01v8 only'),
+    ("sizes_read_nokit.yaml", 'MS and MR the device "nfet_01v8_nokit", but the generator draws'),
 ])
 def test_bad_sizes_fail_and_write_nothing(tools, tmp_path, case, message):
     result = build_cell(tmp_path, case)

@@ -33,25 +33,29 @@ def test_cell_netlists_with_its_ports_in_order(tools, tmp_path):
     assert ".subckt gc3t_cell WWL RWL WBL RBL VSS" in lines
     devices = sorted(line for line in lines if line.startswith("XM"))
     cell = yaml.safe_load((ROOT / "specs" / "gc3t_sizes.yaml").read_text())["cell"]
+    write, read = cell["device"], cell["read_device"]
     assert devices == [
-        f"XMR RBL RWL MID VSS sky130_fd_pr__nfet_01v8 L={cell['mr']['l']:g} W={cell['mr']['w']:g} nf=1 m=1",
-        f"XMS MID SN VSS VSS sky130_fd_pr__nfet_01v8 L={cell['ms']['l']:g} W={cell['ms']['w']:g} nf=1 m=1",
-        f"XMW WBL WWL SN VSS sky130_fd_pr__nfet_01v8 L={cell['mw']['l']:g} W={cell['mw']['w']:g} nf=1 m=1",
+        f"XMR RBL RWL MID VSS sky130_fd_pr__{read} L={cell['mr']['l']:g} W={cell['mr']['w']:g} nf=1 m=1",
+        f"XMS MID SN VSS VSS sky130_fd_pr__{read} L={cell['ms']['l']:g} W={cell['ms']['w']:g} nf=1 m=1",
+        f"XMW WBL WWL SN VSS sky130_fd_pr__{write} L={cell['mw']['l']:g} W={cell['mw']['w']:g} nf=1 m=1",
     ]
 
 
 def schematic_sizes(path):
     sizes = {}
-    for block in re.findall(r"^C \{[^}]*\} \S+ \S+ \S+ \S+ \{([^}]*)\}", path.read_text(), re.MULTILINE):
-        attributes = dict(re.findall(r"(?:^|\s)(name|W|L)=([^\s\"']+)", block))
+    for symbol, block in re.findall(r"^C \{([^}]*)\} \S+ \S+ \S+ \S+ \{([^}]*)\}", path.read_text(), re.MULTILINE):
+        attributes = dict(re.findall(r"(?:^|\s)(name|W|L|model)=([^\s\"']+)", block))
         if attributes.get("name") in ("MW", "MS", "MR"):
-            sizes[attributes["name"].lower()] = {"w": float(attributes["W"]), "l": float(attributes["L"])}
+            sizes[attributes["name"].lower()] = {"w": float(attributes["W"]), "l": float(attributes["L"]),
+                                                 "model": attributes["model"], "symbol": symbol}
     return sizes
 
 
-def test_schematic_sizes_match_the_sizes_file():
+def test_schematic_sizes_and_devices_match_the_sizes_file():
     cell = yaml.safe_load((ROOT / "specs" / "gc3t_sizes.yaml").read_text())["cell"]
-    expected = {name: {"w": float(cell[name]["w"]), "l": float(cell[name]["l"])} for name in ("mw", "ms", "mr")}
+    models = {"mw": cell["device"], "ms": cell["read_device"], "mr": cell["read_device"]}
+    expected = {name: {"w": float(cell[name]["w"]), "l": float(cell[name]["l"]), "model": models[name],
+                       "symbol": f"sky130_fd_pr/{models[name]}.sym"} for name in ("mw", "ms", "mr")}
     assert schematic_sizes(ROOT / "xschem" / "gc3t_cell.sch") == expected
 
 

@@ -123,6 +123,26 @@ def test_no_convergence_after_twenty_updates_fails():
         pss.newton(shoot, start)
 
 
+def scripted(residuals):
+    """A one-state map whose F at each shoot is the next of residuals, with a stable Jacobian."""
+    values = iter(residuals)
+
+    def shoot(state, iteration):
+        return state + next(values), np.array([[0.5]])
+    return shoot
+
+
+def test_f_grown_at_three_updates_running_stops_early():
+    with pytest.raises(PssError, match="grew at 3 updates running, to 8 mV at iteration 3"):
+        pss.newton(scripted([1e-3, 2e-3, 4e-3, 8e-3] + [1e-5] * 20), [0.0])
+
+
+def test_f_grown_at_two_updates_running_goes_on():
+    # a grown F may shrink again; two growths, then convergence
+    solution = pss.newton(scripted([1e-3, 2e-3, 4e-3, 3e-3, 1e-5]), [0.0])
+    assert solution.iterations == 4
+
+
 @pytest.mark.parametrize("residual, iterations", [(0.099e-3, 0), (0.101e-3, 1)])
 def test_every_component_must_be_below_a_tenth_of_a_millivolt(residual, iterations):
     matrix = np.diag([0.5, 0.0])
@@ -282,9 +302,18 @@ def test_the_refresh_bench_is_what_its_generator_writes():
 def test_the_refresh_bench_names_its_states_in_an_ic_line():
     bench = retention.load(ROOT / retention.DEFAULT_SPEC, ROOT / retention.DEFAULT_SIZES)
     line = refresh.start_line(bench)
-    assert line.startswith(".ic v(xvictim.sn)=0 ")
-    for node in ("xvictim.mid", "xref0_0.sn", "xtim0.sn", "rbl", "rbl_ref", "rbl_tim"):
-        assert f"v({node})=" in line
+    # the victim and every unit cell store a 1 and start at 1 V; the other cell and the read nodes at 0 V
+    assert line.startswith(".ic v(xvictim.sn)=1 v(xother.sn)=0 ")
+    for node in ("xvictim.mid", "xother.mid"):
+        assert f" v({node})=0 " in line
+    for node in ("rbl", "rbl_ref", "rbl_tim"):
+        assert f" v({node})=1.8" in line
+    # every reference and timing unit of both rows is a state
+    for row in (0, 1):
+        for unit in range(bench.reference_units):
+            assert f" v(xref{row}_{unit}.sn)=1 " in line
+        for unit in range(bench.timing_units):
+            assert f" v(xtim{row}_{unit}.sn)=1 " in line
 
 
 def test_refresh_times_are_written_against_the_period():
@@ -302,6 +331,7 @@ def test_an_edge_before_the_last_fails():
 
 @pytest.mark.parametrize("case, message", [("sizes_mr_w_missing.yaml", "cell.mr must give w and l"),
                                            ("sizes_garbled.yaml", "not valid YAML"),
+                                           ("sizes_read_nokit.yaml", "MR must be one of nfet_01v8, nfet_01v8_lvt"),
                                            ("sizes_absent.yaml", "cannot be read")])
 def test_the_idle_load_needs_the_read_device(case, message):
     with pytest.raises(retention.BenchError, match=message):

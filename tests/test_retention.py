@@ -31,15 +31,15 @@ def planned(bench):
 # crossing of the swing limit
 
 @pytest.mark.parametrize("before, after, fraction", [(80, 40, 0.5), (90, 50, 0.75)])
-def test_crossing_is_interpolated_in_log_time(before, after, fraction):
+def test_crossing_is_interpolated_linearly_in_time(before, after, fraction):
     elapsed = [4.64 * MICRO, 10 * MICRO, 21.5 * MICRO, 46.4 * MICRO]
     swings = [120 * MILLI, before * MILLI, after * MILLI, 20 * MILLI]
     value, bound = retention.crossing(elapsed, swings, LIMIT)
-    expected = math.exp(math.log(10) + fraction * (math.log(21.5) - math.log(10))) * MICRO
-    assert value == pytest.approx(expected)
+    assert value == pytest.approx((10 + fraction * (21.5 - 10)) * MICRO)
     assert not bound
+    # halfway in time, not at the geometric mean of the two reads (14.7 us)
     if fraction == 0.5:
-        assert value == pytest.approx(math.sqrt(10 * 21.5) * MICRO)
+        assert value == pytest.approx(15.75 * MICRO)
 
 
 def test_a_swing_just_above_the_limit_is_a_lower_bound():
@@ -125,17 +125,17 @@ def elapsed_of(reads, phase, row):
 def test_measured_retention_is_the_hand_interpolation(bench):
     def swing(read, column):
         if (read.phase, read.row, column) == (0, 3, 2):
-            return 0.09 if read.index <= 4 else 0.05
+            return 0.09 if read.index <= 2 else 0.05
         return 0.1
 
     vectors, reads = run(bench, swing)
     cells = retention.measure(vectors, bench)
     assert len(cells) == ROWS * COLUMNS + (ROWS - 1) * COLUMNS
 
-    # 90 mV at about 46 us and 50 mV at about 100 us cross 60 mV three quarters of the way, near 82 us
+    # 90 mV at about 21.5 us and 50 mV at about 68 us cross 60 mV three quarters of the way, near 56.5 us
     elapsed = elapsed_of(reads, 0, 3)
-    expected = math.exp(math.log(elapsed[4]) + 0.75 * (math.log(elapsed[5]) - math.log(elapsed[4])))
-    assert expected == pytest.approx(82.5 * MICRO, rel=0.01)
+    expected = elapsed[2] + 0.75 * (elapsed[3] - elapsed[2])
+    assert expected == pytest.approx(56.5 * MICRO, rel=0.01)
     chosen = find(cells, 0, 3, 2)
     assert (chosen.stored, chosen.bound, chosen.lost) == (1, False, 0)
     assert chosen.retention == pytest.approx(expected)
@@ -216,6 +216,7 @@ def test_a_vector_holding_nan_is_refused(bench):
 
 GROUPS = {"retention_one_leakage_us": (0, 1), "retention_one_held_us": (1, 1), "retention_zero_leakage_us": (0, 0),
           "retention_zero_held_us": (1, 0)}
+FIRST = ["first_swing_one_mv", "first_swing_zero_mv"]
 
 
 def grouped(least):
@@ -229,7 +230,7 @@ def grouped(least):
 @pytest.mark.parametrize("least", list(GROUPS))
 def test_retention_is_the_least_of_the_groups(least):
     figures, notes = retention.report(grouped(least))
-    assert [name for name, _ in figures] == ["retention_us", *GROUPS]
+    assert [name for name, _ in figures] == ["retention_us", *GROUPS, *FIRST]
     values = dict(figures)
     assert values["retention_us"] == pytest.approx(20.0)
     assert values[least] == pytest.approx(20.0)
@@ -264,6 +265,28 @@ def test_the_least_fresh_swing_is_noted(order):
     assert "a first read was lost" in notes
 
 
+@pytest.mark.parametrize("order", [(70.0, 90.0), (90.0, 70.0)])
+def test_each_row_notes_its_least_first_swing_of_each_value(order):
+    cells = [cell(0, 3, column, 1, fresh_mv=swing) for column, swing in enumerate(order)]
+    cells += [cell(1, 3, 4, 1, fresh_mv=95.0), cell(0, 3, 5, 0, fresh_mv=130.0), cell(1, 3, 7, 0, fresh_mv=120.0),
+              cell(0, 4, 0, 1, fresh_mv=50.0)]
+    figures, notes = retention.report(cells)
+    assert "first-read swing of row 3, least over its columns and patterns: stored 1 70.0 mV, stored 0 120.0 mV" \
+        in notes
+    assert "first-read swing of row 4, least over its columns and patterns: stored 1 50.0 mV" in notes
+    assert dict(figures)["first_swing_one_mv"] == pytest.approx(50.0)
+    assert dict(figures)["first_swing_zero_mv"] == pytest.approx(120.0)
+
+
+def test_a_lost_first_read_gives_no_least_first_swing():
+    cells = [cell(0, 3, 0, 1, fresh_mv=70.0), cell(0, 3, 1, 1, fresh_mv=math.nan), cell(0, 3, 2, 0, fresh_mv=80.0),
+             cell(1, 3, 4, 1, fresh_mv=90.0), cell(1, 3, 7, 0, fresh_mv=85.0)]
+    figures, notes = retention.report(cells)
+    assert "first_swing_one_mv" not in dict(figures) and dict(figures)["first_swing_zero_mv"] == pytest.approx(80.0)
+    assert "first-read swing of row 3, least over its columns and patterns: stored 1 lost, stored 0 80.0 mV" in notes
+    assert "a first read was lost" in notes
+
+
 # bench inputs
 
 def test_the_spec_and_sizes_load(bench):
@@ -286,13 +309,23 @@ def test_the_spec_and_sizes_load(bench):
     ("retention_sizes_no_reference_units.yaml", "reference.units is missing"),
     ("retention_sizes_units_zero.yaml", "reference.units must be a positive whole number"),
     ("retention_sizes_units_string.yaml", "reference.units must be a positive whole number"),
-    ("retention_sizes_timing_two.yaml", "the bench draws one timing unit cell a row"),
+    ("retention_sizes_timing_zero.yaml", "timing.units must be a positive whole number"),
+    ("retention_sizes_no_load.yaml", "reference.load.device is missing"),
+    ("retention_sizes_load_nokit.yaml", "reference.load.device must be one of nfet_01v8, not 'nfet_nokit'"),
+    ("retention_sizes_load_no_length.yaml", "reference.load.l must be a positive number"),
+    ("retention_sizes_load_count_negative.yaml", "reference.load.count must be a whole number of 0 or more"),
+    ("retention_sizes_precharge_zero.yaml", "reference.precharge must be a positive whole number"),
 ])
 def test_bad_sizes_are_refused(case, message):
     with pytest.raises(BenchError) as caught:
         retention.load(SPEC, CASES / case)
     assert message in str(caught.value)
     assert case in str(caught.value)
+
+
+def test_a_line_without_capacitors_may_give_their_size_as_zero():
+    bench = retention.load(SPEC, CASES / "retention_sizes_no_capacitors.yaml")
+    assert bench.reference_load == retention.Load("nfet_01v8", 0.0, 0.0, 0)
 
 
 def test_a_timing_drop_of_zero_is_refused():
@@ -339,7 +372,9 @@ def test_measure_prints_notes_and_figures(bench, capsys, monkeypatch, tmp_path):
     lines = out.splitlines()
     assert lines[0].startswith("* worst cell: ")
     figures = dict(line.split(" = ") for line in lines if not line.startswith("* "))
-    assert list(figures) == ["retention_us", *GROUPS]
+    assert list(figures) == ["retention_us", *GROUPS, *FIRST]
+    assert float(figures["first_swing_one_mv"]) == pytest.approx(100.0)
+    assert sum(line.startswith("* first-read swing of row ") for line in lines) == ROWS
 
 
 def test_measure_of_a_missing_raw_file_fails(capsys, tmp_path):
@@ -483,7 +518,17 @@ def test_the_bench_netlists_with_every_cell_and_saved_node(tools, bench, tmp_pat
     names = [words[0] for words in devices]
     assert sum(name.startswith("Xcell") for name in names) == ROWS * COLUMNS
     assert sum(name.startswith("Xref") for name in names) == ROWS * bench.reference_units
-    assert sum(name.startswith("Xtim") for name in names) == ROWS
+    assert sum(name.startswith("Xtim") for name in names) == ROWS * bench.timing_units
+    # every amplifier input has its switch and its dummy; the timing line's
+    # input, precharge and the reference capacitors are fingers of one device
+    inputs = COLUMNS * 2 + 1
+    assert sum(name.startswith("XMiso_") for name in names) == sum(name.startswith("XMdum_") for name in names) == inputs
+    fingers = {words[0]: next(int(word[3:]) for word in words if word.startswith("nf=")) for words in devices
+               if words[0].startswith("XM")}
+    assert fingers["XMiso_in_tim"] == fingers["XMdum_in_tim"] == fingers["XMpre_rbl_tim"] == bench.timing_units
+    assert fingers["XMpre_rbl_ref"] == bench.reference_precharge
+    assert fingers.get("XMload_ref", 0) == bench.reference_load.count
+    assert fingers["XMpre_rbl0"] == fingers["XMiso_in0"] == 1
     nets = {word.lower() for words in devices for word in words[1:]}
     instances = {name.lower() for name in names}
     for name in retention.saved(bench):

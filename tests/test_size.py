@@ -76,6 +76,7 @@ def test_a_spike_just_past_the_window_is_not_counted():
 
 def bare_sizer(**attributes):
     sizer = size.Sizer.__new__(size.Sizer)
+    sizer.comparison = None
     for name, value in attributes.items():
         setattr(sizer, name, value)
     return sizer
@@ -113,16 +114,18 @@ COLD = size.Condition("ss", -40.0, 1.62)
 HOT = size.Condition("ss", 85.0, 1.62)
 FAST = size.Condition("ff", 85.0, 1.98)
 LIMITS = {"swing": {"min": 60}, "retention": {"min": 10}, "write_time": {"max": 3}}
-TARGETS = {"retention_margin": 3, "worst_cell_retention_margin": 1.5, "write_fraction": 0.5}
+TARGETS = {"retention_margin": 3, "worst_cell_retention_margin": 1.5, "write_fraction": 0.5, "swing_margin": 1.2}
+# the swing mismatch row runs at the cold corner
+MISMATCH = {"swing_mismatch": {"corners": [COLD]}}
 
 
 def read_sizer(figures, columns=8):
     conditions = list(figures)
     sizer = bare_sizer(conditions=conditions, hot=[c for c in conditions if c.temperature == 85.0],
                        access=[c for c in conditions if c.process == "ss" and c.temperature == 85.0],
-                       spec={"limit": LIMITS, "targets": TARGETS},
+                       spec={"limit": LIMITS, "targets": TARGETS, "mismatch": MISMATCH},
                        assume={"sampling_time_ns": 3, "columns": columns})
-    sizer.evaluate = lambda cell, condition, units, drop, hot=False, write=False: figures[condition]
+    sizer.evaluate = lambda cell, condition, units, drop, **options: figures[condition]
     sizer.write_times = lambda cell, condition: (figures[condition].write_one, figures[condition].write_zero)
     return sizer
 
@@ -136,10 +139,10 @@ def figure(weak_one_mv=100, strong_zero_mv=100, retention_us=100, worst_one_us=1
                            write_zero=write_zero_ns * NANO)
 
 
-@pytest.mark.parametrize("weak", [COLD, FAST])
+@pytest.mark.parametrize("weak", [HOT, FAST])
 def test_judge_takes_the_weakest_sample_swing(weak):
-    strong = FAST if weak is COLD else COLD
-    sizer = read_sizer({weak: figure(weak_one_mv=70), strong: figure(weak_one_mv=90), HOT: figure()})
+    strong = FAST if weak is HOT else HOT
+    sizer = read_sizer({weak: figure(weak_one_mv=70), strong: figure(weak_one_mv=90), COLD: figure()})
     margin, condition, what = sizer.judge({}, 1, 0.5)
     assert (condition, what) == (weak, "swing of the weakest 1")
     assert margin == pytest.approx(70 / 60)
@@ -147,23 +150,33 @@ def test_judge_takes_the_weakest_sample_swing(weak):
 
 @pytest.mark.parametrize("one, zero, what", [(70, 65, "swing of the strongest 0"), (65, 70, "swing of the weakest 1")])
 def test_judge_names_the_weaker_stored_value(one, zero, what):
-    sizer = read_sizer({COLD: figure(weak_one_mv=one, strong_zero_mv=zero), HOT: figure()})
+    sizer = read_sizer({FAST: figure(weak_one_mv=one, strong_zero_mv=zero), HOT: figure()})
     margin, condition, found = sizer.judge({}, 1, 0.5)
-    assert (condition, found) == (COLD, what)
+    assert (condition, found) == (FAST, what)
     assert margin == pytest.approx(65 / 60)
 
 
 @pytest.mark.parametrize("field", ["weak_one_mv", "strong_zero_mv"])
 def test_sample_swing_just_under_its_limit_fails(field):
-    sizer = read_sizer({COLD: figure(**{field: 59.99}), HOT: figure()})
+    sizer = read_sizer({FAST: figure(**{field: 59.99}), HOT: figure()})
     assert sizer.judge({}, 1, 0.5)[0] < 1.0
-    sizer = read_sizer({COLD: figure(**{field: 60.0}), HOT: figure()})
+    sizer = read_sizer({FAST: figure(**{field: 60.0}), HOT: figure()})
+    assert sizer.judge({}, 1, 0.5)[0] >= 1.0
+
+
+@pytest.mark.parametrize("field", ["weak_one_mv", "strong_zero_mv"])
+def test_sample_swing_at_the_mismatch_corner_must_hold_the_design_margin(field):
+    # 1.2 times the 60 mV limit at the corner of the swing mismatch row
+    sizer = read_sizer({COLD: figure(**{field: 71.99}), HOT: figure()})
+    margin, condition, _ = sizer.judge({}, 1, 0.5)
+    assert margin < 1.0 and condition == COLD
+    sizer = read_sizer({COLD: figure(**{field: 72.0}), HOT: figure()})
     assert sizer.judge({}, 1, 0.5)[0] >= 1.0
 
 
 def test_retention_just_under_its_target_fails_at_a_hot_condition_only():
     # the target is three times the 10 us limit
-    sizer = read_sizer({COLD: figure(retention_us=1.0), HOT: figure(retention_us=29.99)})
+    sizer = read_sizer({FAST: figure(retention_us=50.0), COLD: figure(retention_us=1.0), HOT: figure(retention_us=29.99)})
     margin, condition, what = sizer.judge({}, 1, 0.5)
     assert (condition, what) == (HOT, "retention of a 1")
     assert margin < 1.0
@@ -187,22 +200,46 @@ def test_sampling_time_just_past_t_rs_fails_at_the_access_corner_only():
     assert margin < 1.0
 
 
-@pytest.mark.parametrize("best", [1, 3])
-def test_reference_count_of_the_greatest_margin_is_chosen(best):
-    sizer = bare_sizer(assume={"columns": 4})
-    margins = {1: 0.8, 2: 0.9, 3: 0.8}
-    margins[best] = 1.2
-    sizer.judge = lambda cell, units, drop: (margins[units], COLD, "swing of the weakest 1")
-    (units, margin, _, _), judged = sizer.choose_units({}, 0.5)
-    assert (units, margin) == (best, 1.2)
-    # every count below the number of columns is judged, and no more
-    assert [entry[0] for entry in judged] == [1, 2, 3]
+def test_counts_of_units_are_tried_fewest_cells_first():
+    sizer = bare_sizer(choices={"reference_units_max": 2, "timing_units_max": 3})
+    assert sizer.arrangements() == [(1, 1), (1, 2), (2, 1), (1, 3), (2, 2), (2, 3)]
 
 
-def test_a_tie_of_reference_counts_goes_to_the_fewer_units():
-    sizer = bare_sizer(assume={"columns": 4})
-    sizer.judge = lambda cell, units, drop: (0.9 if units == 1 else 1.1, COLD, "swing")
-    assert sizer.choose_units({}, 0.5)[0][0] == 2
+LOADS = [size.NO_LOAD, size.Capacitor(1, 4.0, 0.5), size.Capacitor(2, 4.0, 0.5)]
+
+
+def balance_sizer(extra_ff):
+    """One cold condition whose swings are linear in f: a 1 of I_w1 = 0.5 uA and a 0 of no current against a
+    unit current of 1 uA, 20 fF lines, t_S 10 ns; the reference line holds 80 fF before its capacitors."""
+    sizer = read_sizer({COLD: figure()})
+    sizer.conditions = [COLD]
+    item = SimpleNamespace(bitline_capacitance=20e-15, reference_capacitance=80e-15, reference_precharge=4,
+                           precharge_capacitance=0.0, weak_one_current=0.5e-6, strong_zero_current=0.0,
+                           one_current=1e-6, sampling_time=10e-9, row_one_current=0.5e-6, row_zero_current=0.0,
+                           strong_reference_current=1e-6, weak_reference_current=1e-6, early_sampling_time=10e-9)
+    sizer.evaluate = lambda cell, condition, units, drop, **options: item
+    sizer.load_options = lambda: LOADS
+    sizer.option_capacitances = lambda options, condition: np.array([extra * 1e-15 for extra in extra_ff])
+    return sizer
+
+
+@pytest.mark.parametrize("extra_ff, best", [((0.0, 20.0, 80.0), 2), ((0.0, 80.0, 20.0), 1)])
+def test_reference_capacitors_of_the_greatest_margin_are_chosen(extra_ff, best):
+    # one unit sets f = 20 / (80 + C) and the swings 500 mV (0.5 - f) and 500 mV f: none gives 0.25 and 125 mV
+    # each, 20 fF gives 0.2 and 150 and 100 mV, 80 fF gives 0.125 and 187.5 and 62.5 mV, against the 72 mV
+    # target at the cold corner
+    sizer = balance_sizer(extra_ff)
+    load, margin, condition, what = sizer.balance({}, 0.5, 1, 1)
+    assert load == size.NO_LOAD and margin == pytest.approx(0.125 / 0.072)
+    assert condition == COLD
+    # two units set f = 40 / (80 + C): none leaves a 1 no swing, 80 fF brings f back to 0.25
+    load, margin, _, _ = sizer.balance({}, 0.5, 2, 1)
+    assert load == LOADS[best] and margin == pytest.approx(0.125 / 0.072)
+
+
+def test_a_tie_of_reference_capacitors_goes_to_the_least_gate_area():
+    sizer = balance_sizer((0.0, 0.0, 0.0))
+    assert sizer.balance({}, 0.5, 1, 1)[0] == size.NO_LOAD
 
 
 @pytest.mark.parametrize("slow", [COLD, FAST])
@@ -286,10 +323,13 @@ def test_no_bounding_condition_is_refused(flat_stack):
         sizer.timing_drop({"mw_w": 1.0})
 
 
-# area
+# area and the choice of the read
 
 def area_sizer(areas):
-    sizer = bare_sizer(choices={"cell_widths_um": [0.42], "mr_length_um": 0.15}, area_limit=6.0, drawings={})
+    sizer = bare_sizer(choices={"cell_widths_um": [0.42], "mr_length_um": 0.15, "reference_units_max": 1,
+                                "timing_units_max": 1},
+                       area_limit=6.0, drawings={}, cell=SimpleNamespace(device="nfet_01v8"),
+                       assume={"rows": 8, "columns": 8})
     drawn = []
 
     def area(cell):
@@ -297,7 +337,16 @@ def area_sizer(areas):
         return areas[cell["ms_l"]]
 
     sizer.area = area
+    sizer.timing_drop = lambda cell, library=None: (0.5, None)
     return sizer, drawn
+
+
+def judged_by(margins, default=0.1):
+    """Swing and full judgements that give each MS length its own margin."""
+    return (lambda cell, drop, units, timing_units, library=None:
+            (size.NO_LOAD, margins.get(cell["ms_l"], default), COLD, "swing of the weakest 1"),
+            lambda cell, units, drop, timing_units=1, reference_load=size.NO_LOAD, library=None:
+            (margins.get(cell["ms_l"], default), COLD, "swing of the weakest 1"))
 
 
 @pytest.mark.parametrize("area", [6.0, 6.001])
@@ -308,14 +357,21 @@ def test_a_candidate_just_over_the_area_limit_is_passed_over(area):
     sizer.choices["cell_widths_um"] = [0.42, 0.63]
     areas = {first: area, second: 5.0}
     sizer.area = lambda cell: areas[(cell["ms_w"], cell["ms_l"])]
-    sizer.trial = lambda cell: size.Trial(cell, 1, 0.5, 1.5 if (cell["ms_w"], cell["ms_l"]) in areas else 0.5,
-                                          COLD, "swing of the weakest 1")
+    passing = lambda cell: 1.5 if (cell["ms_w"], cell["ms_l"]) in areas else 0.5
+    sizer.balance = lambda cell, drop, units, timing_units, library=None: (size.NO_LOAD, passing(cell), COLD, "swing")
+    sizer.judge = lambda cell, units, drop, timing_units=1, reference_load=size.NO_LOAD, library=None: (
+        passing(cell), COLD, "swing")
     trial, tried, met = sizer.choose_read(0.42, 0.18)
     assert met
     assert (trial.cell["ms_w"], trial.cell["ms_l"]) == (first if area == 6.0 else second)
-    if area > 6.0:
-        passed = next(item for item in tried if (item.cell["ms_w"], item.cell["ms_l"]) == first)
-        assert passed.margin < 1.0 and passed.what == "area 6.001 um2"
+    assert trial.area == (area if area == 6.0 else 5.0)
+
+
+def test_a_cell_drawn_over_the_limit_keeps_its_area_as_its_figure():
+    sizer, _ = area_sizer({tables.LENGTHS[0]: 6.5})
+    sizer.balance, sizer.judge = judged_by({tables.LENGTHS[0]: 1.5})
+    trial = sizer.trial(sizer.candidate(0.42, 0.18, 0.42, tables.LENGTHS[0]), 1, 1)
+    assert trial.margin == pytest.approx(6.0 / 6.5) and trial.what == "area 6.500 um2" and trial.condition is None
 
 
 def test_a_cell_larger_than_one_drawn_over_the_limit_is_not_drawn():
@@ -325,38 +381,68 @@ def test_a_cell_larger_than_one_drawn_over_the_limit_is_not_drawn():
     assert sizer.drawn_area(dict(small, ms_l=0.16)) == math.inf
     # a cell smaller in one size is not ruled out, and is drawn
     assert sizer.drawn_area(dict(small, mw_l=0.15, ms_l=0.2)) == 5.0
-    assert drawn == [0.15, 0.2]
+    # nor is a cell of another read device, whose drawing is its own
+    assert sizer.drawn_area(dict(small, ms_l=0.16, read_device="nfet_01v8_lvt")) == 7.0
+    assert drawn == [0.15, 0.2, 0.16]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_each_count_of_units_takes_the_least_ms_area_that_meets(order):
+    # the second length in gate area meets with one timing unit, the first already with two
+    lengths = tables.LENGTHS[:2]
+    sizer, _ = area_sizer({l: 5.0 for l in tables.LENGTHS})
+    sizer.choices["timing_units_max"] = 2
+    meets = {(lengths[order[0]], 1): 1.2, (lengths[0], 2): 1.1, (lengths[1], 2): 1.3}
+    sizer.balance = lambda cell, drop, units, timing_units, library=None: (
+        size.NO_LOAD, meets.get((cell["ms_l"], timing_units), 0.5), COLD, "swing")
+    sizer.judge = lambda cell, units, drop, timing_units=1, reference_load=size.NO_LOAD, library=None: (
+        meets[(cell["ms_l"], timing_units)], COLD, "swing")
+    trials = sizer.least_for(sizer.cell, 0.42, 0.18)
+    assert [(trial.units, trial.timing_units) for trial in trials] == [(1, 1), (1, 2)]
+    assert trials[0].cell["ms_l"] == lengths[order[0]] and trials[1].cell["ms_l"] == lengths[0]
+
+
+def option(margin, area=5.0, units=1, timing_units=1, load=size.NO_LOAD, device="nfet_01v8"):
+    return size.Trial({"ms_l": area}, units, 0.5, margin, COLD, "swing", area, timing_units=timing_units,
+                      reference_load=load, device=device)
+
+
+def choice_sizer(options):
+    sizer, _ = area_sizer({})
+    sizer.comparison = SimpleNamespace(device="nfet_01v8_lvt")
+    sizer.least_for = lambda library, mw_w, mw_l: [item for item in options if item.device == library.device]
+    return sizer
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_least_block_area_is_chosen(order):
+    # five cells of 5.0 um2 with one unit each against two of 4.0 um2 with two each: 8 x 10 x 5.0 = 400 um2
+    # against 8 x 12 x 4.0 = 384 um2
+    options = [option(1.1, 5.0), option(1.05, 4.0, 2, 2, device="nfet_01v8_lvt")]
+    chosen, tried, met = choice_sizer([options[index] for index in order]).choose_read(0.42, 0.18)
+    assert met and chosen is options[1]
+    assert len(tried) == 2
+
+
+def test_a_tie_of_block_area_goes_to_the_smaller_reference_capacitors():
+    small, large = size.Capacitor(1, 4.0, 0.5), size.Capacitor(2, 4.0, 0.5)
+    options = [option(1.3, load=large), option(1.1, load=small, device="nfet_01v8_lvt")]
+    assert choice_sizer(options).choose_read(0.42, 0.18)[0] is options[1]
 
 
 @pytest.mark.parametrize("margins", [(0.9, 0.5), (0.5, 0.9)])
 def test_an_unmet_read_keeps_the_candidate_of_the_greatest_margin(margins):
-    # no candidate meets its targets; the better one is tried first, then second
-    lengths = tables.LENGTHS[:2]
-    sizer, _ = area_sizer({l: 5.0 for l in tables.LENGTHS})
-    judged = {lengths[0]: (margins[0], COLD, "swing of the weakest 1"),
-              lengths[1]: (margins[1], HOT, "worst-cell retention of a 0")}
-    sizer.trial = lambda cell: size.Trial(cell, 1, 0.5, *judged.get(cell["ms_l"], (0.1, COLD, "swing")))
-    trial, tried, met = sizer.choose_read(0.42, 0.18)
-    assert not met
-    better = 0 if margins[0] > margins[1] else 1
-    assert trial.cell["ms_l"] == lengths[better]
-    assert (trial.margin, trial.condition, trial.what) == (0.9,) + judged[lengths[better]][1:]
+    options = [option(margins[0]), option(margins[1], device="nfet_01v8_lvt")]
+    chosen, tried, met = choice_sizer(options).choose_read(0.42, 0.18)
+    assert not met and chosen.margin == 0.9
 
 
 @pytest.mark.parametrize("over", [0, 1])
 def test_an_unmet_read_keeps_the_best_candidate_that_fits(over):
-    # the two best candidates are drawn in order of margin; the one over the limit is passed over
-    lengths = tables.LENGTHS[:2]
-    areas = {l: 5.0 for l in tables.LENGTHS}
-    best, second = (lengths[1], lengths[0])
-    areas[best if over == 0 else second] = 6.001
-    sizer, drawn = area_sizer(areas)
-    margins = {best: 0.9, second: 0.8}
-    sizer.trial = lambda cell: size.Trial(cell, 1, 0.5, margins.get(cell["ms_l"], 0.1), COLD, "swing")
-    trial, tried, met = sizer.choose_read(0.42, 0.18)
-    assert not met
-    assert trial.cell["ms_l"] == (second if over == 0 else best)
-    assert drawn[0] == best
+    # the two best candidates in order of margin; the one over the limit is passed over
+    options = [option(0.9, 6.001 if over == 0 else 5.0), option(0.8, 6.001 if over == 1 else 5.0, device="nfet_01v8_lvt")]
+    chosen, _, met = choice_sizer(options).choose_read(0.42, 0.18)
+    assert not met and chosen.margin == (0.8 if over == 0 else 0.9)
 
 
 # the sense amplifier (R8)
@@ -463,8 +549,8 @@ def test_temperatures_without_the_retention_row_are_refused(tmp_path, capsys):
     assert "retention is specified at 85 C" in refuse(tmp_path, capsys, temps="-40,25")
 
 
-def test_temperatures_without_the_comparison_corner_are_refused(tmp_path, capsys):
-    assert "MS and MR are compared at ss -40 C 1.62 V" in refuse(tmp_path, capsys, temps="25,85")
+def test_temperatures_without_the_swing_mismatch_corner_are_refused(tmp_path, capsys):
+    assert "compared with the bench at ss -40 C 1.62 V" in refuse(tmp_path, capsys, temps="25,85")
 
 
 def test_corners_without_the_access_corner_are_refused(tmp_path, capsys):
@@ -542,11 +628,22 @@ def test_a_weaker_read_device_draws_less_and_a_stronger_one_more():
 
 
 def test_sample_swings_on_paper():
-    # f = 0.2 of a 500 mV drop: a weakest 1 at half a fresh 1 leaves 150 mV, a 0 at a hundredth 95 mV
-    one, zero = hand.sample_swings(1e-6, 0.5e-6, 0.01e-6, 0.2, 0.5)
+    # 10 ns on 20 fF: a weakest 1 of 0.5 uA against f = 0.2 of a 1 uA unit leaves 150 mV, a 0 of 0.01 uA 95 mV
+    one, zero = hand.sample_swings(0.5e-6, 0.01e-6, 0.2, 1e-6, 1e-6, 10e-9, 20e-15)
     assert (one, zero) == (pytest.approx(0.15), pytest.approx(0.095))
+    # a stronger reference takes from the 1 only, a weaker one from the 0 only
+    one, zero = hand.sample_swings(0.5e-6, 0.01e-6, 0.2, 1.5e-6, 0.5e-6, 10e-9, 20e-15)
+    assert (one, zero) == (pytest.approx(0.1), pytest.approx(0.045))
     # a weakest 1 below the reference has a negative swing
-    assert hand.sample_swings(1e-6, 0.1e-6, 0.0, 0.2, 0.5)[0] == pytest.approx(-0.05)
+    assert hand.sample_swings(0.1e-6, 0.0, 0.2, 1e-6, 1e-6, 10e-9, 20e-15)[0] == pytest.approx(-0.05)
+
+
+def test_precharge_devices_follow_the_load_of_a_line():
+    # 2.5 data lines' load takes three devices, exactly two takes two, a light line one
+    assert hand.precharge_count(50e-15, 20e-15) == 3
+    assert hand.precharge_count(40e-15, 20e-15) == 2
+    assert hand.precharge_count(40.1e-15, 20e-15) == 3
+    assert hand.precharge_count(5e-15, 20e-15) == 1
 
 
 def test_reference_position_on_paper():
@@ -576,46 +673,89 @@ def test_sizes_file_gives_the_reference_position_three_decimals_and_its_conditio
     assert yaml.safe_load(text)["reference"] == {"units": 1, "position": 0.18}
 
 
-@pytest.mark.parametrize("value, listed", [(59.99, True), (60.0, False)])
-def test_a_figure_just_under_its_target_is_listed_as_missed(value, listed):
+@pytest.mark.parametrize("condition, value, listed", [(FAST, 59.99, True), (FAST, 60.0, False), (COLD, 71.99, True),
+                                                        (COLD, 72.0, False)])
+def test_a_figure_just_under_its_target_is_listed_as_missed(condition, value, listed):
     from rajcellsizer import report
     item = SimpleNamespace(weak_one_swing=value * MILLI, strong_zero_swing=0.1, write_one=1e-9, write_zero=1e-9,
                            sampling_time=1e-9)
-    sizer = bare_sizer(hot=[], access=[])
-    spec = {"limit": LIMITS, "targets": TARGETS, "assumptions": {"sampling_time_ns": 3}}
-    found = report.misses(sizer, spec, {COLD: item})
+    spec = {"limit": LIMITS, "targets": TARGETS, "assumptions": {"sampling_time_ns": 3}, "mismatch": MISMATCH}
+    sizer = bare_sizer(hot=[], access=[], spec=spec)
+    found = report.misses(sizer, spec, {condition: item})
     assert bool(found) == listed
     if listed:
-        assert found[0][:2] == ["swing of the weakest 1", COLD.name] and found[0][-1] == "0.01 mV"
+        assert found[0][:2] == ["swing of the weakest 1", condition.name] and found[0][-1] == "0.01 mV"
 
 
-# nfet_01v8 against its low-threshold device
+# the weakest sample: the worst cell against a nominal row, and the worst row
 
-def meeting_sizer(swings, areas):
-    sizer, drawn = area_sizer({})
-    sizer.spec = {"limit": LIMITS}
-    sizer.area = lambda cell: areas.get((cell["mw_l"], cell["ms_l"]), 5.0)
-    sizer.swing_at = lambda cell, condition: SimpleNamespace(
-        sample_swing=swings.get((cell["mw_l"], cell["ms_l"]), 0.0) * MILLI)
+def scenario_sizer(cell_currents, row_currents):
+    """A sizer whose base figures and shifted currents are set by hand: 20 fF lines, no reference capacitors,
+    a reference line of four data lines' load and one unit, so f = 0.25, and a nominal 1 of 1 uA."""
+    sizer = bare_sizer(assume={"maximum_delay_ns": 20, "columns": 8}, cell=SimpleNamespace(device="nfet_01v8"),
+                       row_z=2.64, in_row_z=1.15)
+    weak_one, strong_zero = cell_currents
+    base = size.CellFigures(COLD, 0.8, 2e-15, 1e-15, 1e-6, 0.0, 20e-15, 17.5e-15, 0.0, 0.0, 0.0, 0.7, weak_one,
+                            strong_zero)
+    base.input_capacitance, base.precharge_capacitance = 2.5e-15, 0.0
+    sizer.base = lambda cell, condition, library=None: base
+    reference_weak, reference_strong, timing_strong, row_one, row_zero = row_currents
+    sizer.unit_currents = lambda cell, condition, count, library=None: (
+        (reference_weak, reference_strong) if count == 1 else (1e-6, timing_strong))
+    sizer.shifted_currents = lambda cell, condition, z, library=None: (row_one, 0.0, row_zero)
+    sizer.load_capacitance = lambda load, condition: 0.0
     return sizer
 
 
-@pytest.mark.parametrize("swing, found", [(60.0, True), (59.99, False)])
-def test_the_least_meeting_candidate_holds_the_swing_target(swing, found):
-    sizer = meeting_sizer({(0.3, tables.LENGTHS[3]): swing}, {})
-    least = sizer.least_meeting_at(COLD, [(0.84, 0.23), (0.84, 0.3)])
-    assert (least is not None) == found
-    if found:
-        assert (least[0]["mw_l"], least[0]["ms_l"]) == (0.3, tables.LENGTHS[3])
+def test_the_two_cases_of_the_weakest_sample_on_paper():
+    # one unit's 17.5 fF of cells and eight 2.5 fF inputs: C_RBL_REF = 37.5 fF with two precharge devices of
+    # no capacitance, so f = 20 / 37.5 = 0.533
+    sizer = scenario_sizer((0.9e-6, 0.0), (0.8e-6, 1.2e-6, 1.25e-6, 1.0e-6, 0.0))
+    item = sizer.evaluate({}, COLD, 1, 0.5, timing_units=2)
+    assert item.reference_capacitance == pytest.approx(37.5e-15)
+    assert item.position == pytest.approx(20 / 37.5)
+    # the worst cell against a nominal row: t_S = 0.5 V x 40 fF / 2 uA = 10 ns, 0.5 V of a fresh 1's drop
+    assert item.sampling_time == pytest.approx(10e-9)
+    assert item.cell_one_swing == pytest.approx(0.5 * (0.9 - 20 / 37.5))
+    assert item.cell_zero_swing == pytest.approx(0.5 * 20 / 37.5)
+    # the worst row: strong timing units fire at 0.5 V x 40 fF / 2.5 uA = 8 ns
+    assert item.early_sampling_time == pytest.approx(8e-9)
+    scale = 8e-9 / 20e-15
+    assert item.row_one_swing == pytest.approx(scale * (1.0e-6 - 20 / 37.5 * 1.2e-6))
+    assert item.row_zero_swing == pytest.approx(scale * 20 / 37.5 * 0.8e-6)
 
 
-@pytest.mark.parametrize("order", [((0.84, 0.23), (0.84, 0.3)), ((0.84, 0.3), (0.84, 0.23))])
-def test_the_least_meeting_candidate_is_the_least_ms_area_that_fits(order):
-    # both MW sizes hold the swing with the shorter MS, but the longer MW draws that cell over the limit
-    short, long = tables.LENGTHS[2], tables.LENGTHS[5]
-    sizer = meeting_sizer({(0.23, short): 61.0, (0.3, short): 70.0, (0.3, long): 80.0}, {(0.3, short): 6.001})
-    cell, figures = sizer.least_meeting_at(COLD, list(order))
-    assert (cell["mw_l"], cell["ms_l"]) == (0.23, short) and figures.sample_swing == pytest.approx(0.061)
+@pytest.mark.parametrize("cell_one, row_one", [(0.7e-6, 1.0e-6), (1.2e-6, 0.7e-6)])
+def test_the_weakest_sample_is_the_lesser_of_the_two_cases(cell_one, row_one):
+    # with f = 0.533: the cell case leaves 0.5 V (I_w1 / 1 uA - f), 83 mV or 333 mV, the row case
+    # 8 ns / 20 fF (I_w1,row - 1.2 uA f), 144 mV or 24 mV
+    sizer = scenario_sizer((cell_one, 0.0), (0.5e-6, 1.2e-6, 1.25e-6, row_one, 0.0))
+    item = sizer.evaluate({}, COLD, 1, 0.5, timing_units=2)
+    assert item.weak_one_swing == min(item.cell_one_swing, item.row_one_swing)
+    assert item.strong_zero_swing == min(item.cell_zero_swing, item.row_zero_swing)
+    assert item.weak_one_swing == (item.cell_one_swing if cell_one < row_one else item.row_one_swing)
+    assert item.strong_zero_swing == item.row_zero_swing
+
+
+def test_the_worst_row_and_the_weakest_cell_of_a_row():
+    # 30 samples of 8 rows, one draw in 240; the weakest of 8 cells, one in 8
+    assert size.worst_draw(30 * 8) == pytest.approx(2.638, abs=1e-3)
+    assert size.worst_draw(8) == pytest.approx(1.150, abs=1e-3)
+
+
+def test_the_fastest_write_bounds_every_ms_of_a_write_device():
+    sizer = bare_sizer(choices={"cell_widths_um": [0.42, 0.84], "mr_length_um": 0.15},
+                       cell=SimpleNamespace(device="nfet_01v8"), comparison=SimpleNamespace(device="nfet_01v8_lvt"))
+    seen = []
+    times = {"nfet_01v8": 1.7e-9, "nfet_01v8_lvt": 1.6e-9}
+
+    def judge_write(cell):
+        seen.append((cell["ms_w"], cell["ms_l"]))
+        return False, (times[cell.get("read_device", "nfet_01v8")], COLD, "1")
+
+    sizer.judge_write = judge_write
+    assert sizer.fastest_write(0.84, 0.3) == pytest.approx(1.6e-9)
+    assert seen == [(0.42, 0.15)] * 2
 
 
 def test_the_reference_position_is_given_at_tt_at_the_middle_supply_and_the_hot_temperature():

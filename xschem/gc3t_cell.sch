@@ -23,7 +23,7 @@ C {devices/iopin.sym} 40 -350 0 0 {name=p3 lab=WBL}
 C {devices/iopin.sym} 40 -320 0 0 {name=p4 lab=RBL}
 C {devices/iopin.sym} 40 -290 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -200 0 0 {name=MW
-W=0.84
+W=1
 L=0.3
 nf=1
 mult=1
@@ -36,9 +36,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 520 -100 0 0 {name=MS
-W=0.84
-L=0.6
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 -100 0 0 {name=MS
+W=0.42
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -47,11 +47,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 520 -200 0 0 {name=MR
-W=0.84
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 -200 0 0 {name=MR
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -61,7 +61,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 200 -200 0 0 {name=l1 lab=WWL}

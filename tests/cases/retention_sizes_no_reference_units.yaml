@@ -24,6 +24,12 @@ sense_amplifier:
     w: 1
     l: 0.5
 reference:
+  load:
+    device: nfet_01v8
+    w: 4
+    l: 0.5
+    count: 2
+  precharge: 9
   position: 0.39
 timing:
   units: 1

@@ -25,6 +25,12 @@ sense_amplifier:
     l: 0.5
 reference:
   units: 0
+  load:
+    device: nfet_01v8
+    w: 4
+    l: 0.5
+    count: 2
+  precharge: 9
   position: 0.39
 timing:
   units: 1

@@ -36,6 +36,8 @@ targets:
   # device at its own worst, and the half above the limit is left for the
   # disturb pattern and the coupling that the hand figure leaves out
   worst_cell_retention_margin: 1.5
+  # weakest-sample swing at every condition, as a multiple of the limit
+  swing_margin: 1
 
 assumptions:
   rows: 8
@@ -56,24 +58,31 @@ assumptions:
   # drawn at the sizes of specs/gc3t_sizes.yaml (the total capacitance of the
   # extracted net less the device terminals); a new drawing is extracted again
   # and the figures carried back here until the sizes repeat
-  sn_wiring_ff: 0.38
-  rbl_wiring_ff: 0.51
-  # amplifier input behind its isolation switch, the switch and the precharge
-  # drain, until gc3t_sa is drawn
-  rbl_load_ff: 12
-  # The retention bench stands in for gc3t_sa on every read bitline with a
-  # capacitor on each amplifier input, a pfet_01v8 isolation switch and a
-  # pfet_01v8 precharge device (W and L in um), which together make up
-  # rbl_load_ff.
+  sn_wiring_ff: 0.46
+  rbl_wiring_ff: 0.49
+  # Until gc3t_sa is drawn the benches stand in for it on every read line
+  # with a capacitor on each amplifier input, a pfet_01v8 isolation switch, a
+  # half-width pfet_01v8 dummy switch on the amplifier side and a pfet_01v8
+  # precharge device (W and L in um); the sizing takes the lines' load from
+  # these devices' tables.
   amplifier_input_ff: 10
   isolation_switch_um: [4, 0.15]
+  isolation_dummy_um: [2, 0.15]
   precharge_um: [1, 0.15]
   latch_gain: 4
 
 choices:
   cell_device: nfet_01v8
-  # MS and MR are compared with this device on the weakest sample
+  # MS and MR are sized in the cell device and in this one
   comparison_device: nfet_01v8_lvt
+  # largest counts tried for the reference and timing units of a row
+  reference_units_max: 4
+  timing_units_max: 4
+  # MOS capacitors that load RBL_REF, setting the reference position, and
+  # RBL_TIM, so that it carries its units' share of the data lines' load
+  load_device: nfet_01v8
+  load_width_um: 4
+  load_count_max: 8
   cell_widths_um: [0.42, 0.63, 0.84, 1.0]
   # a longer write device grows the cell past its read strip
   mw_max_length_um: 0.3

@@ -1,4 +1,4 @@
-# test case: two timing unit cells a row
+# test case: a reference line without its capacitors
 cell:
   device: nfet_01v8
   mw:
@@ -25,7 +25,8 @@ sense_amplifier:
     l: 0.5
 reference:
   units: 3
+  precharge: 9
   position: 0.39
 timing:
-  units: 2
+  units: 1
   drop_mv: 300
