@@ -158,7 +158,7 @@ Fourth review
      - A stored 0's swing is the reference's drop at the edge that the timing units set, so with one reference unit and one timing unit a row its spread is that of the ratio of two cells' read currents. At ss_cold the retention bench over the 30 mismatch samples of read_swing_mismatch, with those counts, gave a stored 0 below 60 mV at its first read in 15 of 30 samples (main at 90cc60e, ngspice's default truncation tolerance). With the tolerance of B2 the worst of the 240 rows was -1.2 mV, while every stored 1 held at least 126.5 mV.
      - high
      - ``rajcellsizer size`` takes the weakest sample as the lesser of two cases: the worst cell of the block against a nominal row, and the worst row, whose reference units are weaker for a 0 and stronger for a 1 and whose timing units are stronger, every device of the units at the row's z (2.64 of 240 rows) over the square root of its count, read with the weakest of its row's cells (z = 1.15). It tries 1 to 4 reference and 1 to 4 timing units with MS and MR in nfet_01v8 and in nfet_01v8_lvt, loads RBL_REF with nfet_01v8 MOS capacitors chosen for the best balance of the two swings, loads RBL_TIM as that many data lines, and keeps the least block area that holds every target, the weakest-sample swing at least 1.1 times the limit at ss_cold and the limit at every other condition. No nfet_01v8 candidate holds fs -40 C 1.62 V within the area limit. It chose MS and MR in nfet_01v8_lvt (MS W 0.42 L 0.8), MW W 1 L 0.3, four reference and four timing units, eight W 4 L 0.8 capacitors and a 400 mV timing drop.
-     - The own row ``retention_cold_mismatch`` (the retention bench read to 12 us over 30 samples at ss_cold), met in every sample with a worst first read of 86.0 mV for a 1 and 126.9 mV for a 0 in the signoff run of this change. tests/test_units_proof.py holds the hand figures of the weakest sample at ss_cold (90.1 mV for a 1, 68.4 mV for a 0) to those worst first reads. ``gc3t_array:spec:read_swing_mismatch`` stays pending until the swing bench exists.
+     - The own row ``retention_cold_mismatch`` (the retention bench read to 12 us over 30 samples at ss_cold), met in every sample with a worst first read of 74.2 mV for a 1 and 123.1 mV for a 0 in the signoff run of CI on main at 7c0c391. tests/test_units_proof.py holds the hand figures of the weakest sample at ss_cold (90.1 mV for a 1, 68.4 mV for a 0) to those worst first reads. ``gc3t_array:spec:read_swing_mismatch`` stays pending until the swing bench exists.
    * - R16
      - An ABBA input pair in one diffusion row gives A's drain both end strips, so the two drains differ by about 1 fF of junction and dummy overlap, about 26 mV of systematic offset at gm/ID near 7.
      - high
@@ -197,7 +197,7 @@ Found in the retention bench
      - ngspice's default truncation tolerance (trtol 7) lets the time step grow to about 1 ns across the isolation edge, so the switch turns off at the wrong moment and the sampled swing moves with the step. At ss_cold, on the first reads of a bench with two reference and two timing units, the swings of a 1 and a 0 came out 391 and 166 mV against 363 and 150 mV with a 5 ps step, and 357 and 201 mV against 326 and 187 mV on the next rows.
      - high
      - The retention bench sets trtol to 1, which came within 5 mV of the 5 ps step (363 and 150, 325 and 184 mV) at about 1.4 times the time steps. reltol 1e-4 agreed as well at twice the steps, and trtol 2 missed by 20 mV.
-     - The retention bench's control block. One run of the full bench on one core (``signoff sim``, main at e4d3330) took 73 s at ss_cold and 71 s at sf_hot with the chosen design, against the 25 s budget of R10; see ``rajcellsizer:budget:retention``.
+     - The retention bench's control block. One run of the full bench on one core (``signoff sim``, main at 7c0c391) took 64 s at ss_cold and 62 s at sf_hot with the chosen design, against the 25 s budget of R10; see ``rajcellsizer:budget:retention``.
    * - B3
      - A pfet_01v8 W 4 L 0.15 switch turning off puts its channel charge on its amplifier input, and the input of a line near the supply takes the most. With four reference and four timing units at ss_cold on nominal devices the first read of a 1 and a 0 gave 241 and 161 mV, where the ideal sampling of the hand equations gives about 300 mV between them.
      - medium
@@ -211,7 +211,7 @@ Found in the retention bench
    * - B5
      - A 3 ns write of a 1 is not finished at ss_cold, so a 1 written over a 0 stands lower than the reference and timing units' 1, which every write of the row rewrites over a 1. With the chosen design on nominal devices the first read of a 1 written over a 0 (the held-write pattern's odd columns) gave 179 mV against 255 mV for a 1 written over a 1.
      - medium
-     - None yet in the sizing, whose 1 is written from 0 V for cells and units alike; the bench's held-write pattern carries the case. At ss_cold its worst first read of a 1 over the 30 samples, 86.0 mV, came within 5 % of the hand figure, but at fs_cold, a crossing, it was 44.4 mV against 64.2 mV by hand, in 7 of 30 samples below 60 mV, while every 0 kept 148 mV or more.
+     - None yet in the sizing, whose 1 is written from 0 V for cells and units alike; the bench's held-write pattern carries the case. At ss_cold its worst first read of a 1 over the 30 samples, 74.2 mV (CI on main at 7c0c391), came 18 % below the hand figure of 90.1 mV, but at fs_cold, a crossing, it was 44.4 mV against 64.2 mV by hand, in 7 of 30 samples below 60 mV, while every 0 kept 148 mV or more.
      - ``retention_cold_mismatch``, tests/test_units_proof.py, doc/crossings.md and ``rajcellsizer:crossings:fs_cold``.
    * - B6
      - The weakest read of the kit's process corners at -40 C and 1.62 V is fs, not ss: a fresh 1 reads 1.95 uA at fs against 2.54 uA at ss with the chosen cell, while read_swing_mismatch runs its samples at ss_cold only.
@@ -219,7 +219,7 @@ Found in the retention bench
      - ``rajcellsizer size`` holds the weakest sample to the limit at fs -40 C 1.62 V as at every other condition, which sets the counts of units; no row of the specification runs mismatch there.
      - Section Reference and timing units of the sizing report, and ``rajcellsizer:review:mismatch_corner``.
    * - B7
-     - The plan interpolates a cell's crossing of 60 mV in log time between reads a third or half a decade apart, but a cell's leakage current changes little over its decay, so its swing falls about linearly in time and the geometric mean of two reads lies below the crossing. At sf_hot on nominal devices (main at 0b971a4) the worst cell read 278.7, 267.2, 214.1, 136.6 and -19.1 mV at 2.25, 10.1, 46.5, 100.1 and 215.5 us, a fall of 1.45, 1.45 and 1.35 mV/us between the last four reads. Interpolated in log time, three reads a decade gave 146.0 us and two a decade 137.3 us (main at 6914b81), the second below the hand figure of 137.7 us, which bounds the bench from below, while the short form read twelve times a decade to 464 us gave 155.0 us, interpolated in log time between reads 1.21 times apart. Three reads a decade took the spec step of CI to 2784 s on two cores, which left no room in the 60 minutes.
+     - The plan interpolates a cell's crossing of 60 mV in log time between reads a third or half a decade apart, but a cell's leakage current changes little over its decay, so its swing falls about linearly in time and the geometric mean of two reads lies below the crossing. At sf_hot on nominal devices, in a run of this repair before it landed on main, with three reads a decade, the worst cell read 278.7, 267.2, 214.1, 136.6 and -19.1 mV at 2.25, 10.1, 46.5, 100.1 and 215.5 us, a fall of 1.45, 1.45 and 1.35 mV/us between the last four reads. Interpolated in log time, three reads a decade gave 146.0 us and two a decade 137.3 us (both runs of this repair before it landed), the second below the hand figure of 137.7 us, which bounds the bench from below, while the short form read twelve times a decade to 464 us gave 155.0 us, interpolated in log time between reads 1.21 times apart. Three reads a decade took the spec step of a CI run of this repair, before it landed, to 2784 s on two cores, and that run to 63.7 minutes, over the 60.
      - medium
      - The post step interpolates linearly in time, and the bench reads twice a decade from 2.15 us. Between the same two reads of the run above, linear interpolation gives 156.9 us, 1.2 % above the twelve-a-decade run, and the bench read twice a decade gives 157.8 us, 1.8 % above; the fall slows a little as the storage node drops, so a straight line between reads reads slightly long, by far less than the log interpolation read short.
      - tests/test_retention.py (interpolation), the proof against the hand figures in tests/test_bench_proofs.py, and the runs above, outside CI.

@@ -55,10 +55,10 @@ short_write_length does not fail. The table gives the leakage factor of MW at L 
 
 | corner | leakage factor, stored 1 | drawn (us) | margin over the 10 us limit | with the fault (us) |
 |---|---|---|---|---|
-| ss_hot | 0.67 | 422.3 | 42 | 851.4 |
-| ff_hot | 5.84 | 292.6 | 29 | 58.4 |
-| sf_hot | 2.52 | 150.3 | 15 | 69.8 |
-| fs_hot | 1.17 | 776.9 | 78 | 737.0 |
+| ss_hot | 0.67 | 425.3 | 43 | 681.4 |
+| ff_hot | 5.84 | 337.1 | 34 | 58.4 |
+| sf_hot | 2.52 | 157.8 | 16 | 72.5 |
+| fs_hot | 1.17 | 681.4 | 68 | 681.4 |
 
 The margin exceeds the factor at every corner, so every retention row still holds under the fault. It stays in `signoff/pending` with these figures, because the design is not weakened to catch it.
 
@@ -86,21 +86,21 @@ Each row is written with a 3 ns WWL pulse, with WBL_REF and WBL_TIM raised 0.5 n
 
 The swing of a cell is taken at its amplifier inputs at the end of the window, V(IN_REF) - V(IN) for a stored 1 and the opposite for a 0. A read whose detector has not fired within the window is lost and ends the cell at the read before it. The post step (`python3 -m rajcellsizer.retention measure`) interpolates each cell's crossing of 60 mV linearly in time between reads, since its swing falls about linearly in time (design review, B7), and prints retention_us, the least over every cell and pattern, and the least of each pattern and stored value (retention_one_leakage_us, retention_one_held_us, retention_zero_leakage_us, retention_zero_held_us). A cell that never crosses reports its last read, about 2 ms, logged as a lower bound. The post step also prints each row's least first-read swing of a stored 1 and of a stored 0 as notes, and the least over the block as first_swing_one_mv and first_swing_zero_mv, which it leaves out when a first read was lost.
 
-The deck sets ngspice's truncation tolerance trtol to 1. At the default of 7 the time step grows to about 1 ns across the isolation edge and the sampled swing moves with it, by about 30 mV at ss_cold (design review, B2). One run of the bench by `signoff sim` on nominal devices (`--samples 0 -j 1`, main at e4d3330), each on a core of its own beside two other runs, took 71 s at sf_hot and 73 s at ss_cold, against the 25 s budget, because the bench now holds 128 cells, reads seven times a row, and the tighter tolerance takes about 1.4 times the time steps; this stands in `signoff/pending` as `rajcellsizer:budget:retention`.
+The deck sets ngspice's truncation tolerance trtol to 1. At the default of 7 the time step grows to about 1 ns across the isolation edge and the sampled swing moves with it, by about 30 mV at ss_cold (design review, B2). One run of the bench by `signoff sim` on nominal devices (`--samples 0 -j 1`, main at 7c0c391, wall time with its extraction), each on a core of its own beside CI and four other runs, took 62 s at sf_hot and 64 s at ss_cold, against the 25 s budget, because the bench now holds 128 cells, reads seven times a row, and the tighter tolerance takes about 1.4 times the time steps; this stands in `signoff/pending` as `rajcellsizer:budget:retention`.
 
-The short form `benches/retention_short.sch` is the same bench read to 12 us (at 2.15 and 12 us), typed out with `--last-read-us 12`. No cell decays at -40 C, so the first reads decide retention there, and signoff runs it for the project's own row retention_cold_mismatch over the 30 mismatch samples of read_swing_mismatch at ss_cold, which holds every first read of a stored 0 and 1 to the 60 mV swing until the swing bench judges that row. One run of it took 26 s at ss_cold in the same way.
+The short form `benches/retention_short.sch` is the same bench read to 12 us (at 2.15 and 12 us), typed out with `--last-read-us 12`. No cell decays at -40 C, so the first reads decide retention there, and signoff runs it for the project's own row retention_cold_mismatch over the 30 mismatch samples of read_swing_mismatch at ss_cold, which holds every first read of a stored 0 and 1 to the 60 mV swing until the swing bench judges that row. One run of it took 22 s at ss_cold in the same way.
 
 Signoff runs the bench at the four hot corners (retention_85c), at sf_hot_low and fs_hot_low (retention_85c_low_supply), over 30 mismatch samples at sf_hot with every device of the bench drawn (retention_85c_mismatch) and at tt (retention_25c, stretch), and the short form over 30 mismatch samples at ss_cold (retention_cold_mismatch). The figures below come from the signoff run recorded in `doc/ci_budget.md`:
 
 | row | corner | retention_us | worst cell | least first-read swing of a 1 and a 0 (mV) |
 |---|---|---|---|---|
-| retention_85c | ss_hot | 362.0 | a stored 1, held write | 270.6 and 194.4 |
-| retention_85c | ff_hot | 291.1 | a stored 1, held write | 315.0 and 294.8 |
-| retention_85c | sf_hot | 137.3 | a stored 1, held write | 278.2 and 222.6 |
+| retention_85c | ss_hot | 425.3 | a stored 1, held write | 270.6 and 194.4 |
+| retention_85c | ff_hot | 337.1 | a stored 1, held write | 315.0 and 294.8 |
+| retention_85c | sf_hot | 157.8 | a stored 1, held write | 278.2 and 222.6 |
 | retention_85c | fs_hot | 681.4 | a stored 1, leakage | 311.5 and 254.0 |
-| retention_85c_low_supply | sf_hot_low | 109.3 | a stored 1, held write | 263.3 and 192.8 |
-| retention_85c_low_supply | fs_hot_low | 528.6 | a stored 1, held write | 293.1 and 233.5 |
-| retention_85c_mismatch | sf_hot, 30 samples | 74.4 at the worst sample (sample 12), 102.5 at the best | a stored 1, held write | |
+| retention_85c_low_supply | sf_hot_low | 128.6 | a stored 1, held write | 263.3 and 192.8 |
+| retention_85c_low_supply | fs_hot_low | 578.7 | a stored 1, held write | 293.1 and 233.5 |
+| retention_85c_mismatch | sf_hot, 30 samples | 79.2 at the worst sample (sample 12), 120.4 at the best | a stored 1, held write | 234.7 and 207.8 at the worst samples |
 | retention_cold_mismatch | ss_cold, 30 samples | 12.1, a lower bound in every sample | no cell crossed | 74.2 and 123.1 at the worst samples |
 | retention_25c (stretch) | tt | 2000.1, a lower bound | no cell crossed | 252.0 and 210.5 |
 
@@ -108,7 +108,7 @@ Under the leakage pattern the reference and timing cells decay with the data, so
 
 The same bench at ss_cold before this design (one reference and one timing unit, nfet_01v8 cells, main at 90cc60e) lost the first read of a stored 0 in 15 of the 30 samples (design review, R15). Its rows' reference and timing unit and the ratio of their currents set a 0's swing, and one of each spread that ratio too far; four of each, averaged, hold it.
 
-The proof against the hand figures runs the bench at sf_hot (`tests/test_bench_proofs.py`), and reads signoff's run of the same deck when it is newer than the deck. The retention of a stored 1 under the held-write pattern, 137.3 us, lies between 1.0 and 1.9 times the hand figure of the sizing report, 137.7 us, as it must to within the test's rounding, which takes the worst leakage within 0.02 um of the MW length. A stored 0 fails neither in the bench nor by hand. The rise of that 0 over 1978 us, 77.1 mV in the bench against 214.5 mV by hand, misses the factor of 2, because the hand figure leaves out the body effect of MW, whose source is the storage node; that case stays in as a listed miss, and the hand rise is held as an upper bound.
+The proof against the hand figures runs the bench at sf_hot (`tests/test_bench_proofs.py`), and reads signoff's run of the same deck when it is newer than the deck. The retention of a stored 1 under the held-write pattern, 157.8 us, lies between 1.0 and 1.9 times the hand figure of the sizing report, 137.7 us (1.15 times, on main at 7c0c391), as it must to within the test's rounding, which takes the worst leakage within 0.02 um of the MW length. A stored 0 fails neither in the bench nor by hand. The rise of that 0 over 1978 us, 77.5 mV in the bench against 214.5 mV by hand, misses the factor of 2, because the hand figure leaves out the body effect of MW, whose source is the storage node; that case stays in as a listed miss, and the hand rise is held as an upper bound.
 
 The proof of the reference and timing units (`tests/test_units_proof.py`) holds the hand figures of the weakest sample at ss_cold to the worst first reads of signoff's run of the short form over the 30 samples, or of a run of its own when signoff's is missing or older than the deck. The worst first read of a stored 1, 74.2 mV, lies within 0.7 to 1.4 times the hand figure of the worst cell, 90.1 mV. The worst first read of a stored 0, 123.1 mV, lies within 1.0 to 3.0 times the hand figure of the worst row, 68.4 mV, which puts every device of the row's units at its z at once and so bounds it from below. A hand figure half or twice as large fails either window.
 
@@ -137,7 +137,7 @@ The command `offset` is not built yet and stands in `signoff/pending`.
 
 ### Tables
 
-Each device is swept at every corner (tt, ss, ff, sf, fs) and temperature (-40 C, 25 C, 85 C) through the kit's combined model library: drain current, gm, gds and cgg against VGS (0 to 1.98 V in 30 mV steps) and VDS (0 to 1.98 V in 90 mV steps); the off current, drain junction and overlap capacitance at VGS 0 against VDS in 20 mV steps, with gmin 1e-15; and, for NMOS, the follower current with gate and drain at 1.62, 1.80 and 1.98 V against the source. W runs over 0.42, 0.63, 0.84, 1, 2 and 4 um; L in 0.01 um steps from 0.15 um to 0.30 um, because the off current is not monotonic in L, and then 0.35 to 1 um. The pair mismatch is the gate-voltage difference sigma of 64 diode-connected pairs of each of eight sizes at 1 uA/um, with seeds 31, 37 and 41. The threshold sigma of a single cell device is the spread of the threshold shift (delvto) that the kit's tt_mm section gives 64 instances of each cell width (0.42 to 1 um) at every length, for nfet_01v8 and nfet_01v8_lvt, in three runs of 32 sizes each. One ngspice run sweeps one device at one corner over the temperatures, in its own folder with one thread, and the runs are spread over the cores with a progress bar. A table's header holds the kit's model library path, the device, corner, temperature, the ngspice version and a signature of the grid; a table is swept again only when one of them changes. The cold sizing run below swept the 20 table runs it needs and sized in 173.5 s on two cores.
+Each device is swept at every corner (tt, ss, ff, sf, fs) and temperature (-40 C, 25 C, 85 C) through the kit's combined model library: drain current, gm, gds and cgg against VGS (0 to 1.98 V in 30 mV steps) and VDS (0 to 1.98 V in 90 mV steps); the off current, drain junction and overlap capacitance at VGS 0 against VDS in 20 mV steps, with gmin 1e-15; and, for NMOS, the follower current with gate and drain at 1.62, 1.80 and 1.98 V against the source. W runs over 0.42, 0.63, 0.84, 1, 2 and 4 um; L in 0.01 um steps from 0.15 um to 0.30 um, because the off current is not monotonic in L, and then 0.35 to 1 um. The pair mismatch is the gate-voltage difference sigma of 64 diode-connected pairs of each of eight sizes at 1 uA/um, with seeds 31, 37 and 41. The threshold sigma of a single cell device is the spread of the threshold shift (delvto) that the kit's tt_mm section gives 64 instances of each cell width (0.42 to 1 um) at every length, for nfet_01v8 and nfet_01v8_lvt, in three runs of 32 sizes each. One ngspice run sweeps one device at one corner over the temperatures, in its own folder with one thread, and the runs are spread over the cores with a progress bar. A table's header holds the kit's model library path, the device, corner, temperature, the ngspice version and a signature of the grid; a table is swept again only when one of them changes. The cold sizing run of the CI run of `doc/ci_budget.md` swept the 23 table runs it needs and sized in 296.9 s on two cores.
 
 ### Sizing
 
@@ -240,14 +240,14 @@ plot = build/pss/retention_refresh_sn.png
 
 The slowest modes are the reference and timing cells of row 0 (0.707, eight of them), then those of row 1 (0.646) and the victim (0.627). The bitlines and the victim's read node are driven at the period's start and have multipliers near 0. The units of a row are alike cells with alike stimuli, so their states agree and their multipliers repeat. A storage node keeps part of a deviation through its refresh because a write of 1 ends with MW in subthreshold: the less a cell loses between writes, the less its write moves it. The victim's WBL is low through the whole period, so it loses and regains the most and keeps the least of a deviation. The reference and timing cells of row 0 are held by WBL_REF and WBL_TIM through row 1's held write. With 23 states each Newton run holds 24 copies of the circuit, so shooting simulated 122 periods.
 
-The proof in `tests/test_pss.py` runs the bench from the same start as a brute-force `.tran` of 50 periods, beside the shooting run. The victim's storage node in the last of the 50 periods must agree with the shooting's periodic waveform within 1 mV at every sample of that waveform. The largest Floquet multiplier must agree within 10 % with the ratio of successive deviations of the brute-force run from the periodic state, read at the first period whose deviation is below 5 mV. The swing of the bench's `.meas` must agree within 1 mV with the swing read from the brute-force run's last period. The newton_sign fault patches the Newton update's sign, after which the largest component of F grows at every update and the shooting stops with no periodic state (on the cell of one reference and one timing unit, before the stop at three growing updates, F grew to 21.3 V in 20 updates, with steps cut to 1 V), and the comparison test fails. The proof printed, on the sizes of this README, with the two runs side by side on a machine of eight cores:
+The proof in `tests/test_pss.py` runs the bench from the same start as a brute-force `.tran` of 50 periods, beside the shooting run. The victim's storage node in the last of the 50 periods must agree with the shooting's periodic waveform within 1 mV at every sample of that waveform. The largest Floquet multiplier must agree within 10 % with the ratio of successive deviations of the brute-force run from the periodic state, read at the first period whose deviation is below 5 mV. The swing of the bench's `.meas` must agree within 1 mV with the swing read from the brute-force run's last period. The newton_sign fault patches the Newton update's sign, after which the largest component of F grows at every update and the shooting stops with no periodic state (on the cell of one reference and one timing unit, before the stop at three growing updates, F grew to 21.3 V in 20 updates, with steps cut to 1 V), and the comparison test fails. The proof printed, on the sizes of this README, in the CI run of `doc/ci_budget.md` (main at 7c0c391), with the two runs side by side on its two cores:
 
 ```
-pss proof: xvictim.sn of the periodic state against period 50 of a brute-force run: 0.0087 mV at most, at 9.9001 us; simulated periods 50 against 146, a ratio of 0.34; run times 27.4 s against 243.6 s
-pss proof: largest Floquet multiplier 0.7069; brute-force deviation ratio 0.6950 after period 7 (4.106 mV); within 0.1 mV of the periodic state after 18 periods, 0.12 of the shooting's periods
+pss proof: xvictim.sn of the periodic state against period 50 of a brute-force run: 0.0008 mV at most, at 9.9001 us; simulated periods 50 against 122, a ratio of 0.41; run times 18.0 s against 161.4 s
+pss proof: largest Floquet multiplier 0.7070; brute-force deviation ratio 0.6943 after period 6 (3.914 mV); within 0.1 mV of the periodic state after 17 periods, 0.14 of the shooting's periods
 ```
 
-On this bench shooting simulates more periods than brute force needs. Its multipliers are at most 0.71, so a long run settles within 0.1 mV of the periodic state in 18 periods, while each Newton run costs as much as its 24 copies. Shooting pays where a multiplier lies near 1, which here would mean a cell that loses almost nothing between refreshes.
+On this bench shooting simulates more periods than brute force needs. Its multipliers are at most 0.71, so a long run settles within 0.1 mV of the periodic state in 17 periods, while each Newton run costs as much as its 24 copies. Shooting pays where a multiplier lies near 1, which here would mean a cell that loses almost nothing between refreshes.
 
 The waveform compared comes from a deck of one copy, as the brute-force run does. On the cell of one reference and one timing unit (main at b63d4d8), copy 0 of the last Newton run, which shares its time steps with the eleven perturbed copies, differed at the fast edges of the refresh from the brute-force run's last period by up to 1.02 mV on the victim's storage node, just after RWL0 rises. The first period of a one-copy deck from the periodic state differed by 0.016 mV at ngspice's default tolerances, and the second by 0.012 mV. Tighter tolerances made it worse, because they change the steps without making two runs alike: the first period differed by 0.89 mV with reltol 1e-4, and by 1.7 mV with chgtol 1e-18 (design review, P1).
 
