@@ -7,17 +7,17 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 
 # benches keep the kit's diffusion areas on every device, which the LVS format drops
 XSCHEM_BENCH := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-CELLS := gc3t_cell gc3t_tile
+CELLS := gc3t_cell gc3t_tile gc3t_sa
 SIZE_ARGUMENTS := --spec specs/gc3t.yaml --corners tt,ss,ff,sf,fs --temps -40,85
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
-BENCHES := retention retention_short
+BENCHES := retention retention_short sa_offset
 # the short form reads to 12 us, past the 10 us retention limit, for the
 # cold mismatch row, where no cell decays
 SHORT_READ_US := 12
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all kit netlists layout benches signoff test lock venv clean tables size pss
+.PHONY: all kit netlists layout benches signoff test lock venv clean tables size pss guard_ring
 .DELETE_ON_ERROR:
 
 all: netlists layout benches
@@ -53,7 +53,14 @@ benches/retention_short.sch: rajcellsizer/retention.py specs/gc3t_sizes.yaml spe
 benches/retention_refresh.sch: rajcellsizer/refresh.py rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml
 	$(PYTHON) -m rajcellsizer.refresh schematic $@
 
-build/benches/%.spice: benches/%.sch xschem/xschemrc xschem/gc3t_cell.sch $(wildcard xschem/*.sym) | kit
+benches/sa_offset.sch: rajcellsizer/sa_offset.py rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml
+	$(PYTHON) -m rajcellsizer.sa_offset schematic $@
+
+# typed out by its generator from the sizes file and committed
+xschem/gc3t_sa.sch: xschem/gc3t_sa.py specs/gc3t_sizes.yaml
+	$(PYTHON) xschem/gc3t_sa.py $@
+
+build/benches/%.spice: benches/%.sch xschem/xschemrc xschem/gc3t_cell.sch xschem/gc3t_sa.sch $(wildcard xschem/*.sym) | kit
 	@mkdir -p $(XSCHEM_HOME) build/benches
 	rm -f $@
 	$(XSCHEM_BENCH) -o build/benches -N $*.spice $<
@@ -67,8 +74,17 @@ build/layout/gc3t_cell.gds: layout/gc3t_cell.tcl layout/rules.tcl specs/gc3t_siz
 build/layout/gc3t_tile.gds: layout/gc3t_tile.tcl layout/rules.tcl build/layout/gc3t_cell.gds
 	$(MAGIC) layout/gc3t_tile.tcl > build/layout/gc3t_tile.log
 
+build/layout/gc3t_sa.gds: layout/gc3t_sa.tcl layout/rules.tcl specs/gc3t_sizes.yaml | kit
+	@mkdir -p build/layout
+	$(MAGIC) layout/gc3t_sa.tcl > build/layout/gc3t_sa.log
+
 signoff: all
 	signoff run signoff/gc3t_array.toml
+
+# the project's own check of the input pair of gc3t_sa (signoff does not judge
+# guard rings): closed contacted p-tap ring on VSS, finger order, drain balance
+guard_ring: venv build/layout/gc3t_sa.gds
+	$(VENV)/bin/python -m rajcellsizer.guard_ring build/layout/gc3t_sa.gds
 
 # device tables under build/tables, swept again only where the kit, ngspice or the grid changed
 tables: venv

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The gc3t_array architecture went through four design reviews. The first, recorded in Design review of the gc3t_array plan (R1 to R9), was made before design work by reviewers who had no part in the architecture. The second raised six more cases (S1 to S6) by reading the architecture and the specification, with no simulation. The third, recorded in Review of the changed read sequence and reference (R10 to R14), read the read sequence and reference that the second review changed. The fourth, recorded in Review of the sense amplifier step (R15 to R18), read the plan and the measured figures of the drawn cell and the retention bench before gc3t_sa is drawn. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A key such as ``gc3t_array:spec:read_swing`` is a row of the pending list and stays listed until the covering test exists and passes. Figures quoted from the review probes were simulated on one cell, and figures from extraction come from signoff's extraction of gc3t_cell and gc3t_tile. The other figures are the reviews' own and were not simulated here.
+The gc3t_array architecture went through four design reviews. The first, recorded in Design review of the gc3t_array plan (R1 to R9), was made before design work by reviewers who had no part in the architecture. The second raised six more cases (S1 to S6) by reading the architecture and the specification, with no simulation. The third, recorded in Review of the changed read sequence and reference (R10 to R14), read the read sequence and reference that the second review changed. The fourth, recorded in Review of the sense amplifier step (R15 to R18), read the plan and the measured figures of the drawn cell and the retention bench before gc3t_sa is drawn. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A key such as ``gc3t_array:spec:read_swing`` is a row of the pending list and stays listed until the covering test exists and passes. Figures quoted from the review probes were simulated on one cell, and figures from extraction come from signoff's extraction of gc3t_cell, gc3t_tile and gc3t_sa. The other figures are the reviews' own and were not simulated here.
 
 First review
 ------------
@@ -162,18 +162,18 @@ Fourth review
    * - R16
      - An ABBA input pair in one diffusion row gives A's drain both end strips, so the two drains differ by about 1 fF of junction and dummy overlap, about 26 mV of systematic offset at gm/ID near 7.
      - high
-     - A finger order in which every drain strip is shared by two fingers of one device, the dummies beside the tail, or a two-row cross-quad; the guard ring check compares the extracted drain capacitances within 2 %.
-     - ``rajcellsizer:cell:gc3t_sa``, ``rajcellsizer:check:guard_ring`` and ``gc3t_array:spec:offset_total``.
+     - gc3t_sa draws its pair in one row of four fingers a side, in the order TAIL DUM TAIL A XN A TAIL B XP B TAIL B XP B TAIL A XN A TAIL DUM TAIL, so that every drain strip lies between two gates of one device and each dummy beside a tail strip, inside a closed contacted p-tap ring on VSS. The guard ring check (``python -m rajcellsizer.guard_ring``, ``make guard_ring``) reads the built GDS, confirms the ring, its contacts on every side, its net, the order and the dummies, and compares the two drains' extracted capacitance: 5.2666 fF on XN and 5.2520 fF on XP, 0.28 % apart against its 2 % limit.
+     - The guard ring check in CI and tests/test_guard_ring.py, whose broken layouts (a ring with a gap, a side without contacts, fingers out of order, a dummy missing, a widened drain strip, a missing and a garbled file) each fail; the no_guard_ring fault; ``gc3t_array:spec:offset_total``, met over 30 samples on the extracted cell (mean -1.98 mV, sigma 5.92 mV).
    * - R17
      - Eight reference switches share RBL_REF, so at the isolation edge a reference input rises about 1.5 times as far as a data input, and at ss_cold a 0 keeps about 41 mV of swing on nominal devices.
      - high
-     - Smaller switches with half-width dummy switches on the amplifier side driven by the inverted isolation signal, and a sa_offset bench with all eight reference switches on one extracted RBL_REF. The retention and refresh benches take the dummies already (B3).
-     - ``rajcellsizer:cell:gc3t_sa``, ``rajcellsizer:standin:isolation_switches`` and ``gc3t_array:spec:offset_total``.
+     - gc3t_sa keeps the W 4 L 0.15 switches that the lag on its line asks for (B1), with W 2 dummies on the amplifier side driven by ISO_N. The sa_offset bench puts all eight amplifiers' reference switches on one RBL_REF with every reference unit, and prints the inputs' difference less the lines' at the trip point (injection_mv): the data input rose 48.1 mV more than the reference input at tt, 34.7 mV at ss_hot and 67.7 mV at ff_hot, half the hand split of an instant edge (68.8 mV at ss_hot). The charge is counted once, in the swing at the latch inputs, which the retention bench takes through switches of the same size; offset_mv is the inputs' difference at the trip point and leaves it out.
+     - tests/test_amplifier.py (the injection against its hand figure at ss_hot), ``rajcellsizer:target:sa_injection``, ``rajcellsizer:standin:isolation_switches`` and ``gc3t_array:spec:read_swing``.
    * - R18
      - A PMOS switch is off against its line only once its gate passes the line less its threshold, about 80 % of the supply at ff_hot, so a latch delay sized at ss_cold alone fires the latch while the switches still conduct.
      - high
-     - The delay is sized at ff_hot and sf_hot as well as ss_cold, or the latch clock waits for a replica switch gate.
-     - ``rajcellsizer:cell:gc3t_array`` and the sequence bench of the periphery.
+     - The delay is sized at ff_hot and sf_hot as well as ss_cold, or the latch clock waits for a replica switch gate. gc3t_sa takes ISO and CLK on separate ports; the sa_offset bench raises CLK 0.5 ns after ISO from ideal sources. Run once at ff_hot outside CI (``signoff sim signoff/gc3t_array.toml sa_offset --corner ff_hot --samples 0``), it gave an offset of -5.8 mV, inputs moved apart by 67.7 mV and a decision of 0.654 ns, with the switches off well before the clock; the delay that gc3t_array generates is not built.
+     - ``rajcellsizer:cell:gc3t_array``, ``rajcellsizer:standin:sa_sequence`` and the sequence bench of the periphery.
 
 Found in the retention bench
 ----------------------------
@@ -223,6 +223,44 @@ Found in the retention bench
      - medium
      - The post step interpolates linearly in time, and the bench reads twice a decade from 2.15 us. Between the same two reads of the run above, linear interpolation gives 156.9 us, 1.2 % above the twelve-a-decade run, and the bench read twice a decade gives 157.8 us, 1.8 % above; the fall slows a little as the storage node drops, so a straight line between reads reads slightly long, by far less than the log interpolation read short.
      - tests/test_retention.py (interpolation), the proof against the hand figures in tests/test_bench_proofs.py, and the runs above, outside CI.
+
+Found in the sense amplifier
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - A1
+     - An SR latch of two NAND gates on the latch outputs loads OUTN and OUTP unequally, by what it holds, and the schematic amplifier's trip point moved by about 15 mV with the state of DOUT.
+     - high
+     - Each latch output drives one inverter, whose output sets a latch of two NOR gates, so both outputs carry one gate whatever DOUT holds. In signoff's extraction the outputs carry 6.005 fF and 6.078 fF of wiring (1.2 % apart).
+     - The sa_offset bench and ``gc3t_array:spec:offset_total``.
+   * - A2
+     - Started with its SR latch at its metastable point, the bench's first decision read the trip point 27 mV off.
+     - medium
+     - The bench starts DOUT at 1.5 V, a held 1 below the lowest supply, and the decision 60 mV past the trip point must turn DOUT to 0.
+     - The sa_offset bench's ``.ic`` line and its DOUT check.
+   * - A3
+     - Judged 0.3 ns after the clock, at ss_hot with a tail of W 0.63, both latch outputs still stood about 1.3 V in their common fall, and the trip search ended 183 mV from the trip point.
+     - high
+     - Each step is judged by the sign of the outputs' difference 1 ns after the clock. 1 ns after the clock the difference at ss_hot was about twelve times the input's distance from the trip point. A step whose outputs lie within 0.1 mV of each other there, below 0.75 of the supply, is taken as the trip point and ends the search; failing the run there instead, as first written, failed one of the 30 samples of a missized_input copy, whose step 8 fell about 8 uV from the trip point. Outputs together above 0.75 of the supply have not fired and fail the run.
+     - The sa_offset bench's control block, at every corner and crossing once outside CI (doc/crossings.md).
+   * - A4
+     - The hand decision time took the latch's regeneration at the pair's current, 57 uA, and read 0.37 ns at ss_hot, while the bench's outputs reached half the supply apart 1.039 ns after the clock. After the common fall the outputs regenerate about the point where the two cross-coupled inverters balance, near 0.67 V with about 1.2 uA through them by hand, because the W 1 L 0.5 latch devices leave little supply above their two thresholds at ss 85 C 1.62 V.
+     - high
+     - The hand figure takes g_m of both latch devices at that balanced point, and the sizing counts the extracted wiring of the input, X and output nodes (4.12, 3.62 and 6.08 fF). It now reads 0.842 ns at ss_hot, 0.81 of the bench, and the 0.5 ns target is unmet. By hand a pfet_01v8 W 2 L 0.15 latch pair would take it to 0.28 ns, but the plan sets the latch devices at least W 1 L 0.5; within that size an nfet_01v8_lvt NMOS latch pair gives 0.65 ns by hand, and a pfet_01v8_lvt pair is not in the tables.
+     - tests/test_amplifier.py (the decision against its hand figure at ss_hot) and ``rajcellsizer:target:sa_decision``.
+   * - A5
+     - The amplifier's input carries 4.12 fF of extracted wiring besides its devices, so the W 4 switch's lag behind its line, 0.046 of the sampling edge by hand without it, is 0.0575 with it, against 0.05.
+     - low
+     - None within the tables, whose widest switch is W 4; a wider switch injects more (R17).
+     - ``rajcellsizer:target:sa_isolation_lag``.
 
 Found in the periodic steady state
 ----------------------------------

@@ -26,6 +26,17 @@ set sky130_rules [dict create \
     m1_via_enclosure_end   0.03 \
     m2_via_enclosure_end   0.03 \
     lvtn_gate_enclosure    0.18 \
+    diff_spacing           0.27 \
+    poly_diff_spacing      0.075 \
+    polycont_pdiff_spacing 0.235 \
+    li_spacing             0.17 \
+    m1_mcon_enclosure_end  0.06 \
+    m2_spacing             0.14 \
+    nwell_enclosure        0.18 \
+    nwell_ndiff_spacing    0.34 \
+    nwell_ptap_spacing     0.13 \
+    nwell_spacing          1.27 \
+    implant_enclosure      0.125 \
 ]
 
 proc rule {name} {

@@ -48,7 +48,8 @@ def make_sizes(arguments, argv):
     amplifier = result.sizes["sense_amplifier"]
     for name in ("mw", "ms", "mr"):
         print(f"{name} = W {cell[name]['w']:g} L {cell[name]['l']:g}")
-    for name in ("input", "latch_n", "latch_p"):
+    for name in ("input", "latch_n", "latch_p", "tail", "reset", "isolation", "isolation_dummy", "precharge",
+                 "buffer_n", "buffer_p", "sr_n", "sr_p"):
         print(f"sa_{name} = W {amplifier[name]['w']:g} L {amplifier[name]['l']:g}")
     reference, load = result.sizes["reference"], result.sizes["reference"]["load"]
     print(f"read_device = {cell['read_device']}")

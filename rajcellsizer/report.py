@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from rajcellsizer import amplifier as amplifiers
 from rajcellsizer import hand, tables
 from rajcellsizer.size import (DROP_STEP, FEMTO, MICRO, MILLI, NANO, PICO, SHORT_LENGTH, THRESHOLD_CURRENT,
                                leakage_against_length, window_leakage)
@@ -541,6 +542,71 @@ def section_amplifier(context):
     return out
 
 
+def section_amplifier_devices(context):
+    amplifier, assume, targets = context.amplifier, context.assume, context.targets
+    devices, detail = amplifier["devices"], amplifier["detail"]
+    switch, decided = detail["switch"], detail["decision"]
+    out = ["## Sense amplifier devices\n"]
+    out.append("Every other device of gc3t_sa is the least width of the tables (L 0.15 um) that holds its figure at "
+               "every condition, the tail at the read access corner. The isolation switch must let its amplifier "
+               "input follow the line within a fraction of the sampling edge, its lag tau = C_in / g_on (g_on "
+               f"= I(V_SG, {amplifiers.LINEAR_VDS:g} V) / {amplifiers.LINEAR_VDS:g} V with the line a timing drop "
+               "below the supply) at most "
+               f"{targets['settle_fraction']:g} t_S. When it opens its channel charge Q_ch = C_gg (V_SG - |V_tp|) "
+               "splits between the amplifier input and the line by their capacitances, and the half-width dummy "
+               "switch takes half of it back, so an input rises by Q_ch (C_in / (C_in + C_line) - 1/2) / C_in. "
+               "A data input shares with its own line, a reference input with an eighth of RBL_REF, and the "
+               "difference of the two rises is held to the offset budget of row "
+               f"{context.rows.get('offset_total', 'offset_total')} less three offset sigmas, "
+               f"{detail['budget'] / MILLI:.1f} mV. This split is the fast-edge bound; the retention bench and "
+               "sa_offset measure the rise on the drawn switches, and the swing at the latch inputs carries it.\n")
+    rows = []
+    for item in detail["switches"]:
+        rows.append([f"{item['w']:g}", f"{item['dummy_w']:g}", f"{item['lag']:.3f} at {item['lag_condition'].name}",
+                     f"{item['difference'] / MILLI:.1f} at {item['difference_condition'].name}"])
+    out.append(table(["switch W (um)", "dummy W (um)", "largest lag (of t_S)", "widest rise difference (mV)"],
+                     rows) + "\n")
+    chosen_rows = switch["rows"]
+    out.append(table(["condition", "line (V)", "C_in (fF)", "Q_ch (fC)", "data rise (mV)", "reference rise (mV)",
+                      "lag (of t_S)"],
+                     [[condition.name, f"{item['level']:.2f}", f"{item['amplifier'] / FEMTO:.2f}",
+                       f"{item['charge'] / FEMTO:.2f}", f"{item['data'] / MILLI:.1f}",
+                       f"{item['reference'] / MILLI:.1f}", f"{item['lag']:.3f}"]
+                      for condition, item in chosen_rows.items()]) + "\n")
+    out.append("The precharge device of RBL must pull the line back from the lowest level a fresh 1 reaches in the "
+               f"{assume['maximum_delay_ns']:g} ns window to {targets['settle_mv']:g} mV below the supply within "
+               f"the {assume['recovery_ns']:g} ns recovery, t = integral of C_RBL dV / I_p(V_SG = VDD, V_SD = VDD - "
+               "V). RBL_REF carries as many of them as it carries data bitlines' load, so it recovers as fast. "
+               "The reset devices pull X and the outputs from VSS to the same level in the same time. Each output "
+               "of the latch drives one inverter, so that the SR latch of two NOR gates loads both outputs alike "
+               "whatever it holds, and the inverter and the NOR gate turn DOUT over within "
+               f"{targets['output_delay_ns']:g} ns with {assume['output_load_ff']:g} fF on it, each t = C (VDD / 2) "
+               "/ I, the NOR gate's PMOS stacked. One width serves the inverters and the NOR gates.\n")
+    rows = []
+    for name in ("isolation", "isolation_dummy", "precharge", "reset", "output", "tail"):
+        choice = devices[name]
+        tried = ", ".join(f"W {w:g}: {amplifiers.figure_text(value, choice.unit)}" for w, value, _ in choice.tried)
+        rows.append([name.replace("_", " "), choice.device, f"{choice.w:g}", f"{choice.l:g}", choice.equation,
+                     f"{amplifiers.figure_text(choice.figure, choice.unit)} at {choice.condition.name}",
+                     amplifiers.figure_text(choice.limit, choice.unit), "yes" if choice.met else "no", tried])
+    out.append(table(["device", "kit model", "W (um)", "L (um)", "equation", "figure", "limit", "met", "tried"],
+                     rows) + "\n")
+    out.append("The decision time at "
+               f"{targets['decision_input_mv']:g} mV is taken at the read access corner with the inputs at "
+               f"{detail['common_mode']:.3f} V, the reference's level at the sampling edge. The inputs float on the "
+               "pair's gates once the switches open, so the latch clock, pulling the tail node from a threshold "
+               f"below them to VSS, takes them down to {decided.gate:.3f} V; the tail node then sits at "
+               f"{decided.tail_node * 1000:.0f} mV with {decided.pair_current / MICRO:.1f} uA in each input device. "
+               f"The X nodes fall by V_tn in t_1 = {decided.integration / PICO:.0f} ps, the outputs by |V_tp| in "
+               f"t_2 = {decided.handover / PICO:.0f} ps, and the latch regenerates the integrated difference "
+               f"(gain {decided.gain:.2f}) in t_3 = {decided.regeneration / PICO:.0f} ps, about the point where its "
+               f"two inverters balance, each output at {decided.balance:.3f} V with "
+               f"{decided.balance_current / MICRO:.2f} uA through them: "
+               f"{decided.time / PICO:.0f} ps against {targets['decision_fraction']:g} of the "
+               f"{targets['decision_time_ns']:g} ns target.\n")
+    return out
+
+
 def section_area(context):
     width, height = context.sizer.area.dimensions(context.cell)
     limit = context.limit
@@ -664,7 +730,8 @@ def section_sizes(context):
 
 SECTIONS = (section_header, section_mismatch, section_write_length, section_write_width, section_storage_node,
             section_timing_drop, section_units, section_read, section_retention, section_short_write_length,
-            section_amplifier, section_area, section_write_sizes, section_misses, section_stand_ins, section_sizes)
+            section_amplifier, section_amplifier_devices, section_area, section_write_sizes, section_misses,
+            section_stand_ins, section_sizes)
 
 
 def write(sizer, spec, build, chosen, attempts, amplifier, unmet, folder, command):

@@ -11,6 +11,7 @@ from statistics import NormalDist
 import numpy as np
 import yaml
 
+from rajcellsizer import amplifier as amplifiers
 from rajcellsizer import area, hand, tables
 from rajcellsizer import kit as kits
 
@@ -1046,6 +1047,52 @@ def choose_amplifier(spec, root):
             "target": target, "gain": gain}
 
 
+def size_amplifier_devices(sizer, spec, trial, amplifier, root):
+    """Every other device of gc3t_sa, around the chosen pair and latch, on the chosen cell's lines."""
+    amplifiers.read_amplifier(spec)
+    choices = spec["choices"]
+    nmos = sizer.cell if sizer.cell.device == choices["amplifier_device"] else \
+        Library(root, choices["amplifier_device"], sizer.processes, sizer.temperatures)
+    pmos = sizer.stand_in if sizer.stand_in.device == choices["latch_p_device"] else \
+        Library(root, choices["latch_p_device"], sizer.processes, sizer.temperatures)
+    figures = {condition: sizer.evaluate(trial.cell, condition, trial.units, trial.drop,
+                                         timing_units=trial.timing_units, reference_load=trial.reference_load)
+               for condition in sizer.conditions}
+    total = spec["limit_rows"].get(spec["rows"].get("offset_total"))
+    if total is None or "max" not in total:
+        raise SizeError(f"{spec['path']}: rows.offset_total must name a row of the specification table with a max")
+    budget = total["max"] * MILLI - 3 * amplifier["sigma"]
+    devices = amplifiers.AmplifierSizer(spec, nmos, pmos, figures, amplifier["input"], amplifier["latch_n"],
+                                        amplifier["latch_p"])
+    chosen, detail = devices.size(budget, sizer.access[0])
+    detail["budget"] = budget
+    return chosen, detail
+
+
+def amplifier_sizes(spec, amplifier):
+    choices, devices = spec["choices"], amplifier["devices"]
+    fingers = choices["input_fingers"]
+    pair_w, pair_l = amplifier["input"]
+
+    def entry(device, w, l):
+        return {"device": device, "w": round(w, 3), "l": round(l, 3)}
+
+    return {
+        "input_fingers": fingers,
+        "input_dummy": entry(choices["amplifier_device"], pair_w / fingers, pair_l),
+        "tail": entry(devices["tail"].device, devices["tail"].w, devices["tail"].l),
+        "reset": entry(devices["reset"].device, devices["reset"].w, devices["reset"].l),
+        "isolation": entry(devices["isolation"].device, devices["isolation"].w, devices["isolation"].l),
+        "isolation_dummy": entry(devices["isolation_dummy"].device, devices["isolation_dummy"].w,
+                                 devices["isolation_dummy"].l),
+        "precharge": entry(devices["precharge"].device, devices["precharge"].w, devices["precharge"].l),
+        "buffer_n": entry(choices["amplifier_device"], devices["output"].w, devices["output"].l),
+        "buffer_p": entry(choices["latch_p_device"], devices["output"].w, devices["output"].l),
+        "sr_n": entry(choices["amplifier_device"], devices["output"].w, devices["output"].l),
+        "sr_p": entry(choices["latch_p_device"], devices["output"].w, devices["output"].l),
+    }
+
+
 # the whole run
 
 @dataclass
@@ -1150,6 +1197,12 @@ def run(spec_path, processes, temperatures, write_report, tables_root="build/tab
     amplifier = choose_amplifier(spec, tables_root)
     if not amplifier["met"]:
         unmet.append(f"offset sigma {amplifier['sigma'] / MILLI:.2f} mV is above its target")
+    amplifier["devices"], amplifier["detail"] = size_amplifier_devices(sizer, spec, trial, amplifier, tables_root)
+    for choice in amplifier["devices"].values():
+        if not choice.met:
+            unmet.append(f"{choice.name.replace('_', ' ')} of the sense amplifier: {choice.equation} is "
+                         f"{amplifiers.figure_text(choice.figure, choice.unit)} at {choice.condition.name} against "
+                         f"{amplifiers.figure_text(choice.limit, choice.unit)}")
 
     nominal = sizer.evaluate(trial.cell, chosen["nominal"], trial.units, trial.drop,
                              timing_units=trial.timing_units, reference_load=trial.reference_load)
@@ -1160,7 +1213,8 @@ def run(spec_path, processes, temperatures, write_report, tables_root="build/tab
                             "latch_n": {"device": choices["amplifier_device"], "w": amplifier["latch_n"][0],
                                         "l": amplifier["latch_n"][1]},
                             "latch_p": {"device": choices["latch_p_device"], "w": amplifier["latch_p"][0],
-                                        "l": amplifier["latch_p"][1]}},
+                                        "l": amplifier["latch_p"][1]},
+                            **amplifier_sizes(spec, amplifier)},
         "reference": {"units": trial.units, "load": load_sizes(choices["load_device"], trial.reference_load),
                       "precharge": nominal.reference_precharge, "position": round(nominal.position, 3)},
         "timing": {"units": trial.timing_units, "drop_mv": round(trial.drop / MILLI)},

@@ -1,4 +1,5 @@
 import re
+import shlex
 import shutil
 
 import pytest
@@ -8,6 +9,7 @@ from rajcellsizer.area import bounding_box
 
 CELL = ROOT / "layout" / "gc3t_cell.tcl"
 TILE = ROOT / "layout" / "gc3t_tile.tcl"
+AMPLIFIER = ROOT / "layout" / "gc3t_sa.tcl"
 
 
 @pytest.fixture(autouse=True)
@@ -141,3 +143,102 @@ def test_tile_without_the_cell_fails(tools, tmp_path):
     assert result.returncode == 1
     assert "build gc3t_cell first" in result.stderr
     assert not (tmp_path / "gc3t_tile.gds").exists()
+
+
+def build_amplifier(tmp_path, case="sa_sizes.yaml"):
+    return magic(AMPLIFIER, {"LAYOUT_DIR": str(tmp_path), "GC3T_SIZES": str(CASES / case)})
+
+
+def extracted_devices(directory):
+    """Every device as (model, x, y, w, l, gate, terminals), in Magic's internal units, from its extraction."""
+    script = directory / "extract.tcl"
+    script.write_text("load gc3t_sa -silent\nextract no all\nextract all\nquit -noprompt\n")
+    result = magic(script, {}, cwd=directory)
+    assert result.returncode == 0, result.stderr
+    devices = []
+    for line in (directory / "gc3t_sa.ext").read_text().splitlines():
+        if line.startswith("device "):
+            fields = shlex.split(line)
+            length, width = (int(field.split("=")[1]) for field in fields[7:9])
+            devices.append((fields[2], int(fields[3]), int(fields[4]), width, length, fields[10],
+                            frozenset({fields[13], fields[16]})))
+    return devices
+
+
+def pair_fingers(directory):
+    """The input pair's fingers bottom to top as (y, x, w, gate, terminals), from Magic's extraction."""
+    fingers = []
+    for model, x, y, w, _, gate, terminals in extracted_devices(directory):
+        if model.endswith("nfet_01v8") and gate in ("IN", "IN_REF", "VSS") and "TAIL" in terminals:
+            fingers.append((y, x, w, gate, set(terminals)))
+    return sorted(fingers)
+
+
+def test_amplifier_fits_two_cell_columns(tools, tmp_path):
+    result = build_amplifier(tmp_path)
+    assert result.returncode == 0, result.stderr
+    size = re.search(r"gc3t_sa: (\S+) x (\S+) um", result.stdout)
+    assert size, result.stdout
+    assert bounding_box(tmp_path / "gc3t_sa.gds", "gc3t_sa") == pytest.approx((float(size[1]), float(size[2])), abs=1e-6)
+    assert float(size[1]) <= 2 * 2.92
+
+
+# strips between the gates: T tail, N XN, P XP
+@pytest.mark.parametrize("case, order, strips", [
+    ("sa_sizes.yaml", "DAABBBBAAD", "TTNTPTPTNTT"),
+    ("sa_sizes_eight_fingers.yaml", "DAABBBBAAAABBBBAAD", "TTNTPTPTNTNTPTPTNTT"),
+])
+def test_input_pair_is_common_centroid_in_one_row(tools, tmp_path, case, order, strips):
+    assert build_amplifier(tmp_path, case).returncode == 0
+    fingers = pair_fingers(tmp_path)
+    assert "".join({"IN": "A", "IN_REF": "B", "VSS": "D"}[gate] for *_, gate, _ in fingers) == order
+    assert len({(x, w) for _, x, w, _, _ in fingers}) == 1
+
+    # each finger's strips are the one below it and the one above, from the outer tail strip up
+    below = ["TAIL"]
+    for *_, terminals in fingers:
+        assert below[-1] in terminals
+        below.append(next(iter(terminals - {below[-1]}), below[-1]))
+    assert "".join({"TAIL": "T", "XN": "N", "XP": "P"}[net] for net in below) == strips
+
+
+MIRROR_NETS = {"OUTN": "OUTP", "OUTP": "OUTN", "ZERO": "ONE", "ONE": "ZERO", "DOUT": "DOUT_N", "DOUT_N": "DOUT"}
+
+
+def net_name(net, mirror=False):
+    # the nor gates' series nodes carry names Magic makes up from their place
+    if net.startswith("a_"):
+        return "series"
+    return MIRROR_NETS.get(net, net) if mirror else net
+
+
+@pytest.mark.parametrize("case", ["sa_sizes.yaml", "sa_sizes_eight_fingers.yaml"])
+def test_output_inverters_and_latch_are_mirror_images(tools, tmp_path, case):
+    result = build_amplifier(tmp_path, case)
+    assert result.returncode == 0, result.stderr
+    width = round(float(re.search(r"gc3t_sa: (\S+) x", result.stdout)[1]) / 0.005)
+    devices = [device for device in extracted_devices(tmp_path)
+               if {device[5], *device[6]} & {"ZERO", "ONE"} or device[5] in ("DOUT", "DOUT_N")]
+    # two inverters and two nor gates of two pfets and two nfets each
+    assert len(devices) == 12
+
+    placed = {(model, x, y, w, l, net_name(gate), frozenset(map(net_name, terminals)))
+              for model, x, y, w, l, gate, terminals in devices}
+    for model, x, y, w, l, gate, terminals in devices:
+        image = (model, width - x - w, y, w, l, net_name(gate, True),
+                 frozenset(net_name(terminal, True) for terminal in terminals))
+        assert image in placed, f"{model} on {gate} at ({x}, {y}) has no mirror image"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sa_sizes_no_buffers.yaml", "has no device buffer_n"),
+    ("sa_sizes_tail_l_no_value.yaml", "gc3t_sa: size tail_l is missing"),
+    ("sa_sizes_latch_n_w_unit.yaml", "gc3t_sa: size latch_n_w is not a number: 1um"),
+    ("sa_sizes_reset_l_off_grid.yaml", "gc3t_sa: size reset_l = 0.1525 is off the 0.005 um grid"),
+])
+def test_bad_amplifier_sizes_fail_and_write_nothing(tools, tmp_path, case, message):
+    result = build_amplifier(tmp_path, case)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not (tmp_path / "gc3t_sa.gds").exists()
+    assert not (tmp_path / "gc3t_sa.mag").exists()

@@ -2,7 +2,7 @@
 
 rajcellsizer sizes gain-cell eDRAM on the SKY130 1.8 V devices. It is proved on one block, gc3t_array: an 8x8 array of three-transistor NMOS gain cells with separate write and read ports, a reference column and clocked sense amplifiers, for microcontrollers that need dense scratch memory without foundry bit cells. Cells are drawn from xschem schematics and Magic Tcl, and every layout and netlist is built from source.
 
-`rajcellsizer size` chooses the sizes of the cell, the counts of reference and timing unit cells a row, the capacitors of the reference line and the sizes of the sense amplifier from device tables that `rajcellsizer tables` sweeps from the kit's models, and writes them to `specs/gc3t_sizes.yaml`. The first cell, gc3t_cell, is drawn from that file and is clean in DRC, LVS and extraction. The retention bench holds a block's worth of extracted cells with the reference and timing unit cells of every row, and signoff runs it for every retention row of the specification and, read to 12 us, over the 30 mismatch samples at ss_cold. `rajcellsizer pss` finds the periodic steady state of a cell under a repeating refresh, read and disturb pattern by shooting-Newton, and a test holds it to a brute-force run of 50 periods. Everything not yet built or not yet met is listed, with its reason, in `signoff/pending`.
+`rajcellsizer size` chooses the sizes of the cell, the counts of reference and timing unit cells a row, the capacitors of the reference line and the sizes of the sense amplifier from device tables that `rajcellsizer tables` sweeps from the kit's models, and writes them to `specs/gc3t_sizes.yaml`. The first two cells, gc3t_cell and the sense amplifier gc3t_sa, are drawn from that file and are clean in DRC, LVS and extraction, and the project's own check confirms the guard ring and common-centroid order of the amplifier's input pair. The retention bench holds a block's worth of extracted cells with the reference and timing unit cells of every row, and signoff runs it for every retention row of the specification and, read to 12 us, over the 30 mismatch samples at ss_cold. The offset bench finds the trip point of the extracted gc3t_sa among the block's lines, over 30 mismatch samples for the offset rows. `rajcellsizer pss` finds the periodic steady state of a cell under a repeating refresh, read and disturb pattern by shooting-Newton, and a test holds it to a brute-force run of 50 periods. Everything not yet built or not yet met is listed, with its reason, in `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ On a fresh machine two commands do all the set-up, from the repository root:
 | `make signoff` | builds every layout and netlist from source and runs `signoff run signoff/gc3t_array.toml` |
 | `make test` | installs the package with its test extras into `build/venv` and runs the tests |
 
-Both need `PDK_ROOT` to name the folder that holds sky130A, and these tools on the PATH: Magic, Netgen, KLayout, xschem, ngspice and `signoff`. `make` stops with a plain message when the kit is not where `PDK_ROOT` says. CI runs `.ci/run`, which installs what it uses, sweeps the tables and runs `make size` on a clean tree and fails if the committed sizes file or a bench schematic differs from what its generator writes, builds every layout and netlist, runs `signoff run` whole, prints the pending list and then runs `make test`. The tests come last because two proofs read signoff's runs of the retention benches; run alone, each runs its bench itself.
+Both need `PDK_ROOT` to name the folder that holds sky130A, and these tools on the PATH: Magic, Netgen, KLayout, xschem, ngspice and `signoff`. `make` stops with a plain message when the kit is not where `PDK_ROOT` says. CI runs `.ci/run`, which installs what it uses, sweeps the tables and runs `make size` on a clean tree and fails if the committed sizes file or a bench schematic differs from what its generator writes, builds every layout and netlist, runs the guard ring check on gc3t_sa, runs `signoff run` whole, prints the pending list and then runs `make test`. The tests come last because two proofs read signoff's runs of the retention benches; run alone, each runs its bench itself.
 
 ## Sign-off
 
@@ -24,7 +24,8 @@ The project needs the machine's `signoff` command, which runs the kit's DRC deck
 | cell | contents | pitch (um) | signoff area figure |
 |---|---|---|---|
 | gc3t_cell | MW, MS and MR, a contacted p-tap, WWL and RWL on metal 1, WBL, RBL and two VSS shields on metal 2, the lvt implant over the read strip | 2.780 x 1.780 (4.948 um2) | 5.928 um2 |
-| gc3t_tile | nine gc3t_cell mirrored about both axes as in the array, so that every edge and corner meets its mirror image | 8.340 x 5.340 | |
+| gc3t_tile | nine gc3t_cell mirrored about both axes as in the array, so that every edge and corner meets its mirror image | 8.340 x 5.340 | 47.403 um2 |
+| gc3t_sa | the column's sense amplifier with its isolation switches and precharge, below | 5.260 x 32.370 | 170.27 um2 |
 
 | device | role | kit model | W / L (um) |
 |---|---|---|---|
@@ -32,7 +33,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC deck
 | MS | storage and gain, gate SN, source VSS | nfet_01v8_lvt | 0.42 / 0.80 |
 | MR | read, gate RWL, drain RBL | nfet_01v8_lvt | 0.42 / 0.15 |
 
-The sizes are those of `specs/gc3t_sizes.yaml`. The signoff area figure is the bounding box of the GDS, which includes the implants that Magic grows 0.125 um past the diffusion shared at the cell edges. In the array those implants overlap their mirror images, so the cell occupies its pitch. The pitches are those the generators print in `make all`, and the area figure comes from `signoff run signoff/gc3t_array.toml` on the same build, in the run recorded in `doc/ci_budget.md`. signoff gives no area figure for the tile.
+The sizes are those of `specs/gc3t_sizes.yaml`. The signoff area figure is the bounding box of the GDS, which includes the implants that Magic grows 0.125 um past the diffusion shared at the cell edges. In the array those implants overlap their mirror images, so the cell occupies its pitch. The pitches are those the generators print in `make all`, and the area figure comes from `signoff run signoff/gc3t_array.toml` on the same build, in the run recorded in `doc/ci_budget.md`.
 
 MS and MR are drawn in nfet_01v8_lvt and MW in nfet_01v8. Magic grows the lvt implant 0.18 um around the two gates of the read strip, and a mask hint runs it from there to the top, bottom and right edges of the cell, where it meets its mirror images; grown from the gates alone it would end 0.13 um short of the top and bottom edges and leave a gap under the 0.38 um implant spacing between mirrored rows. The implant keeps 0.29 um from the MW gate, above the 0.18 um that rule lvtn.3a asks.
 
@@ -40,9 +41,52 @@ The cell is mirrored about both axes in the array. Shapes of a net that the mirr
 
 `layout/gc3t_cell.tcl` takes its sizes from `specs/gc3t_sizes.yaml`, or from another sizes file of the same form named in `GC3T_SIZES`, and grows the cell to fit longer or wider devices. It refuses a missing or garbled file, a cell device other than nfet_01v8, a read device (MS and MR) other than nfet_01v8 or nfet_01v8_lvt, a length under 0.15 um, a width under 0.42 um, a size off the 5 nm grid, an unknown or missing transistor or size, and MS and MR of unequal width, because the two share one diffusion strip. The schematic `xschem/gc3t_cell.sch` is held to the same file by a test.
 
+### gc3t_sa
+
+gc3t_sa is the column's sense amplifier: a StrongARM latch with an NMOS input pair and a clocked tail, PMOS reset devices on both X nodes and both outputs, an inverter on each output and an SR latch of two NOR gates holding DOUT, matched PMOS isolation switches on the data and reference inputs with half-width dummy switches on the amplifier side, and the PMOS precharge of the column's read bitline. `xschem/gc3t_sa.sch` is typed out by `xschem/gc3t_sa.py` from the sizes file and committed; the symbol `xschem/gc3t_sa.sym` is hand-written.
+
+| device | role | kit model | W / L (um) |
+|---|---|---|---|
+| MIN, MIN_REF | input pair, gates IN and IN_REF, drains XN and XP, in 4 fingers of W 1 each | nfet_01v8 | 4 / 0.5 |
+| MPAIR_DUM0, MPAIR_DUM1 | dummy fingers at the ends of the pair's row, gate VSS | nfet_01v8 | 1 / 0.5 |
+| MTAIL | clocked tail, gate CLK | nfet_01v8 | 1 / 0.15 |
+| MLN, MLN_REF | NMOS latch pair, sources XN and XP | nfet_01v8 | 1 / 0.5 |
+| MLP, MLP_REF | PMOS latch pair | pfet_01v8 | 1 / 0.5 |
+| MRST_OUTN, MRST_OUTP, MRST_XN, MRST_XP | reset of the outputs and X nodes while CLK is low | pfet_01v8 | 0.42 / 0.15 |
+| MISO, MISO_REF | isolation switches, RBL to IN and RBL_REF to IN_REF, gate ISO | pfet_01v8 | 4 / 0.15 |
+| MDUM, MDUM_REF | dummy switches, source and drain on IN and IN_REF, gate ISO_N | pfet_01v8 | 2 / 0.15 |
+| MPRE | precharge of RBL, gate PRE_N | pfet_01v8 | 0.42 / 0.15 |
+| MBUF_* | an inverter on each output, OUTN to ZERO and OUTP to ONE | nfet_01v8, pfet_01v8 | 0.84 / 0.15 |
+| MSR_* | SR latch, DOUT = NOR(ZERO, DOUT_N) and DOUT_N = NOR(ONE, DOUT) | nfet_01v8, pfet_01v8 | 0.84 / 0.15 |
+
+| port | direction | does | timing in a read |
+|---|---|---|---|
+| PRE_N | input | low precharges RBL to VDD through MPRE | high from the read's start (with RWL) until the decision is taken; low again for the 3.9 ns recovery before the next read |
+| ISO | input | low joins RBL and RBL_REF to the latch inputs; high isolates them | low while the lines develop; rises when the block's timing detector sees RBL_TIM fall by the timing drop, and must be high, every switch off, before CLK rises |
+| ISO_N | input | the complement of ISO, on the dummy switches | falls as ISO rises |
+| CLK | input | low resets the latch; high fires the tail and decides | rises a fixed delay after ISO (0.5 ns in the sa_offset bench); falls after DOUT is taken |
+| RBL | inout | the column's read bitline | develops while ISO is low |
+| RBL_REF | inout | the reference read bitline, shared by the eight amplifiers of the block, which precharges it itself | as RBL |
+| DOUT | output | the stored value: 1 when RBL stood below RBL_REF at the clock; held by the SR latch while CLK is low | turns over after the decision (1.039 ns after CLK at ss_hot to the outputs half the supply apart, 60 mV past the trip point) |
+| VDD, VSS | supply | | |
+
+`layout/gc3t_sa.tcl` draws the cell from `layout/rules.tcl` and the sizes file, 5.260 um wide, within two mirrored columns of gc3t_cell (5.560 um), and 32.370 um tall (signoff area figure 170.27 um2). From the bottom up: the NMOS of the NOR latch and the inverters, an n-well with an n-tap ring on VDD holding their PMOS, the PMOS latch pair and the resets, then the tail, the NMOS latch pair and the input pair on p-taps, and a second n-well with its n-tap ring holding the dummy switches, the isolation switches and the precharge device. The input pair is one row of four fingers a side in the order TAIL DUM TAIL A XN A TAIL B XP B TAIL B XP B TAIL A XN A TAIL DUM TAIL, so that every drain strip lies between two gates of one device and each dummy beside a tail strip (design review, R16), inside a closed p-tap guard ring on VSS with contacts along every side. XN and XP are drawn to carry the same wiring, and OUTN and OUTP nearly so (6.005 fF and 6.078 fF of wiring in signoff's extraction, 1.2 % apart); every port is labelled on metal in the top cell. gc3t_sa is a `[[cell]]` of `signoff/gc3t_array.toml` and passes DRC, LVS (device sizes and ports) and extraction.
+
+The guard ring check is the project's own, since signoff does not judge guard rings: `make guard_ring` runs `python -m rajcellsizer.guard_ring build/layout/gc3t_sa.gds`, which reads the built GDS with KLayout, finds the input pair by its gate nets, and confirms one closed ring of p-tap diffusion enclosing all its gates, contacts along every side no more than 2 um apart along the ring, the ring's tap reaching the net labelled VSS, the common-centroid finger order with a dummy gate on VSS at each end, and, from Magic's extraction of the GDS with the junction capacitance of each terminal from the kit's model cards, the two drains' capacitance within 2 %. CI runs it after the layouts are built; it printed, on this design:
+
+```
+pass ring: one closed p-tap ring (tap under psdm) with one hole holding all 10 gates of the pair and its dummies (outline 2.780 x 9.210 um, hole 2.200 x 8.630 um)
+pass ring contacts: 62 licon on the ring (bottom 7, right 24, top 7, left 24), longest stretch 0.775 um from (1.385, 16.875) to (1.610, 16.325); limit 2.00 um centre to centre along the ring's centre line and a contact on every side
+pass finger order: 4 fingers a side (4 gates on IN and 4 on IN_REF) along y in the common-centroid order TAIL DUM TAIL A XN A TAIL B XP B TAIL B XP B TAIL A XN A TAIL DUM TAIL
+pass drain capacitance: XN 5.2666 fF and XP 5.2520 fF differ by 0.28 % of the larger (XN), limit 2 %
+guard ring check passed
+```
+
+Its tests (`tests/test_guard_ring.py`) draw small layouts of a pair and its ring with KLayout at test time, and no GDS is committed: a good one, which passes, and a ring with a gap, a side without contacts, fingers out of order, a dummy missing, one drain strip widened, a missing file and a garbled file, each of which must fail, with each limit tried just inside and just past. The no_guard_ring fault runs the check on the drawn cell with its ring left out.
+
 ## Faults
 
-Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project before it rebuilds what the patch touches (`make layout`, or `make all` for a change of the sizes file). Each must turn a passing check or test into a failing one.
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project before it rebuilds what the patch touches (`make layout`, `make all` for a change of the sizes file or a schematic, or the one layout that a check reads). Each must turn a passing check or test into a failing one.
 
 | fault | patch changes | must fail |
 |---|---|---|
@@ -50,6 +94,10 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 | spacing_cut | the WWL strap on metal 1 is drawn 0.10 um from the bitline pads | drc |
 | short_write_length | MW at L 0.15 um in the sizes file and the schematic, which the layout follows | spec:retention_85c, a listed miss |
 | newton_sign | the shooting solver of `rajcellsizer pss` steps against its Newton update | the brute-force comparison test of `tests/test_pss.py` |
+| missized_input | MIN of gc3t_sa half as wide: two of its four fingers become dummies on XN in the schematic, and their gates are tied to VSS in the layout; the sizes file holds one size for both input devices and is left as it is | spec:offset_total |
+| no_guard_ring | the layout generator of gc3t_sa leaves out the p-tap ring round the input pair | the guard ring check, which must find no ring |
+
+On a copy with missized_input applied, outside CI (`signoff sim signoff/gc3t_array.toml sa_offset --corner tt --samples 30` after `make all`), offset_mv ran from 57.9 to 93.5 mV over the 30 samples with a sigma of 8.96 mV, so offset_total read 53.4 mV to 107.1 mV against plus and minus 30 mV. On a copy with no_guard_ring applied the guard ring check printed `fail ring: no p-tap (tap under psdm) surrounds the pair` and failed the finger order and dummies as well, since the dummies' gates reach VSS through the ring. signoff's fault check runs both in CI.
 
 short_write_length does not fail. The table gives the leakage factor of MW at L 0.15 um over the drawn L 0.30 um for a stored 1, from the sizing report at each corner's supply, beside the retention that signoff measured on the drawn cells and on its copy with the patch applied, in the signoff run recorded in `doc/ci_budget.md`:
 
@@ -112,6 +160,23 @@ The proof against the hand figures runs the bench at sf_hot (`tests/test_bench_p
 
 The proof of the reference and timing units (`tests/test_units_proof.py`) holds the hand figures of the weakest sample at ss_cold to the worst first reads of signoff's run of the short form over the 30 samples, or of a run of its own when signoff's is missing or older than the deck. The worst first read of a stored 1, 74.2 mV, lies within 0.7 to 1.4 times the hand figure of the worst cell, 90.1 mV. The worst first read of a stored 0, 123.1 mV, lies within 1.0 to 3.0 times the hand figure of the worst row, 68.4 mV, which puts every device of the row's units at its z at once and so bounds it from below. A hand figure half or twice as large fails either window.
 
+The offset bench `benches/sa_offset.sch` is typed out by `python3 -m rajcellsizer.sa_offset schematic` from the sizes file and committed, and signoff runs it on the extracted gc3t_sa and gc3t_cell. It holds the eight amplifiers of the block, each on its own data bitline of eight gc3t_cell with their wiring and its precharge device, and all eight on one RBL_REF with the block's 32 reference unit cells, its eight nfet_01v8 W 4 L 0.8 capacitors and fifteen W 0.42 L 0.15 precharge devices, so that eight reference switches share the line as in the block (design review, R17). The trip search runs on column 0. The cells' word lines and write bitlines are at VSS, so they load their lines without reading, and every line is held through an ideal switch at the reference's level at the sampling edge, VDD less the reference position times the timing drop (1.690 V at 1.8 V), with column 0's line moved by the search's difference dv, until 0.1 ns. The isolation switches open at 0.2 ns (ISO and ISO_N, 0.1 ns edges) and CLK rises 0.5 ns later, the block's order with a stand-in for its latch delay (`rajcellsizer:standin:sa_sequence`). The deck sets trtol 1 and reltol 1e-5, at which the trip point moved by less than 0.1 mV against a tenth of the largest step.
+
+In one ngspice run, which keeps the sample's mismatch across its `reset`s, ten steps of bisection over dv within plus and minus 0.25 V each run one decision and judge it by the sign of OUTN less OUTP 1 ns after the clock. A step whose outputs lie within 0.1 mV of each other there, both below 0.75 of the supply, has its inputs at the trip point, far closer than the search's step, and ends the search; outputs that stand together above that have not fired, and they and a trip point outside the span fail the run. At the trip point it prints offset_mv, the difference of the latch inputs just before the clock, where the switches' charge has landed, and their common mode; line_mv, the same trip point as the lines' difference; and injection_mv, the first less the second, by how far the switches moved the inputs apart. The switches' charge is counted once, in the swing at the latch inputs, which the retention bench takes through switches of the same size, and offset_mv leaves it out. A last run 60 mV past the trip point, a 0 read, prints decision_ns, from the clock's middle until OUTP stands half the supply above OUTN, and fails unless DOUT has turned to 0. DOUT starts at 1.5 V (`.ic`), a held 1 below the lowest supply, since with the SR latch started at its metastable point the first decision read 27 mV off (design review, A2).
+
+signoff runs it for offset_sigma and offset_total over 30 mismatch samples at tt, in the signoff run recorded in `doc/ci_budget.md`:
+
+| row | limit | figure |
+|---|---|---|
+| offset_sigma | at most 10 mV | OFFSET_SIGMA |
+| offset_total | mean and three sigma within plus and minus 30 mV | OFFSET_TOTAL |
+
+The same 30 samples by `signoff sim signoff/gc3t_array.toml sa_offset --corner tt --samples 30` on this design, outside CI, gave offset_mv from -13.77 to 10.99 mV with a sigma of 5.92 mV (mean -1.98 mV, so -19.74 mV to 15.78 mV at three sigma), injection_mv from 43.7 to 53.3 mV and decision_ns from 0.732 to 0.763 ns, against the sizing's hand sigma of 5.22 mV. One run at tt on nominal devices took 18.1 s on one core, its extraction included, against the 20 s budget of one run. Once on nominal devices at every other corner and crossing (doc/crossings.md) the offset stayed within 6 mV and the decision took up to 1.039 ns, at ss_hot, against the 0.5 ns target (`rajcellsizer:target:sa_decision`, design review, A4). At ff_hot, where a PMOS switch turns off latest (design review, R18), it gave -5.8 mV, inputs moved apart by 67.7 mV and 0.654 ns.
+
+The input common mode at the clock is the level of the lines less what the switches move: 1.669 V at tt, 1.497 V at ss_hot, 1.496 V at ss_cold and 1.866 V at ff_hot. The retention bench puts the reference input at its first read at 1.505 V at ss_cold and 1.841 V at ff_hot on nominal devices, with the data inputs from 1.240 V to 1.665 V and from 1.517 V to 2.143 V, the last above the supply (runs of this change outside CI).
+
+Two proofs run the bench at ss_hot (`tests/test_amplifier.py`): its decision time, 1.039 ns, lies within 0.7 to 1.6 times the hand figure at the bench's common mode, 0.841 ns, and the inputs' moved difference, 34.7 mV, within 0.35 to 0.75 times the hand split of the switches' charge by capacitance, 68.8 mV, the bound of an instant edge; a hand figure half or twice as large, or an injection of the other sense, fails its window.
+
 The refresh bench `benches/retention_refresh.sch` is typed out by `python3 -m rajcellsizer.refresh schematic` and committed, and `rajcellsizer pss` netlists it itself. It holds the victim cell of row 0 with the four reference and four timing unit cells of its row, and the same nine cells of row 1, which stands for the other rows. Rows 2 to 7 stand on each read line as one read device (nfet_01v8_lvt) as wide as their six rows' read devices on it, gate and source at ground as under a stored 1, beside their bitline wiring (6 x 0.57 fF a unit). The switches, dummies, amplifier inputs, capacitors, precharge, detector and drivers are those of the retention bench, with eight amplifier inputs on RBL_REF and four on RBL_TIM. The cells are the schematic gc3t_cell at sf_hot (sf, 85 C, 1.8 V), and gmin and abstol are 1e-15. Every source repeats with the period T, which the deck takes from the parameter `period`:
 
 | time in the period | event |
@@ -131,6 +196,7 @@ The bench's `.ic` line names the state nodes and their start: the storage nodes 
 | `rajcellsizer kit [--kit sky130A]` | checks and prints the kit the tool uses |
 | `rajcellsizer tables [--corners ...] [--temps ...] [--jobs N]` | sweeps nfet_01v8, pfet_01v8 and nfet_01v8_lvt into gm/ID, leakage and follower tables under `build/tables/`, and measures pair mismatch at the kit's tt_mm corner; `make tables` |
 | `rajcellsizer size --spec specs/gc3t.yaml --corners tt,ss,ff,sf,fs --temps -40,85` | chooses MW, MS, MR and their devices, the reference and timing units and the capacitors of the reference line, and the sense amplifier pairs, writes `build/size/gc3t_sizing.md` with its plots and `specs/gc3t_sizes.yaml`; `make size` |
+| `python -m rajcellsizer.guard_ring GDS` | the guard ring check of gc3t_sa's input pair on a built GDS; `make guard_ring` runs it on `build/layout/gc3t_sa.gds` |
 | `rajcellsizer pss BENCH --period T [--output build/pss]` | finds the periodic steady state of a bench by shooting-Newton and writes a report and a plot of its storage nodes; `make pss` runs the refresh bench at 10 us |
 
 The command `offset` is not built yet and stands in `signoff/pending`.
@@ -141,7 +207,7 @@ Each device is swept at every corner (tt, ss, ff, sf, fs) and temperature (-40 C
 
 ### Sizing
 
-`specs/gc3t.yaml` names the kit, the rows of the locked specification whose limits it reads (retention_85c, write_time, read_swing, read_access, offset_sigma, cell_area, and the mismatch rows retention_85c_mismatch and read_swing_mismatch, whose 30 samples of 64 cells put the worst cell 3.28 sigma of each device's threshold from nominal and the worst of 240 rows 2.64 sigma), the supplies crossed with every corner and temperature, the design targets (hand retention three times its limit on nominal devices and one and a half times on the worst cell, hand write time half its limit, the weakest-sample swing 1.1 times its limit at ss -40 C 1.62 V and the limit elsewhere, offset sigma 6 mV), the choices (the cell device and nfet_01v8_lvt for MS and MR, at most four reference and four timing units, at most eight nfet_01v8 W 4 capacitors on RBL_REF) and the design assumptions (an 8 x 8 array, 3 ns write pulse, t_RS 3 ns at the read access corner, a 20 ns latest sampling edge, a 0.8 V least input of the amplifier, the wiring that signoff extracted from gc3t_cell and the benches' stand-ins for the amplifier side of each line, whose load the sizing takes from the pfet_01v8 tables). For every choice the report gives the equation, the table values used, the result and the condition that set it:
+`specs/gc3t.yaml` names the kit, the rows of the locked specification whose limits it reads (retention_85c, write_time, read_swing, read_access, offset_sigma, cell_area, and the mismatch rows retention_85c_mismatch and read_swing_mismatch, whose 30 samples of 64 cells put the worst cell 3.28 sigma of each device's threshold from nominal and the worst of 240 rows 2.64 sigma), the supplies crossed with every corner and temperature, the design targets (hand retention three times its limit on nominal devices and one and a half times on the worst cell, hand write time half its limit, the weakest-sample swing 1.1 times its limit at ss -40 C 1.62 V and the limit elsewhere, offset sigma 6 mV, and for gc3t_sa a decision time of 0.5 ns at 60 mV held by hand to 0.8 of it, a switch lag of 0.05 of the sampling edge, recovery to 5 mV below the supply and 0.4 ns to DOUT), the choices (the cell device and nfet_01v8_lvt for MS and MR, at most four reference and four timing units, at most eight nfet_01v8 W 4 capacitors on RBL_REF) and the design assumptions (an 8 x 8 array, 3 ns write pulse, t_RS 3 ns at the read access corner, a 20 ns latest sampling edge, a 0.8 V least input of the amplifier, the wiring that signoff extracted from gc3t_cell and gc3t_sa and the benches' stand-ins for the amplifier side of each line, whose load the sizing takes from the pfet_01v8 tables). For every choice the report gives the equation, the table values used, the result and the condition that set it:
 
 - MW length: the least off current of the worst cell, the worst within 0.02 um of each length raised by the cell's own threshold shift, at VGS 0 and VDS at the supply over every hot condition, up to 0.30 um; the longest length, of least threshold mismatch, is tried as well.
 - MW width: the write time, the integral of C_SN / I over the storage node's own voltage. The write time of the least MS bounds each MW size's margin, so a size whose bound cannot beat the margin already kept is not sized.
@@ -149,6 +215,7 @@ Each device is swept at every corner (tt, ss, ff, sf, fs) and temperature (-40 C
 - Reference and timing units: for MS and MR in each device and each count of 1 to 4 reference units N and 1 to 4 timing units M, the least MS gate area that holds every target, with the capacitors on RBL_REF that balance the two swings (f = N C_RBL / C_RBL_REF). The weakest sample is the lesser of the worst cell of the block against a nominal row, (I_w1 - f I_1) t_S / C_RBL and (f I_1 - I_s0) t_S / C_RBL, and the worst row, whose units are each drawn against the weakest of its cells, (I_w1,row - f I_ref,s) t_S,early / C_RBL and (f I_ref,w - I_s0,row) t_S,early / C_RBL. Of the candidates that hold, the least block area (the rows' cells as drawn and the capacitors' gate area) is kept; every candidate is in the report.
 - MS and MR: within that search, retention C_SN dV / I_off holds at every hot condition on nominal devices and on the worst cell, for each stored value with its own C_SN, the self-timed sampling edge t_S = min(D_T C_RBL_TIM / (M I_1), 20 ns) comes within t_RS at ss_hot, and the cell, drawn by the generator in Magic, fits the area limit.
 - Sense amplifier: the least gate area with sigma_in^2 + (sigma_latch_n^2 + sigma_latch_p^2) / G^2 within 6 mV, latch devices at least W 1 L 0.5.
+- Sense amplifier devices: every other device of gc3t_sa is the least width of the tables at L 0.15 that holds its figure at every condition. The isolation switch's lag tau = C_in / g_on is held to 0.05 of the sampling edge, and its channel charge, split between input and line by their capacitances with the half-width dummy taking half back, to 14.4 mV of difference between a data and a reference input (offset_total's 30 mV less three offset sigmas); the precharge device recharges RBL from the lowest level of a fresh 1 in the window, and the resets the X nodes and outputs, to 5 mV below the supply within the 3.9 ns recovery; the output inverters and NOR latch turn DOUT over within 0.4 ns with 10 fF on it; and the tail holds the decision time at 60 mV, t_1 + t_2 + t_3 of the StrongARM with floating inputs, to 0.8 of the 0.5 ns target at the read access corner. Each node counts its devices from the tables and its wiring from signoff's extraction of gc3t_sa (input 4.12 fF, X 3.62 fF, output 6.08 fF), carried back into `specs/gc3t.yaml` as for the cell.
 
 `rajcellsizer size` with these arguments, with the tables in place, printed:
 
@@ -159,6 +226,15 @@ mr = W 0.42 L 0.15
 sa_input = W 4 L 0.5
 sa_latch_n = W 1 L 0.5
 sa_latch_p = W 1 L 0.5
+sa_tail = W 1 L 0.15
+sa_reset = W 0.42 L 0.15
+sa_isolation = W 4 L 0.15
+sa_isolation_dummy = W 2 L 0.15
+sa_precharge = W 0.42 L 0.15
+sa_buffer_n = W 0.84 L 0.15
+sa_buffer_p = W 0.84 L 0.15
+sa_sr_n = W 0.84 L 0.15
+sa_sr_p = W 0.84 L 0.15
 read_device = nfet_01v8_lvt
 reference_units = 4
 timing_units = 4
@@ -169,7 +245,10 @@ timing_drop_mv = 400
 report = build/size/gc3t_sizing.md
 sizes = specs/gc3t_sizes.yaml
 unmet: write time of a 1 at fs 85 C 1.62 V is 1.61 ns
-seconds = 159.1
+unmet: isolation of the sense amplifier: tau / t_S = C_in / (g_on t_S) is 0.0575 of t_S at sf -40 C 1.98 V against 0.05 of t_S
+unmet: isolation dummy of the sense amplifier: dV = Q_ch (C_in / (C_in + C_line) - 1/2) / C_in, reference less data is -122 mV at ff 85 C 1.98 V against 14.4 mV
+unmet: tail of the sense amplifier: t_1 + t_2 + t_3 of the StrongARM with floating inputs is 0.842 ns at ss 85 C 1.62 V against 0.4 ns
+seconds = 96.2
 ```
 
 The sizes file it wrote equals the committed one, and the CI run of `doc/ci_budget.md` wrote it again from fresh tables. Figures of that report:
@@ -186,9 +265,12 @@ The sizes file it wrote equals the committed one, and the CI run of `doc/ci_budg
 | shortest hand retention | 110.1 us nominal and 36.8 us for the worst cell, against targets of 30 us and 15 us | sf 85 C 1.62 V, a stored 1 |
 | short_write_length leakage factor | 0.67 to 9.24 (stored 1 and 0), below the margin at every hot condition | ss 85 C 1.62 V to ff 85 C 1.98 V |
 | offset sigma | 5.22 mV (input pair 3.93 mV, latch pairs 9.66 and 9.71 mV over a gain of 4) | tt_mm, 25 C |
+| isolation switch | W 4 with a W 2 dummy; lag 0.0575 of t_S against 0.05, unmet; charge split 121.7 mV against 14.4 mV, unmet | sf -40 C 1.98 V and ff 85 C 1.98 V |
+| precharge, reset, output | W 0.42 (3.17 ns), W 0.42 (1.39 ns) against 3.9 ns; W 0.84 (0.351 ns) against 0.4 ns | sf -40 C 1.62 V |
+| decision time at 60 mV | 0.842 ns with the tail at W 1, against 0.8 of 0.5 ns, unmet | ss 85 C 1.62 V |
 | drawn cell area | 5.928 um2 (2.920 x 2.030 um bounding box), against 6 um2 | as drawn |
 
-The unmet target is the design's own, not the specification's: the write time target is half its limit. A stored 0 is the source of MW, so its leakage falls as it rises and its hand retention runs to seconds; the retention bench agrees that no stored 0 fails within its window. The search over the two devices, sixteen pairs of counts and the capacitors takes most of the command's time.
+The unmet targets are the design's own, not the specification's: the write time target is half its limit, and the three of gc3t_sa stand in `signoff/pending` (`rajcellsizer:target:sa_isolation_lag`, `rajcellsizer:target:sa_injection`, `rajcellsizer:target:sa_decision`) with the bench's figures. The tail is the width of least hand decision time, W 1 (0.842 ns; W 0.63 gives 0.889 ns and W 2 0.845 ns), since the latch's regeneration, not the tail, sets it (design review, A4). A stored 0 is the source of MW, so its leakage falls as it rises and its hand retention runs to seconds; the retention bench agrees that no stored 0 fails within its window. The search over the two devices, sixteen pairs of counts and the capacitors takes most of the command's time.
 
 The storage node capacitance counts the overlap of the MS gate to its drain and source (twice cgdo, 0.2 fF at W 0.42), which the model's cgg leaves out: the proof against a simulated charge of the storage node at 0 V (`tests/test_proofs.py`) found C_SN 22.9 % low without it.
 
@@ -271,11 +353,11 @@ On nominal devices the refresh read keeps its 60 mV up to a period of about 350 
 
 | folder | holds |
 |---|---|
-| `rajcellsizer/` | the Python package: kit, tables, hand equations, sizing, report and drawn area |
+| `rajcellsizer/` | the Python package: kit, tables, hand equations, sizing of the cell and the sense amplifier, report, drawn area, the bench generators, the periodic steady state and the guard ring check |
 | `specs/` | the sizing specification and the generated sizes file |
-| `xschem/` | cell schematics and symbols, the script that types out the tile's schematic, and the xschem rc file |
+| `xschem/` | cell schematics and symbols, the scripts that type out the tile's and gc3t_sa's schematics, and the xschem rc file |
 | `layout/` | Magic Tcl generators and their rules |
-| `benches/` | the retention bench and its short form and the refresh bench schematics, typed out by `rajcellsizer.retention` and `rajcellsizer.refresh`, and `benches/probes/`, short ngspice probes of the cell for the design review, run outside CI by `benches/probes/run` |
+| `benches/` | the retention bench and its short form, the refresh bench and the offset bench schematics, typed out by `rajcellsizer.retention`, `rajcellsizer.refresh` and `rajcellsizer.sa_offset`, and `benches/probes/`, short ngspice probes of the cell for the design review, run outside CI by `benches/probes/run` |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `doc/` | design review table, probe report and CI budget |
 | `tests/` | pytest tests, cases written here (`tests/cases/`), fixtures from elsewhere (`tests/fixtures/`) and fault patches (`tests/faults/`) |

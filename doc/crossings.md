@@ -20,4 +20,23 @@ The only benches so far are the retention bench of gc3t_cell and its short form.
 | ff_cold | retention | 2000.1, a lower bound | none at -40 C | 254.8 and 235.7 |
 | fs_cold | retention_short, 30 samples | 0 in 7 of 30 samples, 12.1 (a lower bound) in the others | none at -40 C; 10 us in the own row at ss_cold | 44.4 and 148.0 at the worst samples |
 
-The hot crossings hold the retention limit. The bench carries no kit resistor, so the res and cap choice moves only the kit's capacitor models, which the bench does not use. At fs_cold a stored 1 misses 60 mV at its first read in 7 of the 30 samples, each a 1 of the held-write pattern written over a 0, while every stored 0 keeps at least 148 mV. The hand figure of the worst cell there is 64.2 mV, and the bench's worst first read 44.4 mV: the 3 ns write of a 1 is not finished at -40 C and 1.62 V, so a 1 written over a 0 stands below the reference and timing units, which every write rewrites over a 1 (design review, B5), and the sizing writes both from 0 V. No row of the specification runs mismatch at fs_cold; the miss stands in `signoff/pending` as `rajcellsizer:crossings:fs_cold` until the sizing takes the write history into the reference position. gc3t_sa, gc3t_ref, the periphery and their benches have not been run at the crossings, because they do not exist yet.
+The hot crossings hold the retention limit. The bench carries no kit resistor, so the res and cap choice moves only the kit's capacitor models, which the bench does not use. At fs_cold a stored 1 misses 60 mV at its first read in 7 of the 30 samples, each a 1 of the held-write pattern written over a 0, while every stored 0 keeps at least 148 mV. The hand figure of the worst cell there is 64.2 mV, and the bench's worst first read 44.4 mV: the 3 ns write of a 1 is not finished at -40 C and 1.62 V, so a 1 written over a 0 stands below the reference and timing units, which every write rewrites over a 1 (design review, B5), and the sizing writes both from 0 V. No row of the specification runs mismatch at fs_cold; the miss stands in `signoff/pending` as `rajcellsizer:crossings:fs_cold` until the sizing takes the write history into the reference position. gc3t_ref, the periphery and their benches have not been run at the crossings, because they do not exist yet.
+
+The shortest bench of gc3t_sa is sa_offset, one trip search and one decision on the extracted cell. It was run once on nominal devices at each crossing with `signoff sim signoff/gc3t_crossings.toml sa_offset --corner NAME --samples 0`, and at the hot corners of the specification and ss_cold with `signoff sim signoff/gc3t_array.toml sa_offset --corner NAME --samples 0`, on the working tree of this change (sizes of `specs/gc3t_sizes.yaml`, tail W 1). offset_mv is the inputs' difference at the trip point, injection_mv what the switches moved it by from the lines' difference, and decision_ns the time from the clock's middle until the outputs stand half the supply apart, 60 mV past the trip point:
+
+| corner | offset_mv | injection_mv | common mode (V) | decision_ns | run time (s) |
+|---|---|---|---|---|---|
+| ff_hot_low | -4.35 | 45.7 | 1.499 | 0.857 | 15 |
+| ss_hot_low_rc | -1.68 | 34.7 | 1.497 | 1.039 | 20 |
+| ff_hot_high_rc | -5.82 | 67.7 | 1.866 | 0.654 | 19 |
+| ff_cold | -4.71 | 62.9 | 1.839 | 0.501 | 25 |
+| fs_cold | -1.65 | 35.2 | 1.491 | 0.696 | 69 |
+| ss_cold | -1.89 | 21.8 | 1.496 | 0.745 | 61 |
+| ss_hot | -1.68 | 34.7 | 1.497 | 1.039 | 19 |
+| ff_hot | -5.82 | 67.7 | 1.866 | 0.654 | 16 |
+| sf_hot | -3.51 | 45.6 | 1.674 | 0.832 | 24 |
+| fs_hot | -4.54 | 56.3 | 1.685 | 0.816 | 16 |
+| sf_hot_low | -2.13 | 33.8 | 1.496 | 0.960 | 15 |
+| fs_hot_low | -2.42 | 45.7 | 1.502 | 0.934 | 16 |
+
+Every run found its trip point inside the search span, decided each step, and turned DOUT to 0 past the trip point. The offset rows of the specification run at tt only; on nominal devices the offset stays within 6 mV everywhere. The decision is slowest at ss and 1.62 V, where it misses the 0.5 ns target (`rajcellsizer:target:sa_decision`). The res and cap choice moves only the kit's capacitor models, which the bench does not use, so ss_hot_low_rc repeats ss_hot and ff_hot_high_rc repeats ff_hot. Each run had a core of its own, beside CI and other runs. ss_cold took 61 s and fs_cold 69 s, against about 18 s at tt, a cause not looked into here; no row of the specification runs the bench there.
