@@ -1,7 +1,7 @@
 Design review
 =============
 
-The gc3t_array architecture went through four design reviews. The first, recorded in Design review of the gc3t_array plan (R1 to R9), was made before design work by reviewers who had no part in the architecture. The second raised six more cases (S1 to S6) by reading the architecture and the specification, with no simulation. The third, recorded in Review of the changed read sequence and reference (R10 to R14), read the read sequence and reference that the second review changed. The fourth, recorded in Review of the sense amplifier step (R15 to R18), read the plan and the measured figures of the drawn cell and the retention bench before gc3t_sa is drawn. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A key such as ``gc3t_array:spec:read_swing`` is a row of the pending list and stays listed until the covering test exists and passes. Figures quoted from the review probes were simulated on one cell, and figures from extraction come from signoff's extraction of gc3t_cell, gc3t_tile and gc3t_sa. The other figures are the reviews' own and were not simulated here.
+The gc3t_array architecture went through four design reviews. The first, recorded in Design review of the gc3t_array plan (R1 to R9), was made before design work by reviewers who had no part in the architecture. The second raised six more cases (S1 to S6) by reading the architecture and the specification, with no simulation. The third, recorded in Review of the changed read sequence and reference (R10 to R14), read the read sequence and reference that the second review changed. The fourth, recorded in Review of the sense amplifier step (R15 to R18), read the gc3t_array architecture and the measured figures of the drawn cell and the retention bench before gc3t_sa is drawn. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A key such as ``gc3t_array:spec:read_swing`` is a row of the pending list and stays listed until the covering test exists and passes. Figures quoted from the review probes were simulated on one cell, and figures from extraction come from signoff's extraction of gc3t_cell, gc3t_tile and gc3t_sa. The other figures are the reviews' own and were not simulated here.
 
 First review
 ------------
@@ -162,7 +162,7 @@ Fourth review
    * - R16
      - An ABBA input pair in one diffusion row gives A's drain both end strips, so the two drains differ by about 1 fF of junction and dummy overlap, about 26 mV of systematic offset at gm/ID near 7.
      - high
-     - gc3t_sa draws its pair in one row of four fingers a side, in the order TAIL DUM TAIL A XN A TAIL B XP B TAIL B XP B TAIL A XN A TAIL DUM TAIL, so that every drain strip lies between two gates of one device and each dummy beside a tail strip, inside a closed contacted p-tap ring on VSS. The guard ring check (``python -m rajcellsizer.guard_ring``, ``make guard_ring``) reads the built GDS, confirms the ring, its contacts on every side, its net, the order and the dummies, and compares the two drains' extracted capacitance: 5.2666 fF on XN and 5.2520 fF on XP, 0.28 % apart against its 2 % limit.
+     - gc3t_sa draws its pair in one row of four fingers a side, in the order TAIL DUM TAIL A XN A TAIL B XP B TAIL B XP B TAIL A XN A TAIL DUM TAIL, so that every drain strip lies between two gates of one device and each dummy beside a tail strip, inside a closed contacted p-tap ring on VSS. The guard ring check (``python -m rajcellsizer.guard_ring``, ``make guard_ring``) reads the built GDS, confirms the ring, its contacts on every side, its net, the order and the dummies, and compares the two drains' extracted capacitance: 5.2660 fF on XN and 5.2530 fF on XP, 0.25 % apart against its 2 % limit (CI on main at 324703b).
      - The guard ring check in CI and tests/test_guard_ring.py, whose broken layouts (a ring with a gap, a side without contacts, fingers out of order, a dummy missing, a widened drain strip, a missing and a garbled file) each fail; the no_guard_ring fault; ``gc3t_array:spec:offset_total``, met over 30 samples on the extracted cell (mean -1.98 mV, sigma 5.92 mV).
    * - R17
      - Eight reference switches share RBL_REF, so at the isolation edge a reference input rises about 1.5 times as far as a data input, and at ss_cold a 0 keeps about 41 mV of swing on nominal devices.
@@ -219,7 +219,7 @@ Found in the retention bench
      - ``rajcellsizer size`` holds the weakest sample to the limit at fs -40 C 1.62 V as at every other condition, which sets the counts of units; no row of the specification runs mismatch there.
      - Section Reference and timing units of the sizing report, and ``rajcellsizer:review:mismatch_corner``.
    * - B7
-     - The plan interpolates a cell's crossing of 60 mV in log time between reads a third or half a decade apart, but a cell's leakage current changes little over its decay, so its swing falls about linearly in time and the geometric mean of two reads lies below the crossing. At sf_hot on nominal devices, in a run of this repair before it landed on main, with three reads a decade, the worst cell read 278.7, 267.2, 214.1, 136.6 and -19.1 mV at 2.25, 10.1, 46.5, 100.1 and 215.5 us, a fall of 1.45, 1.45 and 1.35 mV/us between the last four reads. Interpolated in log time, three reads a decade gave 146.0 us and two a decade 137.3 us (both runs of this repair before it landed), the second below the hand figure of 137.7 us, which bounds the bench from below, while the short form read twelve times a decade to 464 us gave 155.0 us, interpolated in log time between reads 1.21 times apart. Three reads a decade took the spec step of a CI run of this repair, before it landed, to 2784 s on two cores, and that run to 63.7 minutes, over the 60.
+     - The gc3t_array architecture (Benches) interpolates a cell's crossing of 60 mV in log time between reads a third or half a decade apart, but a cell's leakage current changes little over its decay, so its swing falls about linearly in time and the geometric mean of two reads lies below the crossing. At sf_hot on nominal devices, in a run of this repair before it landed on main, with three reads a decade, the worst cell read 278.7, 267.2, 214.1, 136.6 and -19.1 mV at 2.25, 10.1, 46.5, 100.1 and 215.5 us, a fall of 1.45, 1.45 and 1.35 mV/us between the last four reads. Interpolated in log time, three reads a decade gave 146.0 us and two a decade 137.3 us (both runs of this repair before it landed), the second below the hand figure of 137.7 us, which bounds the bench from below, while the short form read twelve times a decade to 464 us gave 155.0 us, interpolated in log time between reads 1.21 times apart. Three reads a decade took the spec step of a CI run of this repair, before it landed, to 2784 s on two cores, and that run to 63.7 minutes, over the 60.
      - medium
      - The post step interpolates linearly in time, and the bench reads twice a decade from 2.15 us. Between the same two reads of the run above, linear interpolation gives 156.9 us, 1.2 % above the twelve-a-decade run, and the bench read twice a decade gives 157.8 us, 1.8 % above; the fall slows a little as the storage node drops, so a straight line between reads reads slightly long, by far less than the log interpolation read short.
      - tests/test_retention.py (interpolation), the proof against the hand figures in tests/test_bench_proofs.py, and the runs above, outside CI.
@@ -254,7 +254,7 @@ Found in the sense amplifier
    * - A4
      - The hand decision time took the latch's regeneration at the pair's current, 57 uA, and read 0.37 ns at ss_hot, while the bench's outputs reached half the supply apart 1.039 ns after the clock. After the common fall the outputs regenerate about the point where the two cross-coupled inverters balance, near 0.67 V with about 1.2 uA through them by hand, because the W 1 L 0.5 latch devices leave little supply above their two thresholds at ss 85 C 1.62 V.
      - high
-     - The hand figure takes g_m of both latch devices at that balanced point, and the sizing counts the extracted wiring of the input, X and output nodes (4.12, 3.62 and 6.08 fF). It now reads 0.842 ns at ss_hot, 0.81 of the bench, and the 0.5 ns target is unmet. By hand a pfet_01v8 W 2 L 0.15 latch pair would take it to 0.28 ns, but the plan sets the latch devices at least W 1 L 0.5; within that size an nfet_01v8_lvt NMOS latch pair gives 0.65 ns by hand, and a pfet_01v8_lvt pair is not in the tables.
+     - The hand figure takes g_m of both latch devices at that balanced point, and the sizing counts the extracted wiring of the input, X and output nodes (4.12, 3.62 and 6.08 fF). It now reads 0.842 ns at ss_hot, 0.81 of the bench, and the 0.5 ns target is unmet. By hand a pfet_01v8 W 2 L 0.15 latch pair would take it to 0.28 ns, but the gc3t_array architecture (Reference column and sense amplifiers) sets the latch devices at least W 1 L 0.5; within that size an nfet_01v8_lvt NMOS latch pair gives 0.65 ns by hand, and a pfet_01v8_lvt pair is not in the tables.
      - tests/test_amplifier.py (the decision against its hand figure at ss_hot) and ``rajcellsizer:target:sa_decision``.
    * - A5
      - The amplifier's input carries 4.12 fF of extracted wiring besides its devices, so the W 4 switch's lag behind its line, 0.046 of the sampling edge by hand without it, is 0.0575 with it, against 0.05.

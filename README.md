@@ -72,13 +72,17 @@ gc3t_sa is the column's sense amplifier: a StrongARM latch with an NMOS input pa
 
 `layout/gc3t_sa.tcl` draws the cell from `layout/rules.tcl` and the sizes file, 5.260 um wide, within two mirrored columns of gc3t_cell (5.560 um), and 32.370 um tall (signoff area figure 170.27 um2). From the bottom up: the NMOS of the NOR latch and the inverters, an n-well with an n-tap ring on VDD holding their PMOS, the PMOS latch pair and the resets, then the tail, the NMOS latch pair and the input pair on p-taps, and a second n-well with its n-tap ring holding the dummy switches, the isolation switches and the precharge device. The input pair is one row of four fingers a side in the order TAIL DUM TAIL A XN A TAIL B XP B TAIL B XP B TAIL A XN A TAIL DUM TAIL, so that every drain strip lies between two gates of one device and each dummy beside a tail strip (design review, R16), inside a closed p-tap guard ring on VSS with contacts along every side. XN and XP are drawn to carry the same wiring, and OUTN and OUTP nearly so (6.005 fF and 6.078 fF of wiring in signoff's extraction, 1.2 % apart); every port is labelled on metal in the top cell. gc3t_sa is a `[[cell]]` of `signoff/gc3t_array.toml` and passes DRC, LVS (device sizes and ports) and extraction.
 
-The guard ring check is the project's own, since signoff does not judge guard rings: `make guard_ring` runs `python -m rajcellsizer.guard_ring build/layout/gc3t_sa.gds`, which reads the built GDS with KLayout, finds the input pair by its gate nets, and confirms one closed ring of p-tap diffusion enclosing all its gates, contacts along every side no more than 2 um apart along the ring, the ring's tap reaching the net labelled VSS, the common-centroid finger order with a dummy gate on VSS at each end, and, from Magic's extraction of the GDS with the junction capacitance of each terminal from the kit's model cards, the two drains' capacitance within 2 %. CI runs it after the layouts are built; it printed, on this design:
+The guard ring check is the project's own, since signoff does not judge guard rings: `make guard_ring` runs `python -m rajcellsizer.guard_ring build/layout/gc3t_sa.gds`, which reads the built GDS with KLayout, finds the input pair by its gate nets, and confirms one closed ring of p-tap diffusion enclosing all its gates, contacts along every side no more than 2 um apart along the ring, the ring's tap reaching the net labelled VSS, the common-centroid finger order with a dummy gate on VSS at each end, and, from Magic's extraction of the GDS with the junction capacitance of each terminal from the kit's model cards, the two drains' capacitance within 2 %. CI runs it after the layouts are built; in the CI run recorded in `doc/ci_budget.md` it printed these lines of its result, on this design (the lines of its information, the extraction and the junction constants, are left out here):
 
 ```
+pass nets: IN, IN_REF, XN, XP, TAIL, VSS each found on a net of its own
 pass ring: one closed p-tap ring (tap under psdm) with one hole holding all 10 gates of the pair and its dummies (outline 2.780 x 9.210 um, hole 2.200 x 8.630 um)
 pass ring contacts: 62 licon on the ring (bottom 7, right 24, top 7, left 24), longest stretch 0.775 um from (1.385, 16.875) to (1.610, 16.325); limit 2.00 um centre to centre along the ring's centre line and a contact on every side
+pass ring net: the ring's tap reaches the net labelled VSS through its licon and li
 pass finger order: 4 fingers a side (4 gates on IN and 4 on IN_REF) along y in the common-centroid order TAIL DUM TAIL A XN A TAIL B XP B TAIL B XP B TAIL A XN A TAIL DUM TAIL
-pass drain capacitance: XN 5.2666 fF and XP 5.2520 fF differ by 0.28 % of the larger (XN), limit 2 %
+pass dummies: a gate on VSS at each end of the row, with a TAIL strip beyond each
+pass shared drains: each of 2 XN strips lies between two gates on IN and each of 2 XP strips between two on IN_REF
+pass drain capacitance: XN 5.2660 fF and XP 5.2530 fF differ by 0.25 % of the larger (XN), limit 2 %
 guard ring check passed
 ```
 
@@ -168,10 +172,10 @@ signoff runs it for offset_sigma and offset_total over 30 mismatch samples at tt
 
 | row | limit | figure |
 |---|---|---|
-| offset_sigma | at most 10 mV | OFFSET_SIGMA |
-| offset_total | mean and three sigma within plus and minus 30 mV | OFFSET_TOTAL |
+| offset_sigma | at most 10 mV | 5.92 mV, met (offset_mv from -13.77 to 10.99 mV) |
+| offset_total | mean and three sigma within plus and minus 30 mV | -19.74 mV to 15.78 mV (mean -1.98 mV), met |
 
-The same 30 samples by `signoff sim signoff/gc3t_array.toml sa_offset --corner tt --samples 30` on this design, outside CI, gave offset_mv from -13.77 to 10.99 mV with a sigma of 5.92 mV (mean -1.98 mV, so -19.74 mV to 15.78 mV at three sigma), injection_mv from 43.7 to 53.3 mV and decision_ns from 0.732 to 0.763 ns, against the sizing's hand sigma of 5.22 mV. One run at tt on nominal devices took 18.1 s on one core, its extraction included, against the 20 s budget of one run. Once on nominal devices at every other corner and crossing (doc/crossings.md) the offset stayed within 6 mV and the decision took up to 1.039 ns, at ss_hot, against the 0.5 ns target (`rajcellsizer:target:sa_decision`, design review, A4). At ff_hot, where a PMOS switch turns off latest (design review, R18), it gave -5.8 mV, inputs moved apart by 67.7 mV and 0.654 ns.
+In the same run injection_mv went from 43.7 to 53.3 mV and decision_ns from 0.732 to 0.763 ns over the 30 samples, and the sigma lies 1.13 times above the sizing's hand sigma of 5.22 mV; the same 30 samples by `signoff sim signoff/gc3t_array.toml sa_offset --corner tt --samples 30` outside CI gave the same figures. One run at tt on nominal devices took 18.1 s on one core, its extraction included, against the 20 s budget of one run. Once on nominal devices at every other corner and crossing (doc/crossings.md) the offset stayed within 6 mV and the decision took up to 1.039 ns, at ss_hot, against the 0.5 ns target (`rajcellsizer:target:sa_decision`, design review, A4). At ff_hot, where a PMOS switch turns off latest (design review, R18), it gave -5.8 mV, inputs moved apart by 67.7 mV and 0.654 ns.
 
 The input common mode at the clock is the level of the lines less what the switches move: 1.669 V at tt, 1.497 V at ss_hot, 1.496 V at ss_cold and 1.866 V at ff_hot. The retention bench puts the reference input at its first read at 1.505 V at ss_cold and 1.841 V at ff_hot on nominal devices, with the data inputs from 1.240 V to 1.665 V and from 1.517 V to 2.143 V, the last above the supply (runs of this change outside CI).
 
@@ -322,10 +326,10 @@ plot = build/pss/retention_refresh_sn.png
 
 The slowest modes are the reference and timing cells of row 0 (0.707, eight of them), then those of row 1 (0.646) and the victim (0.627). The bitlines and the victim's read node are driven at the period's start and have multipliers near 0. The units of a row are alike cells with alike stimuli, so their states agree and their multipliers repeat. A storage node keeps part of a deviation through its refresh because a write of 1 ends with MW in subthreshold: the less a cell loses between writes, the less its write moves it. The victim's WBL is low through the whole period, so it loses and regains the most and keeps the least of a deviation. The reference and timing cells of row 0 are held by WBL_REF and WBL_TIM through row 1's held write. With 23 states each Newton run holds 24 copies of the circuit, so shooting simulated 122 periods.
 
-The proof in `tests/test_pss.py` runs the bench from the same start as a brute-force `.tran` of 50 periods, beside the shooting run. The victim's storage node in the last of the 50 periods must agree with the shooting's periodic waveform within 1 mV at every sample of that waveform. The largest Floquet multiplier must agree within 10 % with the ratio of successive deviations of the brute-force run from the periodic state, read at the first period whose deviation is below 5 mV. The swing of the bench's `.meas` must agree within 1 mV with the swing read from the brute-force run's last period. The newton_sign fault patches the Newton update's sign, after which the largest component of F grows at every update and the shooting stops with no periodic state (on the cell of one reference and one timing unit, before the stop at three growing updates, F grew to 21.3 V in 20 updates, with steps cut to 1 V), and the comparison test fails. The proof printed, on the sizes of this README, in the CI run of `doc/ci_budget.md` (main at 7c0c391), with the two runs side by side on its two cores:
+The proof in `tests/test_pss.py` runs the bench from the same start as a brute-force `.tran` of 50 periods, beside the shooting run. The victim's storage node in the last of the 50 periods must agree with the shooting's periodic waveform within 1 mV at every sample of that waveform. The largest Floquet multiplier must agree within 10 % with the ratio of successive deviations of the brute-force run from the periodic state, read at the first period whose deviation is below 5 mV. The swing of the bench's `.meas` must agree within 1 mV with the swing read from the brute-force run's last period. The newton_sign fault patches the Newton update's sign, after which the largest component of F grows at every update and the shooting stops with no periodic state (on the cell of one reference and one timing unit, before the stop at three growing updates, F grew to 21.3 V in 20 updates, with steps cut to 1 V), and the comparison test fails. The proof printed, on the sizes of this README, in the CI run of `doc/ci_budget.md` (main at 324703b), with the two runs side by side on its two cores:
 
 ```
-pss proof: xvictim.sn of the periodic state against period 50 of a brute-force run: 0.0008 mV at most, at 9.9001 us; simulated periods 50 against 122, a ratio of 0.41; run times 18.0 s against 161.4 s
+pss proof: xvictim.sn of the periodic state against period 50 of a brute-force run: 0.0008 mV at most, at 9.9001 us; simulated periods 50 against 122, a ratio of 0.41; run times 12.4 s against 86.9 s
 pss proof: largest Floquet multiplier 0.7070; brute-force deviation ratio 0.6943 after period 6 (3.914 mV); within 0.1 mV of the periodic state after 17 periods, 0.14 of the shooting's periods
 ```
 
