@@ -667,7 +667,9 @@ def loads(netlist, nets, kit):
     for statement in statements(netlist):
         tokens = statement.split()
         kind = tokens[0][0].upper()
-        if kind == "C" and len(tokens) >= 4:
+        if kind == "C":
+            if len(tokens) < 4:
+                raise CheckError(f"magic's netlist holds a capacitor without two nets and a value: {statement}")
             seen.update(tokens[1:3])
             value = spice_value(tokens[3], "F") * 1e15
             for net in {tokens[1], tokens[2]} & set(nets):
@@ -679,8 +681,10 @@ def loads(netlist, nets, kit):
                           (token.split("=", 1) for token in tokens if "=" in token)}
             model, nodes = positional[-1], positional[1:-1]
             seen.update(nodes)
-            if "fet" not in model.lower() or len(nodes) < 4:
+            if "fet" not in model.lower():
                 continue
+            if len(nodes) < 4:
+                raise CheckError(f"magic's netlist holds a transistor without four terminals: {statement}")
             count = spice_value(parameters.get("m", parameters.get("mult", "1")), "um")
             for node, area_key, perimeter_key in ((nodes[0], "ad", "pd"), (nodes[2], "as", "ps")):
                 if node not in found:

@@ -469,3 +469,33 @@ def test_a_crash_fails_with_a_plain_line(tmp_path, monkeypatch, capsys):
     assert guard_ring.main([str(tmp_path / "gc3t_sa.gds"), "--fingers", "4"]) == 1
     assert capsys.readouterr().out.splitlines() == [
         "fail check: stopped by ZeroDivisionError: division by zero", "guard ring check failed"]
+
+
+def test_the_drain_load_is_its_junctions_by_hand_plus_its_wiring(tools, tmp_path):
+    # by hand: 2 strips of 1 x 0.29 um, 0.58 um2 and 5.16 um, at the kit's tt
+    # cj 1.35 fF/um2 and cjsw 0.0367354 fF/um of nfet_01v8: 0.9726 fF
+    draw(tmp_path / "gc3t_sa.gds")
+    status, lines, output = check(tmp_path / "gc3t_sa.gds")
+    assert status == 0, output
+    hand = 1.35 * 0.58 + 0.0367354 * 5.16
+    for net in ("XN", "XP"):
+        words = line(lines, f"info {net} load:").split()
+        wiring, junction, total = float(words[3]), float(words[10]), float(words[-2])
+        assert abs(junction - hand) < 0.005, output
+        assert abs(total - (wiring + junction)) < 0.0005, output
+        assert wiring >= 0, output
+
+
+class NoKit:
+    def junction(self, model):
+        raise AssertionError("no transistor should be read")
+
+
+@pytest.mark.parametrize("netlist, message", [
+    ("C0 XN XP\n", "a capacitor without two nets and a value"),
+    ("X0 XN IN TAIL sky130_fd_pr__nfet_01v8 w=1 l=0.5\n", "a transistor without four terminals"),
+    ("C0 XN XP 1.0fF\nC1 XP VSS one\n", "a value that is not a number"),
+])
+def test_a_netlist_line_that_cannot_be_read_fails(netlist, message):
+    with pytest.raises(guard_ring.CheckError, match=message):
+        guard_ring.loads(netlist, ("XN", "XP"), NoKit())

@@ -86,7 +86,7 @@ pass drain capacitance: XN 5.2660 fF and XP 5.2530 fF differ by 0.25 % of the la
 guard ring check passed
 ```
 
-Its tests (`tests/test_guard_ring.py`) draw small layouts of a pair and its ring with KLayout at test time, and no GDS is committed: a good one, which passes, and a ring with a gap, a side without contacts, fingers out of order, a dummy missing, one drain strip widened, a missing file and a garbled file, each of which must fail, with each limit tried just inside and just past. The no_guard_ring fault runs the check on the drawn cell with its ring left out.
+Its tests (`tests/test_guard_ring.py`) draw small layouts of a pair and its ring with KLayout at test time, and no GDS is committed: a good one, which passes, and a ring with a gap, a side without contacts, fingers out of order, a dummy missing, one drain strip widened, a missing file and a garbled file, each of which must fail, with each limit tried just inside and just past. On the good drawing each drain's junction part must agree within 0.005 fF with its hand figure, 0.9726 fF (cj A + cjsw P of two 1 x 0.29 um strips at tt), and a line of magic's netlist that cannot be read (a capacitor without its value, a transistor short of a terminal, a value that is not a number) fails the check. The no_guard_ring fault runs the check on the drawn cell with its ring left out.
 
 ## Faults
 
