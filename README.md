@@ -175,7 +175,7 @@ signoff runs it for offset_sigma and offset_total over 30 mismatch samples at tt
 | offset_sigma | at most 10 mV | 5.92 mV, met (offset_mv from -13.77 to 10.99 mV) |
 | offset_total | mean and three sigma within plus and minus 30 mV | -19.74 mV to 15.78 mV (mean -1.98 mV), met |
 
-In the same run injection_mv went from 43.7 to 53.3 mV and decision_ns from 0.732 to 0.763 ns over the 30 samples, and the sigma is 1.13 times the sizing's hand sigma of 5.22 mV; the same 30 samples by `signoff sim signoff/gc3t_array.toml sa_offset --corner tt --samples 30` outside CI gave the same figures. One run at tt on nominal devices took 18.1 s on one core, its extraction included, against the 20 s budget of one run. Once on nominal devices at every other corner and crossing (doc/crossings.md) the offset stayed within 6 mV and the decision took up to 1.039 ns, at ss_hot, against the 0.5 ns target (`rajcellsizer:target:sa_decision`, design review, A4). At ff_hot, where a PMOS switch turns off latest (design review, R18), it gave -5.8 mV, inputs moved apart by 67.7 mV and 0.654 ns.
+In the same run injection_mv went from 43.7 to 53.3 mV and decision_ns from 0.732 to 0.763 ns over the 30 samples, and the sigma is 1.13 times the sizing's hand sigma of 5.22 mV; the same 30 samples by `signoff sim signoff/gc3t_array.toml sa_offset --corner tt --samples 30` outside CI gave the same figures. One run at tt on nominal devices took 18.1 s on one core, its extraction included, against the 20 s budget of one run; at sf_hot, ff_cold, ss_cold and fs_cold it took 24 s to 69 s (doc/crossings.md), which stands in `signoff/pending` as `rajcellsizer:budget:sa_offset`. Once on nominal devices at every other corner and crossing (doc/crossings.md) the offset stayed within 6 mV and the decision took up to 1.039 ns, at ss_hot, against the 0.5 ns target (`rajcellsizer:target:sa_decision`, design review, A4). At ff_hot, where a PMOS switch turns off latest (design review, R18), it gave -5.8 mV, inputs moved apart by 67.7 mV and 0.654 ns.
 
 The input common mode at the clock is the level of the lines less what the switches move: 1.669 V at tt, 1.497 V at ss_hot, 1.496 V at ss_cold and 1.866 V at ff_hot. The retention bench puts the reference input at its first read at 1.505 V at ss_cold and 1.841 V at ff_hot on nominal devices, with the data inputs from 1.240 V to 1.665 V and from 1.517 V to 2.143 V, the last above the supply (runs of this change outside CI).
 
