@@ -17,7 +17,7 @@ BENCHES := retention retention_short sa_offset
 SHORT_READ_US := 12
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all kit netlists layout benches signoff test lock venv clean tables size pss guard_ring
+.PHONY: all kit netlists layout benches signoff test lock venv clean tables size pss guard_ring offset
 .DELETE_ON_ERROR:
 
 all: netlists layout benches
@@ -56,6 +56,11 @@ benches/retention_refresh.sch: rajcellsizer/refresh.py rajcellsizer/retention.py
 benches/sa_offset.sch: rajcellsizer/sa_offset.py rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml
 	$(PYTHON) -m rajcellsizer.sa_offset schematic $@
 
+# typed out by the package from the sizes file and the sizing's line
+# capacitances at tt, and committed
+benches/sa_decision.sch: rajcellsizer/offset.py rajcellsizer/size.py specs/gc3t_sizes.yaml specs/gc3t.yaml | venv
+	$(VENV)/bin/python -m rajcellsizer.offset schematic $@
+
 # typed out by its generator from the sizes file and committed
 xschem/gc3t_sa.sch: xschem/gc3t_sa.py specs/gc3t_sizes.yaml
 	$(PYTHON) xschem/gc3t_sa.py $@
@@ -86,6 +91,13 @@ signoff: all
 guard_ring: venv build/layout/gc3t_sa.gds
 	$(VENV)/bin/python -m rajcellsizer.guard_ring build/layout/gc3t_sa.gds
 
+# offset and noise of gc3t_sa over 40 mismatch samples, report under
+# build/offset, which the decision bench and the offset proof read
+offset: build/offset/offset.json
+
+build/offset/offset.json: benches/sa_decision.sch xschem/gc3t_sa.sch build/layout/gc3t_cell.gds rajcellsizer/offset.py | venv
+	$(VENV)/bin/rajcellsizer offset benches/sa_decision.sch --mc 40 --seed 7
+
 # device tables under build/tables, swept again only where the kit, ngspice or the grid changed
 tables: venv
 	$(VENV)/bin/rajcellsizer tables
@@ -104,7 +116,7 @@ $(VENV)/bin/rajcellsizer: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 
-test: venv all
+test: venv all offset
 	$(VENV)/bin/pytest -q tests
 
 # copies the locked limits once; signoff's lock check compares them on every run

@@ -261,6 +261,16 @@ Found in the sense amplifier
      - low
      - None within the tables, whose widest switch is W 4; a wider switch injects more (R17).
      - ``rajcellsizer:target:sa_isolation_lag``.
+   * - A6
+     - The tail of gc3t_sa recovers from a decision only through the input pair, whose gates stand at the line level, so 2.5 ns after one decision it stood at 0.94 V at the next clock against 1.41 V after a rest of 2.5 ns from the operating point, and the isolated inputs took 25 mV more of the switches' charge (one mismatch sample at tt in the sa_decision bench). The trip point of a decision therefore depends on how long the amplifier rested.
+     - medium
+     - rajcellsizer offset counts only decisions that follow another by one period, so every counted decision starts from the same state; sa_offset and the offset rows judge a decision from rest. The block's read rate sets which state a read meets, and the read bench must measure the offset there.
+     - ``rajcellsizer:review:sa_memory``.
+   * - A7
+     - The comparator's noise sized from .noise at the sampling operating point, taken over the integration time to the X nodes' fall by an NMOS threshold (0.092 ns at tt), predicts 0.795 mV at tt; with that noise as a white current between the X nodes of the running amplifier the fitted sigma came out near 1.7 times higher, because the latch takes in noise while it regenerates, where the stationary figure does not look (Lecture 8, Introduction to RF Simulation, section RF Analysis Modes: Periodic Noise). A source of one value every 19.7 ps gave the same sigma as one of half that step, within its error.
+     - medium
+     - The bench keeps the white source, so the transient weighs the noise by the amplifier's own time-varying gain, and the fitted sigma, not the .noise figure, feeds the decision bench. The proof holds the fitted sigma of the comparator alone between 1 and 2.5 times the .noise figure.
+     - tests/test_offset_proof.py.
 
 Found in the periodic steady state
 ----------------------------------

@@ -4,7 +4,7 @@ import time
 
 import numpy as np
 
-from rajcellsizer import __version__, area, kit, pss, raw, report, size, spice, tables
+from rajcellsizer import __version__, area, kit, offset, pss, raw, report, size, spice, tables
 
 
 def show_kit(arguments):
@@ -88,6 +88,31 @@ def periodic_state(arguments):
     return 0
 
 
+def comparator(arguments):
+    result = offset.measure(arguments.bench, arguments.mc, arguments.seed, arguments.output, jobs=arguments.jobs,
+                            at=arguments.input_mv * offset.MILLI)
+    figures = offset.summary(result, arguments.input_mv * offset.MILLI)
+    sizing = result.sizing
+    print(f"bench = {arguments.bench}")
+    print(f"samples = {figures['samples']}")
+    print(f"first_seed = {result.samples[0].seed}")
+    print(f"last_seed = {result.samples[-1].seed}")
+    print(f"kt_c_mv = {sizing.kt_c / offset.MILLI:.4f}")
+    print(f"storage_capacitance_ff = {sizing.storage_capacitance / offset.FEMTO:.4f}")
+    print(f"comparator_noise_mv = {sizing.comparator_sigma / offset.MILLI:.4f}")
+    for name in ("offset_mean_mv", "offset_sigma_mv", "noise_mean_mv", "noise_sigma_mv", "noise_largest_mv"):
+        print(f"{name} = {figures[name]:.4f}")
+    print(f"error_past_trip_mv = {figures['input_mv']:g}")
+    print(f"error_probability = {figures['error_probability']:.4g}")
+    check = result.check.fit
+    print(f"comparator_alone_noise_mv = {check.sigma / offset.MILLI:.4f}")
+    for name, value in result.seconds.items():
+        print(f"seconds_{name} = {value:.1f}")
+    print(f"report = {result.files['report']}")
+    print(f"plot = {result.files['plot']}")
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="rajcellsizer", description="Sizing of gain-cell eDRAM on SKY130 1.8 V devices.")
     top.add_argument("--version", action="version", version=f"rajcellsizer {__version__}")
@@ -119,6 +144,19 @@ def parser():
     pss_command.add_argument("--period", required=True, help="period of the bench's pattern, such as 10u")
     pss_command.add_argument("--output", default="build/pss", help="report folder (default build/pss)")
     pss_command.set_defaults(run=periodic_state)
+
+    offset_command = commands.add_parser("offset", help="fit offset and noise sigma of the sense amplifier as a "
+                                                        "clocked comparator over mismatch samples")
+    offset_command.add_argument("bench", help="bench schematic, such as benches/sa_decision.sch")
+    # checked by the command, which first clears an earlier report
+    offset_command.add_argument("--mc", required=True, help="mismatch samples, 1 or more")
+    offset_command.add_argument("--seed", required=True, help="seed of the first sample, a whole number")
+    offset_command.add_argument("--output", default="build/offset", help="report folder (default build/offset)")
+    offset_command.add_argument("--input-mv", type=float, default=offset.INPUT_MV,
+                                help="distance past each sample's trip point at which the error probability is read "
+                                     "(default 30 mV)")
+    offset_command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores)")
+    offset_command.set_defaults(run=comparator)
     return top
 
 
@@ -127,7 +165,7 @@ def joined(argv):
     out = []
     values = iter(argv)
     for argument in values:
-        if argument in ("--temps", "--corners", "--period"):
+        if argument in ("--temps", "--corners", "--period", "--mc", "--seed"):
             following = next(values, None)
             out.append(argument if following is None else f"{argument}={following}")
         else:
@@ -143,6 +181,6 @@ def main(argv=None):
             return make_sizes(arguments, argv)
         return arguments.run(arguments)
     except (kit.KitError, size.SizeError, tables.TableError, spice.SpiceError, raw.RawError,
-            area.AreaError, pss.PssError) as error:
+            area.AreaError, pss.PssError, offset.OffsetError) as error:
         print(f"rajcellsizer: {error}", file=sys.stderr)
         return 2

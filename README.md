@@ -2,7 +2,7 @@
 
 rajcellsizer sizes gain-cell eDRAM on the SKY130 1.8 V devices. It is proved on one block, gc3t_array: an 8x8 array of three-transistor NMOS gain cells with separate write and read ports, a reference column and clocked sense amplifiers, for microcontrollers that need dense scratch memory without foundry bit cells. Cells are drawn from xschem schematics and Magic Tcl, and every layout and netlist is built from source.
 
-`rajcellsizer size` chooses the sizes of the cell, the counts of reference and timing unit cells a row, the capacitors of the reference line and the sizes of the sense amplifier from device tables that `rajcellsizer tables` sweeps from the kit's models, and writes them to `specs/gc3t_sizes.yaml`. The first two cells, gc3t_cell and the sense amplifier gc3t_sa, are drawn from that file and are clean in DRC, LVS and extraction, and the project's own check confirms the guard ring and common-centroid order of the amplifier's input pair. The retention bench holds a block's worth of extracted cells with the reference and timing unit cells of every row, and signoff runs it for every retention row of the specification and, read to 12 us, over the 30 mismatch samples at ss_cold. The offset bench finds the trip point of the extracted gc3t_sa among the block's lines, over 30 mismatch samples for the offset rows. `rajcellsizer pss` finds the periodic steady state of a cell under a repeating refresh, read and disturb pattern by shooting-Newton, and a test holds it to a brute-force run of 50 periods. Everything not yet built or not yet met is listed, with its reason, in `signoff/pending`.
+`rajcellsizer size` chooses the sizes of the cell, the counts of reference and timing unit cells a row, the capacitors of the reference line and the sizes of the sense amplifier from device tables that `rajcellsizer tables` sweeps from the kit's models, and writes them to `specs/gc3t_sizes.yaml`. The first two cells, gc3t_cell and the sense amplifier gc3t_sa, are drawn from that file and are clean in DRC, LVS and extraction, and the project's own check confirms the guard ring and common-centroid order of the amplifier's input pair. The retention bench holds a block's worth of extracted cells with the reference and timing unit cells of every row, and signoff runs it for every retention row of the specification and, read to 12 us, over the 30 mismatch samples at ss_cold. The offset bench finds the trip point of the extracted gc3t_sa among the block's lines, over 30 mismatch samples for the offset rows. `rajcellsizer offset` fits the offset and noise sigma of gc3t_sa as a clocked comparator over 40 mismatch samples, holds the fit to a trip search of the same samples, and feeds the decision bench, which gives the probability of a wrong read at every corner. `rajcellsizer pss` finds the periodic steady state of a cell under a repeating refresh, read and disturb pattern by shooting-Newton, and a test holds it to a brute-force run of 50 periods. Everything not yet built or not yet met is listed, with its reason, in `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ On a fresh machine two commands do all the set-up, from the repository root:
 | `make signoff` | builds every layout and netlist from source and runs `signoff run signoff/gc3t_array.toml` |
 | `make test` | installs the package with its test extras into `build/venv` and runs the tests |
 
-Both need `PDK_ROOT` to name the folder that holds sky130A, and these tools on the PATH: Magic, Netgen, KLayout, xschem, ngspice and `signoff`. `make` stops with a plain message when the kit is not where `PDK_ROOT` says. CI runs `.ci/run`, which installs what it uses, sweeps the tables and runs `make size` on a clean tree and fails if the committed sizes file or a bench schematic differs from what its generator writes, builds every layout and netlist, runs the guard ring check on gc3t_sa, runs `signoff run` whole, prints the pending list and then runs `make test`. The tests come last because two proofs read signoff's runs of the retention benches; run alone, each runs its bench itself.
+Both need `PDK_ROOT` to name the folder that holds sky130A, and these tools on the PATH: Magic, Netgen, KLayout, xschem, ngspice and `signoff`. `make` stops with a plain message when the kit is not where `PDK_ROOT` says. CI runs `.ci/run`, which installs what it uses, sweeps the tables and runs `make size` on a clean tree and fails if the committed sizes file or a bench schematic differs from what its generator writes, builds every layout and netlist, runs the guard ring check on gc3t_sa, runs `make offset`, whose report signoff's decision bench reads, runs `signoff run` whole, prints the pending list and then runs `make test`. The tests come last because two proofs read signoff's runs of the retention benches; run alone, each runs its bench itself. The offset proof reads the report of `make offset`, which `make test` makes first.
 
 ## Sign-off
 
@@ -202,8 +202,7 @@ The bench's `.ic` line names the state nodes and their start: the storage nodes 
 | `rajcellsizer size --spec specs/gc3t.yaml --corners tt,ss,ff,sf,fs --temps -40,85` | chooses MW, MS, MR and their devices, the reference and timing units and the capacitors of the reference line, and the sense amplifier pairs, writes `build/size/gc3t_sizing.md` with its plots and `specs/gc3t_sizes.yaml`; `make size` |
 | `python -m rajcellsizer.guard_ring GDS` | the guard ring check of gc3t_sa's input pair on a built GDS; `make guard_ring` runs it on `build/layout/gc3t_sa.gds` |
 | `rajcellsizer pss BENCH --period T [--output build/pss]` | finds the periodic steady state of a bench by shooting-Newton and writes a report and a plot of its storage nodes; `make pss` runs the refresh bench at 10 us |
-
-The command `offset` is not built yet and stands in `signoff/pending`.
+| `rajcellsizer offset BENCH --mc N --seed S [--output build/offset] [--input-mv 30] [--jobs N]` | fits the offset and noise sigma of gc3t_sa as a clocked comparator on N mismatch samples and writes a report, a JSON record and a plot; `make offset` runs `benches/sa_decision.sch` with 40 samples from seed 7 |
 
 ### Tables
 
@@ -353,15 +352,62 @@ The refresh period that the bench can use at sf_hot follows from the swing of th
 
 On nominal devices the refresh read keeps its 60 mV up to a period of about 350 us. Past that the victim, whose WBL stays low, decays below its reference and timing cells, which row 1's held write keeps charged for 30 % of each period, so the swing falls through zero while the detector still fires. At the refresh read the victim's storage node stands at 0.577 V against 0.711 V for its reference cell with a 350 us period, and at 1.101 V against 1.116 V with a 10 us period. At 1 ms the timing cell has decayed too far to fire it. The block's usable refresh period at sf_hot is set lower than this by its worst cell: the retention bench's worst cell over 30 mismatch samples at sf_hot holds 131.7 us under a held write that lasts the whole hold. A 10 us refresh leaves that cell 13 times its period. Refresh also raises the stored 1 itself. At a 10 us period the victim starts each hold at 1.116 V against 1.061 V when each write starts from a decayed cell, because the write of a 1 is not finished in 3 ns and each refresh begins where the last left off. The retention bench writes each cell once, from 0 V, so its figures understate the 1 that a block refreshed every 10 us holds.
 
+### Offset and noise
+
+`rajcellsizer offset` measures gc3t_sa as a clocked comparator that decides at random near its trip point, after J. Kim et al., "Simulation and Analysis of Random Decision Errors in Clocked Comparators" (IEEE Transactions on Circuits and Systems I, 2009). The amplifier is clocked for many decisions at one input difference with its noise as random sources, the fraction of decisions that read high is counted at a few inputs about the trip point, and P(high) = Phi((v - offset) / sigma_n) is fitted to the counts. Its noise is that of a time-varying circuit, whose gain from a noise source to the decision changes through the clock period (Lecture 8, Introduction to RF Simulation, section RF Analysis Modes: Periodic Noise), so the transient with the noise as a source weighs it where `.noise` at one operating point cannot.
+
+The bench `benches/sa_decision.sch` is typed out by `python -m rajcellsizer.offset schematic` and committed. It holds one schematic gc3t_sa, a capacitor on its data line for the column of eight cells (5.738 fF) and one on RBL_REF for the line less the one amplifier drawn (402.4 fF), both from the sizing's hand figures at tt, 25 C, 1.8 V. Both lines are held through ideal switches at the reference's level at the sampling edge and let go at every multiple of the 2.5 ns period. The isolation switches open 0.1 ns later, CLK rises 0.5 ns after them, the outputs are judged 1.7 ns after the release, CLK falls at 1.8 ns and the switches close at 1.95 ns, before the lines are set again. High is the decision for a data line above the reference (a 0 read), and the input v is V(RBL) - V(RBL_REF) on the lines, so the offset holds the switches' charge injection.
+
+| source | where | sigma | sized from |
+|---|---|---|---|
+| Vnoise_sn | in series with the data line's level | sqrt(kT / C_SN), one value a period, changing mid-period | C_SN at the operating point of magic's extraction of gc3t_cell, the least over stored levels of 0 V to 1.2 V |
+| Inoise_cmp | a current between the integrating nodes X_N and X_P of gc3t_sa | sqrt(S_i / (2 NT)), one value every NT = 19.7 ps | `.noise` of gc3t_sa at its sampling operating point |
+
+The sampling operating point has CLK high, the switches on, both inputs at the lines' level and both X nodes held at the supply by noiseless 100 ohm probes, as at the start of integration, where the input pair is saturated. The white input noise S_in is the least of `.noise`'s input-referred spectrum between 100 MHz and 10 GHz, and S_i = S_in |H|^2 / |Z|^2 refers it back to a current between the X nodes, with H the gain from the data line to V(X_N) - V(X_P) and Z the transimpedance between them at 1 GHz. A white source of one value every NT has the one-sided density 2 sigma^2 NT below 1 / NT, which `tests/test_trnoise.py` proves on an RC filter at 10 fF and 40 fF: the transient's output variance agrees with `.noise`'s integrated output noise and with kT/C within four standard errors of its batch means (about 2.5 %), a source of twice the power fails, and the variance ratio of the two capacitances is 4. The sources are ngspice's `trrandom`, whose Gaussian values repeat under `setseed`; `trnoise` drew a new sequence on every run of one deck under `set rndseed`, `.option seed` and `setseed` alike, so it cannot serve fixed seeds. The test also runs `trnoise` and prints its figures as a score that gates nothing. The comparator's sigma that `.noise` predicts is sqrt(S_in / (2 t_int)), with t_int from the clock's middle until the X nodes' common level has fallen by the threshold of the latch NMOS.
+
+On each mismatch sample (seeds S to S + N - 1, the kit's tt_mm section) a trip search of 14 bisection steps over plus and minus 250 mV finds the trip point with both sources removed, then seven steps 0.8 predicted sigma apart about it each count 10 decisions with both sources on. The tail of gc3t_sa recovers from a decision only through its input pair, so a decision 2.5 ns after another meets a tail about 0.5 V lower than one from rest and its trip point differs (25 mV in one sample, design review, A6). The first decision of every run only sets that state and is not counted, and the trip search judges the second. The fit is by maximum likelihood with scipy, and its standard errors come from the expected information. A sample with fewer than two steps strictly between all low and all high stops the command with an error. The error probability at an input is read from the fit against the correct decision for that input, high above the trip point, and the report gives it 30 mV past each sample's trip point (`--input-mv`). The comparator alone (Vnoise_sn off) is measured on nominal devices with 30 decisions a step, twice as wide. Samples run on the cores with a progress bar, one ngspice run with one thread in each sample's own folder. A missing or garbled bench, a bench without the two sources or with its own analysis, `--mc` below 1, a seed that is not a whole number or a sample that cannot be fitted stops it with exit status 2 and no report.
+
+`rajcellsizer offset benches/sa_decision.sch --mc 40 --seed 7`, run outside CI on this change on four cores, printed (progress lines left out):
+
+```
+bench = benches/sa_decision.sch
+samples = 40
+first_seed = 7
+last_seed = 46
+kt_c_mv = 1.3484
+storage_capacitance_ff = 2.2640
+comparator_noise_mv = 0.7953
+offset_mean_mv = -75.3107
+offset_sigma_mv = 7.3164
+noise_mean_mv = 1.8986
+noise_sigma_mv = 0.4160
+noise_largest_mv = 2.9309
+error_past_trip_mv = 30
+error_probability = 6.859e-25
+comparator_alone_noise_mv = 1.3477
+seconds_sizing = 25.4
+seconds_samples = 160.1
+seconds_fit = 438.3
+seconds_trip = 188.3
+report = build/offset/offset.md
+plot = build/offset/offset.png
+```
+
+seconds_fit and seconds_trip are the time on the cores of the sweeps with their fits and of the trip searches, 11.0 s and 4.7 s a sample. The offset here is the line's trip point with the bench's line capacitances, -75.3 mV in the mean because the data line holds 5.7 fF against RBL_REF's 402 fF and takes far more of the switches' charge; sa_offset gives the offset at the latch inputs. C_SN is 2.264 fF at 0 V, against 2.263 fF by hand in the sizing. The sigma that the sources predict is 1.565 mV, and the samples' fitted sigma is 1.21 times that; the comparator alone fitted 1.348 mV against 0.795 mV from `.noise`, 1.69 times (design review, A7).
+
+The proof (`tests/test_offset_proof.py`) reads the report of `make offset`. Every sample's fitted offset lies within four of its standard errors (0.30 mV to 0.50 mV), plus the search's last step of 0.03 mV, of the trip search's on the same seed, the largest distance 2.7 standard errors; the same offsets with their sign turned or doubled fail on every sample. The comparator alone lies between 1 and 2.5 times the `.noise` figure and the samples' mean sigma between 0.75 and 1.6 times the predicted one, so a source off by a factor of 2 fails either window. The kT/C source is held to sqrt(kT / C_SN) at 25 C, and C_SN to the sizing's hand figure within 5 %.
+
+The decision bench is `python -m rajcellsizer.decision measure`, which signoff runs at every corner for the stretch row decision_error. At each corner it runs `.noise` and the integration time of a noiseless decision on signoff's extracted gc3t_sa, with the latch NMOS threshold of the offset run's sizing there, and takes the sigma the sources predict there, hypot(kT/C, comparator), times the largest fitted sigma of `build/offset/offset.json` over the sigma predicted at tt. It prints error_probability = Phi(-(swing - 30 mV) / sigma) at the corner's least first-read swing of a stored 1 or 0. Until the swing bench exists, those swings are the retention bench's on nominal devices at each corner, written to `specs/gc3t_swings.yaml` by `python3 -m rajcellsizer.decision swings` from `signoff sim signoff/gc3t_array.toml retention --corner C --samples 0` on main at d3f1baa (`rajcellsizer:standin:decision_swing`). At ss_cold, with the run above, the extracted comparator gave 0.615 mV against 0.655 mV on the schematic, the noise sigma was 2.52 mV and the least swing, 150.9 mV, lay 48 sigma past the 30 mV allowance, so the error probability printed as 0, below the smallest number a double holds.
+
 ## Repository
 
 | folder | holds |
 |---|---|
-| `rajcellsizer/` | the Python package: kit, tables, hand equations, sizing of the cell and the sense amplifier, report, drawn area, the bench generators, the periodic steady state and the guard ring check |
-| `specs/` | the sizing specification and the generated sizes file |
+| `rajcellsizer/` | the Python package: kit, tables, hand equations, sizing of the cell and the sense amplifier, report, drawn area, the bench generators, the periodic steady state, the guard ring check, the offset and noise fit and the decision bench |
+| `specs/` | the sizing specification, the generated sizes file and the swings that the decision bench stands in for |
 | `xschem/` | cell schematics and symbols, the scripts that type out the tile's and gc3t_sa's schematics, and the xschem rc file |
 | `layout/` | Magic Tcl generators and their rules |
-| `benches/` | the retention bench and its short form, the refresh bench and the offset bench schematics, typed out by `rajcellsizer.retention`, `rajcellsizer.refresh` and `rajcellsizer.sa_offset`, and `benches/probes/`, short ngspice probes of the cell for the design review, run outside CI by `benches/probes/run` |
+| `benches/` | the retention bench and its short form, the refresh bench, the offset bench and the decision bench of `rajcellsizer offset` (sa_decision), typed out by `rajcellsizer.retention`, `rajcellsizer.refresh`, `rajcellsizer.sa_offset` and `rajcellsizer.offset`, and `benches/probes/`, short ngspice probes of the cell for the design review, run outside CI by `benches/probes/run` |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `doc/` | design review table, probe report and CI budget |
 | `tests/` | pytest tests, cases written here (`tests/cases/`), fixtures from elsewhere (`tests/fixtures/`) and fault patches (`tests/faults/`) |
