@@ -616,7 +616,7 @@ def extract(path, cell, folder):
         raise CheckError(f"{magicrc} does not exist")
     script = folder / "extract.tcl"
     script.write_text(MAGIC_SCRIPT.format(gds=Path(path).resolve(), cell=cell))
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)]
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script.resolve())]
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
                                 timeout=600)

@@ -19,6 +19,7 @@ KELVIN = 273.15
 DEFAULT_SIZES = Path("specs/gc3t_sizes.yaml")
 DEFAULT_SPEC = Path("specs/gc3t.yaml")
 DEFAULT_LIMITS = Path("signoff/gc3t_array.limits.toml")
+DEFAULT_CROSSINGS = Path("signoff/gc3t_crossings.toml")
 DEFAULT_CELL = Path("build/layout/gc3t_cell.gds")
 BENCH_CORNER = "tt"
 BENCH_SUPPLY = 1.8
@@ -662,7 +663,8 @@ def run_sample(deck, kit, corner, seed, amplitudes, spacing, folder, decisions=D
     return Sample(seed, steps, found, trip, time.monotonic() - middle, middle - start)
 
 
-def measure(bench, samples, seed, output="build/offset", cell=DEFAULT_CELL, limits=DEFAULT_LIMITS, jobs=None,
+def measure(bench, samples, seed, output="build/offset", cell=DEFAULT_CELL, limits=DEFAULT_LIMITS,
+            crossings=DEFAULT_CROSSINGS, jobs=None,
             at=INPUT_MV * MILLI):
     output = Path(output)
     report_files = {"report": output / "offset.md", "figures": output / "offset.json",
@@ -691,7 +693,9 @@ def measure(bench, samples, seed, output="build/offset", cell=DEFAULT_CELL, limi
     except guard_ring.CheckError as error:
         raise OffsetError(str(error)) from None
 
-    corners = lock_corners(limits)
+    # the sources are sized at the crossings as well, for the decision bench
+    # that runs there once outside CI
+    corners = lock_corners(limits) + lock_corners(crossings)
     bench_corner = Corner(BENCH_CORNER, BENCH_CORNER, BENCH_SUPPLY, BENCH_TEMPERATURE)
     every = {corner.name: corner for corner in corners}
     every.setdefault(bench_corner.name, bench_corner)

@@ -153,4 +153,5 @@ def test_a_missing_retention_log_fails(tmp_path):
 def test_the_committed_swing_file_covers_every_corner():
     swings = yaml.safe_load((Path(__file__).resolve().parent.parent / decision.DEFAULT_SWINGS).read_text())
     assert set(swings["corners"]) == {"tt", "ss_hot", "ff_hot", "sf_hot", "fs_hot", "ss_cold", "sf_hot_low",
-                                      "fs_hot_low"}
+                                      "fs_hot_low", "ff_hot_low", "ss_hot_low_rc", "ff_hot_high_rc", "ff_cold",
+                                      "fs_cold"}

@@ -1,12 +1,13 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy import stats
 
 from conftest import CASES, ROOT
-from rajcellsizer import cli, offset
+from rajcellsizer import cli, guard_ring, offset
 from rajcellsizer.offset import OffsetError
 
 MILLI = 1e-3
@@ -376,6 +377,12 @@ def test_the_signoff_corners():
     assert corners[5] == offset.Corner("ss_cold", "ss", 1.62, -40.0)
 
 
+def test_the_crossings():
+    corners = offset.lock_corners(ROOT / offset.DEFAULT_CROSSINGS)
+    assert [corner.name for corner in corners] == ["ff_hot_low", "ss_hot_low_rc", "ff_hot_high_rc", "ff_cold",
+                                                   "fs_cold"]
+
+
 @pytest.mark.parametrize("text", [None, 'kind = "analog"\n', "[[corner]\nname = tt\n",
                                   '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\n'])
 def test_corners_that_cannot_be_read_fail(text, tmp_path):
@@ -441,3 +448,13 @@ def test_the_command_refuses_a_garbled_bench(refused, capsys, tools):
     assert refusal([str(bench), "--mc", "1", "--seed", "7"], refused) not in (0, None)
     assert "has no noise source" in capsys.readouterr().err
     assert not reports(refused)
+
+
+# make offset runs with the default, relative, report folder
+def test_the_drawn_cell_is_extracted_into_a_relative_folder(tmp_path, monkeypatch):
+    gds = ROOT / offset.DEFAULT_CELL
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing (make layout)")
+    monkeypatch.chdir(tmp_path)
+    text = guard_ring.extract(gds, "gc3t_cell", offset.ensure(Path("build/offset/cell")))
+    assert offset.storage_node(text).startswith("a_")

@@ -94,5 +94,6 @@ def test_the_report_keeps_what_the_issue_asks(report):
     for name in ("offset_mean_mv", "offset_sigma_mv", "noise_mean_mv", "noise_sigma_mv", "error_probability"):
         assert math.isfinite(summary[name])
     assert (REPORT.parent / "offset.png").is_file() and (REPORT.parent / "offset.md").is_file()
-    assert set(report["corners"]) >= {"tt", "ss_hot", "ff_hot", "sf_hot", "fs_hot", "ss_cold", "sf_hot_low",
-                                      "fs_hot_low"}
+    assert set(report["corners"]) == {"tt", "ss_hot", "ff_hot", "sf_hot", "fs_hot", "ss_cold", "sf_hot_low",
+                                      "fs_hot_low", "ff_hot_low", "ss_hot_low_rc", "ff_hot_high_rc", "ff_cold",
+                                      "fs_cold"}

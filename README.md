@@ -385,19 +385,19 @@ noise_largest_mv = 2.9309
 error_past_trip_mv = 30
 error_probability = 6.859e-25
 comparator_alone_noise_mv = 1.3477
-seconds_sizing = 25.4
-seconds_samples = 160.1
-seconds_fit = 438.3
-seconds_trip = 188.3
+seconds_sizing = 53.8
+seconds_samples = 172.6
+seconds_fit = 473.4
+seconds_trip = 203.9
 report = build/offset/offset.md
 plot = build/offset/offset.png
 ```
 
-seconds_fit and seconds_trip are the time on the cores of the sweeps with their fits and of the trip searches, 11.0 s and 4.7 s a sample. The offset here is the line's trip point with the bench's line capacitances, -75.3 mV in the mean because the data line holds 5.7 fF against RBL_REF's 402 fF and takes far more of the switches' charge; sa_offset gives the offset at the latch inputs. C_SN is 2.264 fF at 0 V, against 2.263 fF by hand in the sizing. The sigma that the sources predict is 1.565 mV, and the samples' fitted sigma is 1.21 times that; the comparator alone fitted 1.348 mV against 0.795 mV from `.noise`, 1.69 times (design review, A7).
+seconds_fit and seconds_trip are the time on the cores of the sweeps with their fits and of the trip searches, 11.8 s and 5.1 s a sample. The sizing covers the 8 corners of the specification and the 5 crossings. The offset here is the line's trip point with the bench's line capacitances, -75.3 mV in the mean because the data line holds 5.7 fF against RBL_REF's 402 fF and takes far more of the switches' charge; sa_offset gives the offset at the latch inputs. C_SN is 2.264 fF at 0 V, against 2.263 fF by hand in the sizing. The sigma that the sources predict is 1.565 mV, and the samples' fitted sigma is 1.21 times that; the comparator alone fitted 1.348 mV against 0.795 mV from `.noise`, 1.69 times (design review, A7).
 
 The proof (`tests/test_offset_proof.py`) reads the report of `make offset`. Every sample's fitted offset lies within four of its standard errors (0.30 mV to 0.50 mV), plus the search's last step of 0.03 mV, of the trip search's on the same seed, the largest distance 2.7 standard errors; the same offsets with their sign turned or doubled fail on every sample. The comparator alone lies between 1 and 2.5 times the `.noise` figure and the samples' mean sigma between 0.75 and 1.6 times the predicted one, so a source off by a factor of 2 fails either window. The kT/C source is held to sqrt(kT / C_SN) at 25 C, and C_SN to the sizing's hand figure within 5 %.
 
-The decision bench is `python -m rajcellsizer.decision measure`, which signoff runs at every corner for the stretch row decision_error. At each corner it runs `.noise` and the integration time of a noiseless decision on signoff's extracted gc3t_sa, with the latch NMOS threshold of the offset run's sizing there, and takes the sigma the sources predict there, hypot(kT/C, comparator), times the largest fitted sigma of `build/offset/offset.json` over the sigma predicted at tt. It prints error_probability = Phi(-(swing - 30 mV) / sigma) at the corner's least first-read swing of a stored 1 or 0. Until the swing bench exists, those swings are the retention bench's on nominal devices at each corner, written to `specs/gc3t_swings.yaml` by `python3 -m rajcellsizer.decision swings` from `signoff sim signoff/gc3t_array.toml retention --corner C --samples 0` on main at d3f1baa (`rajcellsizer:standin:decision_swing`). At ss_cold, with the run above, the extracted comparator gave 0.615 mV against 0.655 mV on the schematic, the noise sigma was 2.52 mV and the least swing, 150.9 mV, lay 48 sigma past the 30 mV allowance, so the error probability printed as 0, below the smallest number a double holds.
+The decision bench is `python -m rajcellsizer.decision measure`, which signoff runs at every corner for the stretch row decision_error. At each corner it runs `.noise` and the integration time of a noiseless decision on signoff's extracted gc3t_sa, with the latch NMOS threshold of the offset run's sizing there, and takes the sigma the sources predict there, hypot(kT/C, comparator), times the largest fitted sigma of `build/offset/offset.json` over the sigma predicted at tt. It prints error_probability = Phi(-(swing - 30 mV) / sigma) at the corner's least first-read swing of a stored 1 or 0. Until the swing bench exists, those swings are the retention bench's on nominal devices at each corner, written to `specs/gc3t_swings.yaml` by `python3 -m rajcellsizer.decision swings` from `signoff sim signoff/gc3t_array.toml retention --corner C --samples 0` on main at d3f1baa and, for the crossings, of `signoff/gc3t_crossings.toml` at e7c55da (`rajcellsizer:standin:decision_swing`). At ss_cold, with the run above, the extracted comparator gave 0.615 mV against 0.655 mV on the schematic, the noise sigma was 2.52 mV and the least swing, 150.9 mV, lay 48 sigma past the 30 mV allowance, so the error probability printed as 0, below the smallest number a double holds. Every corner and crossing gave 0, more than 48 sigma past the allowance on nominal devices (doc/crossings.md).
 
 ## Repository
 

@@ -40,3 +40,24 @@ The shortest bench of gc3t_sa is sa_offset, one trip search and one decision on 
 | fs_hot_low | -2.42 | 45.7 | 1.502 | 0.934 | 16 |
 
 Every run found its trip point inside the search span, decided each step, and turned DOUT to 0 past the trip point. The offset rows of the specification run at tt only; on nominal devices the offset stays within 6 mV everywhere. The decision is slowest at ss and 1.62 V, where it misses the 0.5 ns target (`rajcellsizer:target:sa_decision`). The res and cap choice moves only the kit's capacitor models, which the bench does not use, so ss_hot_low_rc repeats ss_hot and ff_hot_high_rc repeats ff_hot. Each run had a core of its own, beside CI and other runs. ss_cold took 61 s and fs_cold 69 s, against about 18 s at tt, a cause not looked into here; no row of the specification runs the bench there.
+
+The decision bench of the stretch row decision_error was run at every crossing with `signoff sim signoff/gc3t_crossings.toml decision --corner NAME`, and at the corners of the specification with `signoff sim signoff/gc3t_array.toml decision`, on the working tree of this change after `rajcellsizer offset benches/sa_decision.sch --mc 40 --seed 7`, whose sizing covers the crossings too. The least first-read swings of the crossings in `specs/gc3t_swings.yaml` come from the retention bench on nominal devices (`signoff sim signoff/gc3t_crossings.toml retention --corner NAME --samples 0`, main at e7c55da), fs_cold included, and match the table above to 0.1 mV. The comparator's sigma is that of `.noise` on the extracted gc3t_sa, and the noise sigma scales the sources' prediction by the offset run's largest fitted sigma over its prediction at tt (1.87):
+
+| corner | least swing (mV) | comparator, extracted (mV) | noise sigma (mV) | sigma past 30 mV | error probability |
+|---|---|---|---|---|---|
+| ff_hot_low | 242.4 | 0.839 | 3.197 | 66.4 | 0 |
+| ss_hot_low_rc | 194.4 | 0.810 | 3.120 | 52.7 | 0 |
+| ff_hot_high_rc | 294.8 | 0.891 | 3.245 | 81.6 | 0 |
+| ff_cold | 235.7 | 0.672 | 2.649 | 77.6 | 0 |
+| fs_cold | 160.7 | 0.565 | 2.467 | 53.0 | 0 |
+| tt | 210.5 | 0.745 | 2.884 | 62.6 | 0 |
+| ss_hot | 194.4 | 0.810 | 3.120 | 52.7 | 0 |
+| ff_hot | 294.8 | 0.891 | 3.245 | 81.6 | 0 |
+| sf_hot | 222.6 | 0.908 | 3.339 | 57.7 | 0 |
+| fs_hot | 254.0 | 0.802 | 3.088 | 72.6 | 0 |
+| ss_cold | 150.9 | 0.615 | 2.519 | 48.0 | 0 |
+| sf_hot_low | 192.8 | 0.884 | 3.316 | 49.1 | 0 |
+| fs_hot_low | 233.5 | 0.773 | 3.062 | 66.5 | 0 |
+
+An error probability of 0 is below the smallest number a double holds. On nominal devices every corner holds the stretch limit of 1e-9 by more than 48 sigma. The bench does not run mismatch: at fs_cold the worst of the 30 samples' first reads of a stored 1, 44.4 mV (the table above), lies 5.8 sigma past the 30 mV allowance at 2.467 mV, an error probability of 2.7e-9 against 1e-9, on a read that already misses 60 mV (`rajcellsizer:crossings:fs_cold`).
+
