@@ -268,8 +268,8 @@ def test_a_sweep_with_highs_out_of_range_fails(highs):
 
 NETLIST = """** sch_path: benches/sa_decision.sch
 .subckt gc3t_sa PRE_N ISO ISO_N CLK RBL RBL_REF DOUT VDD VSS
-XMLN xn RBL tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=1
-XMLP xp RBL_REF tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=1
+XMLN xn RBL tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XMLP xp RBL_REF tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
 .ends
 .param dv=0 period=2.5e-09 nt_cmp=1.97e-11 level={vdd - 0.0765}
 Vdv SET_RBL SET_DV dc {dv}
@@ -458,3 +458,23 @@ def test_the_drawn_cell_is_extracted_into_a_relative_folder(tmp_path, monkeypatc
     monkeypatch.chdir(tmp_path)
     text = guard_ring.extract(gds, "gc3t_cell", offset.ensure(Path("build/offset/cell")))
     assert offset.storage_node(text).startswith("a_")
+
+
+def test_a_run_that_quits_because_the_latch_had_not_fired_says_so(tmp_path, monkeypatch):
+    def quits(deck, folder, name):
+        (folder / f"{name}.log").write_text("bisection 0 0 1\nfired 0 at 5.9e-09\n")
+        raise offset.spice.SpiceError(f"{name}: ngspice exited with status 1")
+
+    monkeypatch.setattr(offset.spice, "run", quits)
+    with pytest.raises(OffsetError, match="had not fired"):
+        offset.simulate("deck", tmp_path, "trip")
+
+
+def test_a_run_that_fails_otherwise_keeps_its_message(tmp_path, monkeypatch):
+    def fails(deck, folder, name):
+        (folder / f"{name}.log").write_text("timestep too small\n")
+        raise offset.spice.SpiceError(f"{name}: line 1 of the log: timestep too small")
+
+    monkeypatch.setattr(offset.spice, "run", fails)
+    with pytest.raises(OffsetError, match="timestep too small"):
+        offset.simulate("deck", tmp_path, "trip")
