@@ -1,5 +1,7 @@
-PYTHON ?= python3
+# the venv is made with the machine's python; everything else runs in it
+HOST_PYTHON ?= python3
 VENV := build/venv
+PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
@@ -23,7 +25,7 @@ DECKS := $(BENCHES:%=build/benches/%.spice)
 all: netlists layout benches
 
 # a wrong or missing PDK_ROOT stops here with a plain message
-kit:
+kit: venv
 	@mkdir -p build
 	@$(PYTHON) -m rajcellsizer kit > build/kit.txt
 
@@ -44,25 +46,25 @@ layout: $(LAYOUTS)
 benches: $(DECKS)
 
 # typed out by the package from the sizes file and committed
-benches/retention.sch: rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml
+benches/retention.sch: rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml | venv
 	$(PYTHON) -m rajcellsizer.retention schematic $@
 
-benches/retention_short.sch: rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml
+benches/retention_short.sch: rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml | venv
 	$(PYTHON) -m rajcellsizer.retention schematic $@ --last-read-us $(SHORT_READ_US)
 
-benches/retention_refresh.sch: rajcellsizer/refresh.py rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml
+benches/retention_refresh.sch: rajcellsizer/refresh.py rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml | venv
 	$(PYTHON) -m rajcellsizer.refresh schematic $@
 
-benches/sa_offset.sch: rajcellsizer/sa_offset.py rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml
+benches/sa_offset.sch: rajcellsizer/sa_offset.py rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml | venv
 	$(PYTHON) -m rajcellsizer.sa_offset schematic $@
 
 # typed out by the package from the sizes file and the sizing's line
 # capacitances at tt, and committed
 benches/sa_decision.sch: rajcellsizer/offset.py rajcellsizer/size.py specs/gc3t_sizes.yaml specs/gc3t.yaml | venv
-	$(VENV)/bin/python -m rajcellsizer.offset schematic $@
+	$(PYTHON) -m rajcellsizer.offset schematic $@
 
 # typed out by its generator from the sizes file and committed
-xschem/gc3t_sa.sch: xschem/gc3t_sa.py specs/gc3t_sizes.yaml
+xschem/gc3t_sa.sch: xschem/gc3t_sa.py specs/gc3t_sizes.yaml | venv
 	$(PYTHON) xschem/gc3t_sa.py $@
 
 build/benches/%.spice: benches/%.sch xschem/xschemrc xschem/gc3t_cell.sch xschem/gc3t_sa.sch $(wildcard xschem/*.sym) | kit
@@ -113,7 +115,7 @@ pss: venv
 venv: $(VENV)/bin/rajcellsizer
 
 $(VENV)/bin/rajcellsizer: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
+	$(HOST_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 
 test: venv all offset

@@ -13,7 +13,7 @@ On a fresh machine two commands do all the set-up, from the repository root:
 | `make signoff` | builds every layout and netlist from source and runs `signoff run signoff/gc3t_array.toml` |
 | `make test` | installs the package with its test extras into `build/venv` and runs the tests |
 
-Both need `PDK_ROOT` to name the folder that holds sky130A, and these tools on the PATH: Magic, Netgen, KLayout, xschem, ngspice and `signoff`. `make` stops with a plain message when the kit is not where `PDK_ROOT` says. CI runs `.ci/run`, which installs what it uses, sweeps the tables and runs `make size` on a clean tree and fails if the committed sizes file or a bench schematic differs from what its generator writes, builds every layout and netlist, runs the guard ring check on gc3t_sa, runs `make offset`, whose report signoff's decision bench reads, runs `signoff run` whole, prints the pending list and then runs `make test`. The tests come last because two proofs read signoff's runs of the retention benches; run alone, each runs its bench itself. The offset proof reads the report of `make offset`, which `make test` makes first.
+Both need `PDK_ROOT` to name the folder that holds sky130A, and these tools on the PATH: Python 3.11 with its venv module, Magic, Netgen, KLayout, xschem, ngspice and `signoff`. Every Python step of the Makefile, and every post step signoff runs, uses the package installed in `build/venv`, which `make` makes first. `make` stops with a plain message when the kit is not where `PDK_ROOT` says. CI runs `.ci/run`, which installs what it uses, sweeps the tables and runs `make size` on a clean tree and fails if the committed sizes file or a bench schematic differs from what its generator writes, builds every layout and netlist, runs the guard ring check on gc3t_sa, runs `make offset`, whose report signoff's decision bench reads, runs `signoff run` whole, prints the pending list and then runs `make test`. The tests come last because two proofs read signoff's runs of the retention benches; run alone, each runs its bench itself. The offset proof reads the report of `make offset`, which `make test` makes first.
 
 ## Sign-off
 
@@ -116,7 +116,7 @@ The margin exceeds the factor at every corner, so every retention row still hold
 
 ## Benches
 
-The retention bench `benches/retention.sch` is typed out by `python3 -m rajcellsizer.retention schematic` from the sizes file and the stand-ins of `specs/gc3t.yaml`, committed, and netlisted by `make benches` into `build/benches/retention.spice`, which signoff runs on the extracted gc3t_cell. It holds a block's worth of cells: 64 data cells on WBL0 to WBL7 and RBL0 to RBL7, the four reference unit cells of each row on WBL_REF and RBL_REF, and the four timing unit cells of each row on WBL_TIM and RBL_TIM, every one a gc3t_cell with its own MW on the row's WWL. RBL_REF also carries the eight nfet_01v8 MOS capacitors of the sizes file (W 4 L 0.8, gate on the line, source, drain and body at VSS). The rest of the block is stood in for until gc3t_sa, gc3t_ref and gc3t_array exist, and each stand-in is a row of `signoff/pending`.
+The retention bench `benches/retention.sch` is typed out by `build/venv/bin/python -m rajcellsizer.retention schematic` from the sizes file and the stand-ins of `specs/gc3t.yaml`, committed, and netlisted by `make benches` into `build/benches/retention.spice`, which signoff runs on the extracted gc3t_cell. It holds a block's worth of cells: 64 data cells on WBL0 to WBL7 and RBL0 to RBL7, the four reference unit cells of each row on WBL_REF and RBL_REF, and the four timing unit cells of each row on WBL_TIM and RBL_TIM, every one a gc3t_cell with its own MW on the row's WWL. RBL_REF also carries the eight nfet_01v8 MOS capacitors of the sizes file (W 4 L 0.8, gate on the line, source, drain and body at VSS). The rest of the block is stood in for until gc3t_sa, gc3t_ref and gc3t_array exist, and each stand-in is a row of `signoff/pending`.
 
 | stand-in | in the bench | for |
 |---|---|---|
@@ -136,7 +136,7 @@ Each row is written with a 3 ns WWL pulse, with WBL_REF and WBL_TIM raised 0.5 n
 | leakage | 1 in even columns, 0 in odd | every WBL opposite to its data, WBL_REF and WBL_TIM low | all eight |
 | held write | 1 in columns 0 to 6, 0 in column 7 | every WBL opposite to its data, row 7 written throughout (a 0 into every column storing 1), WBL_REF and WBL_TIM high | 0 to 6 |
 
-The swing of a cell is taken at its amplifier inputs at the end of the window, V(IN_REF) - V(IN) for a stored 1 and the opposite for a 0. A read whose detector has not fired within the window is lost and ends the cell at the read before it. The post step (`python3 -m rajcellsizer.retention measure`) interpolates each cell's crossing of 60 mV linearly in time between reads, since its swing falls about linearly in time (design review, B7), and prints retention_us, the least over every cell and pattern, and the least of each pattern and stored value (retention_one_leakage_us, retention_one_held_us, retention_zero_leakage_us, retention_zero_held_us). A cell that never crosses reports its last read, about 2 ms, logged as a lower bound. The post step also prints each row's least first-read swing of a stored 1 and of a stored 0 as notes, and the least over the block as first_swing_one_mv and first_swing_zero_mv, which it leaves out when a first read was lost.
+The swing of a cell is taken at its amplifier inputs at the end of the window, V(IN_REF) - V(IN) for a stored 1 and the opposite for a 0. A read whose detector has not fired within the window is lost and ends the cell at the read before it. The post step (`build/venv/bin/python -m rajcellsizer.retention measure`) interpolates each cell's crossing of 60 mV linearly in time between reads, since its swing falls about linearly in time (design review, B7), and prints retention_us, the least over every cell and pattern, and the least of each pattern and stored value (retention_one_leakage_us, retention_one_held_us, retention_zero_leakage_us, retention_zero_held_us). A cell that never crosses reports its last read, about 2 ms, logged as a lower bound. The post step also prints each row's least first-read swing of a stored 1 and of a stored 0 as notes, and the least over the block as first_swing_one_mv and first_swing_zero_mv, which it leaves out when a first read was lost.
 
 The deck sets ngspice's truncation tolerance trtol to 1. At the default of 7 the time step grows to about 1 ns across the isolation edge and the sampled swing moves with it, by about 30 mV at ss_cold (design review, B2). One run of the bench by `signoff sim` on nominal devices (`--samples 0 -j 1`, main at 7c0c391, wall time with its extraction), each on a core of its own beside CI and four other runs, took 62 s at sf_hot and 64 s at ss_cold, against the 25 s budget, because the bench now holds 128 cells, reads seven times a row, and the tighter tolerance takes about 1.4 times the time steps; this stands in `signoff/pending` as `rajcellsizer:budget:retention`.
 
@@ -164,7 +164,7 @@ The proof against the hand figures runs the bench at sf_hot (`tests/test_bench_p
 
 The proof of the reference and timing units (`tests/test_units_proof.py`) holds the hand figures of the weakest sample at ss_cold to the worst first reads of signoff's run of the short form over the 30 samples, or of a run of its own when signoff's is missing or older than the deck. The worst first read of a stored 1, 74.2 mV, lies within 0.7 to 1.4 times the hand figure of the worst cell, 90.1 mV. The worst first read of a stored 0, 123.1 mV, lies within 1.0 to 3.0 times the hand figure of the worst row, 68.4 mV, which puts every device of the row's units at its z at once and so bounds it from below. A hand figure half or twice as large fails either window.
 
-The offset bench `benches/sa_offset.sch` is typed out by `python3 -m rajcellsizer.sa_offset schematic` from the sizes file and committed, and signoff runs it on the extracted gc3t_sa and gc3t_cell. It holds the eight amplifiers of the block, each on its own data bitline of eight gc3t_cell with their wiring and its precharge device, and all eight on one RBL_REF with the block's 32 reference unit cells, its eight nfet_01v8 W 4 L 0.8 capacitors and fifteen W 0.42 L 0.15 precharge devices, so that eight reference switches share the line as in the block (design review, R17). The trip search runs on column 0. The cells' word lines and write bitlines are at VSS, so they load their lines without reading, and every line is held through an ideal switch at the reference's level at the sampling edge, VDD less the reference position times the timing drop (1.690 V at 1.8 V), with column 0's line moved by the search's difference dv, until 0.1 ns. The isolation switches open at 0.2 ns (ISO and ISO_N, 0.1 ns edges) and CLK rises 0.5 ns later, the block's order with a stand-in for its latch delay (`rajcellsizer:standin:sa_sequence`). The deck sets trtol 1 and reltol 1e-5, at which the trip point moved by less than 0.1 mV against a tenth of the largest step.
+The offset bench `benches/sa_offset.sch` is typed out by `build/venv/bin/python -m rajcellsizer.sa_offset schematic` from the sizes file and committed, and signoff runs it on the extracted gc3t_sa and gc3t_cell. It holds the eight amplifiers of the block, each on its own data bitline of eight gc3t_cell with their wiring and its precharge device, and all eight on one RBL_REF with the block's 32 reference unit cells, its eight nfet_01v8 W 4 L 0.8 capacitors and fifteen W 0.42 L 0.15 precharge devices, so that eight reference switches share the line as in the block (design review, R17). The trip search runs on column 0. The cells' word lines and write bitlines are at VSS, so they load their lines without reading, and every line is held through an ideal switch at the reference's level at the sampling edge, VDD less the reference position times the timing drop (1.690 V at 1.8 V), with column 0's line moved by the search's difference dv, until 0.1 ns. The isolation switches open at 0.2 ns (ISO and ISO_N, 0.1 ns edges) and CLK rises 0.5 ns later, the block's order with a stand-in for its latch delay (`rajcellsizer:standin:sa_sequence`). The deck sets trtol 1 and reltol 1e-5, at which the trip point moved by less than 0.1 mV against a tenth of the largest step.
 
 In one ngspice run, which keeps the sample's mismatch across its `reset`s, ten steps of bisection over dv within plus and minus 0.25 V each run one decision and judge it by the sign of OUTN less OUTP 1 ns after the clock. A step whose outputs lie within 0.1 mV of each other there, both below 0.75 of the supply, has its inputs at the trip point, far closer than the search's step, and ends the search; outputs that stand together above that have not fired, and they and a trip point outside the span fail the run. At the trip point it prints offset_mv, the difference of the latch inputs just before the clock, where the switches' charge has landed, and their common mode; line_mv, the same trip point as the lines' difference; and injection_mv, the first less the second, by how far the switches moved the inputs apart. The switches' charge is counted once, in the swing at the latch inputs, which the retention bench takes through switches of the same size, and offset_mv leaves it out. A last run 60 mV past the trip point, a 0 read, prints decision_ns, from the clock's middle until OUTP stands half the supply above OUTN, and fails unless DOUT has turned to 0. DOUT starts at 1.5 V (`.ic`), a held 1 below the lowest supply, since with the SR latch started at its metastable point the first decision read 27 mV off (design review, A2).
 
@@ -181,7 +181,7 @@ The input common mode at the clock is the level of the lines less what the switc
 
 Two proofs run the bench at ss_hot (`tests/test_amplifier.py`): its decision time, 1.039 ns, lies within 0.7 to 1.6 times the hand figure at the bench's common mode, 0.841 ns, and the inputs' moved difference, 34.7 mV, within 0.35 to 0.75 times the hand split of the switches' charge by capacitance, 68.8 mV, the bound of an instant edge; a hand figure half or twice as large, or an injection of the other sense, fails its window.
 
-The refresh bench `benches/retention_refresh.sch` is typed out by `python3 -m rajcellsizer.refresh schematic` and committed, and `rajcellsizer pss` netlists it itself. It holds the victim cell of row 0 with the four reference and four timing unit cells of its row, and the same nine cells of row 1, which stands for the other rows. Rows 2 to 7 stand on each read line as one read device (nfet_01v8_lvt) as wide as their six rows' read devices on it, gate and source at ground as under a stored 1, beside their bitline wiring (6 x 0.57 fF a unit). The switches, dummies, amplifier inputs, capacitors, precharge, detector and drivers are those of the retention bench, with eight amplifier inputs on RBL_REF and four on RBL_TIM. The cells are the schematic gc3t_cell at sf_hot (sf, 85 C, 1.8 V), and gmin and abstol are 1e-15. Every source repeats with the period T, which the deck takes from the parameter `period`:
+The refresh bench `benches/retention_refresh.sch` is typed out by `build/venv/bin/python -m rajcellsizer.refresh schematic` and committed, and `rajcellsizer pss` netlists it itself. It holds the victim cell of row 0 with the four reference and four timing unit cells of its row, and the same nine cells of row 1, which stands for the other rows. Rows 2 to 7 stand on each read line as one read device (nfet_01v8_lvt) as wide as their six rows' read devices on it, gate and source at ground as under a stored 1, beside their bitline wiring (6 x 0.57 fF a unit). The switches, dummies, amplifier inputs, capacitors, precharge, detector and drivers are those of the retention bench, with eight amplifier inputs on RBL_REF and four on RBL_TIM. The cells are the schematic gc3t_cell at sf_hot (sf, 85 C, 1.8 V), and gmin and abstol are 1e-15. Every source repeats with the period T, which the deck takes from the parameter `period`:
 
 | time in the period | event |
 |---|---|
