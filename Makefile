@@ -1,7 +1,7 @@
 # the venv is made with the machine's python; everything else runs in it
 HOST_PYTHON ?= python3
 VENV := build/venv
-PYTHON := $(VENV)/bin/python
+PYTHON ?= $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
@@ -25,7 +25,7 @@ DECKS := $(BENCHES:%=build/benches/%.spice)
 all: netlists layout benches
 
 # a wrong or missing PDK_ROOT stops here with a plain message
-kit: venv
+kit: | $(PYTHON)
 	@mkdir -p build
 	@$(PYTHON) -m rajcellsizer kit > build/kit.txt
 
@@ -46,25 +46,25 @@ layout: $(LAYOUTS)
 benches: $(DECKS)
 
 # typed out by the package from the sizes file and committed
-benches/retention.sch: rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml | venv
+benches/retention.sch: rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml | $(PYTHON)
 	$(PYTHON) -m rajcellsizer.retention schematic $@
 
-benches/retention_short.sch: rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml | venv
+benches/retention_short.sch: rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml | $(PYTHON)
 	$(PYTHON) -m rajcellsizer.retention schematic $@ --last-read-us $(SHORT_READ_US)
 
-benches/retention_refresh.sch: rajcellsizer/refresh.py rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml | venv
+benches/retention_refresh.sch: rajcellsizer/refresh.py rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml | $(PYTHON)
 	$(PYTHON) -m rajcellsizer.refresh schematic $@
 
-benches/sa_offset.sch: rajcellsizer/sa_offset.py rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml | venv
+benches/sa_offset.sch: rajcellsizer/sa_offset.py rajcellsizer/retention.py specs/gc3t_sizes.yaml specs/gc3t.yaml | $(PYTHON)
 	$(PYTHON) -m rajcellsizer.sa_offset schematic $@
 
 # typed out by the package from the sizes file and the sizing's line
 # capacitances at tt, and committed
-benches/sa_decision.sch: rajcellsizer/offset.py rajcellsizer/size.py specs/gc3t_sizes.yaml specs/gc3t.yaml | venv
+benches/sa_decision.sch: rajcellsizer/offset.py rajcellsizer/size.py specs/gc3t_sizes.yaml specs/gc3t.yaml | $(PYTHON)
 	$(PYTHON) -m rajcellsizer.offset schematic $@
 
 # typed out by its generator from the sizes file and committed
-xschem/gc3t_sa.sch: xschem/gc3t_sa.py specs/gc3t_sizes.yaml | venv
+xschem/gc3t_sa.sch: xschem/gc3t_sa.py specs/gc3t_sizes.yaml | $(PYTHON)
 	$(PYTHON) xschem/gc3t_sa.py $@
 
 build/benches/%.spice: benches/%.sch xschem/xschemrc xschem/gc3t_cell.sch xschem/gc3t_sa.sch $(wildcard xschem/*.sym) | kit
@@ -97,8 +97,8 @@ guard_ring: venv build/layout/gc3t_sa.gds
 # build/offset, which the decision bench and the offset proof read
 offset: build/offset/offset.json
 
-build/offset/offset.json: benches/sa_decision.sch xschem/gc3t_sa.sch build/layout/gc3t_cell.gds rajcellsizer/offset.py | venv
-	$(VENV)/bin/rajcellsizer offset benches/sa_decision.sch --mc 40 --seed 7
+build/offset/offset.json: benches/sa_decision.sch xschem/gc3t_sa.sch build/layout/gc3t_cell.gds rajcellsizer/offset.py | $(PYTHON)
+	$(PYTHON) -m rajcellsizer offset benches/sa_decision.sch --mc 40 --seed 7
 
 # device tables under build/tables, swept again only where the kit, ngspice or the grid changed
 tables: venv
@@ -113,6 +113,9 @@ pss: venv
 	$(VENV)/bin/rajcellsizer pss benches/retention_refresh.sch --period 10u
 
 venv: $(VENV)/bin/rajcellsizer
+
+# a PYTHON given on the command line is used as it is
+$(VENV)/bin/python: | $(VENV)/bin/rajcellsizer
 
 $(VENV)/bin/rajcellsizer: pyproject.toml
 	$(HOST_PYTHON) -m venv $(VENV)

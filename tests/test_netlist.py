@@ -17,8 +17,8 @@ def project_copy(tmp_path):
 
 def make(folder, target):
     environment = {**os.environ, "PYTHONPATH": str(ROOT)}
-    return subprocess.run(["make", "-s", target], cwd=folder, env=environment, capture_output=True, text=True,
-                           stdin=subprocess.DEVNULL, timeout=300)
+    return subprocess.run(["make", "-s", f"PYTHON={sys.executable}", target], cwd=folder, env=environment,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
 
 
 def netlist(tmp_path, cell):
@@ -71,8 +71,8 @@ def test_missing_symbol_fails_and_leaves_no_netlist(tools, tmp_path):
 def test_wrong_pdk_root_stops_the_build(tools, tmp_path):
     folder = project_copy(tmp_path)
     environment = {**os.environ, "PYTHONPATH": str(ROOT), "PDK_ROOT": str(tmp_path / "nowhere")}
-    result = subprocess.run(["make", "-s", "build/netlist/gc3t_cell.spice"], cwd=folder, env=environment,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+    result = subprocess.run(["make", "-s", f"PYTHON={sys.executable}", "build/netlist/gc3t_cell.spice"], cwd=folder,
+                            env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
     assert result.returncode != 0
     assert "does not hold sky130A" in result.stderr
     assert not (folder / "build" / "netlist" / "gc3t_cell.spice").exists()
