@@ -9,7 +9,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 
 # benches keep the kit's diffusion areas on every device, which the LVS format drops
 XSCHEM_BENCH := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-CELLS := gc3t_cell gc3t_tile gc3t_sa
+CELLS := gc3t_cell gc3t_tile gc3t_sa gc3t_ref gc3t_ref_tile
 SIZE_ARGUMENTS := --spec specs/gc3t.yaml --corners tt,ss,ff,sf,fs --temps -40,85
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
@@ -40,6 +40,21 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) | k
 
 # the tile's netlist holds the cell's subcircuit
 build/netlist/gc3t_tile.spice: xschem/gc3t_cell.sch
+
+# the reference row's and its tile's netlists hold the subcircuits below them
+build/netlist/gc3t_ref.spice: xschem/gc3t_cell.sch
+build/netlist/gc3t_ref_tile.spice: xschem/gc3t_cell.sch xschem/gc3t_ref.sch
+
+# typed out by its generator from the unit counts of the sizes file and the
+# rows of the sizing file, and committed
+xschem/gc3t_ref.sch: xschem/gc3t_ref.py specs/gc3t_sizes.yaml specs/gc3t.yaml | venv
+	$(PYTHON) xschem/gc3t_ref.py $@
+
+build/layout/gc3t_ref.gds: layout/gc3t_ref.tcl layout/rules.tcl specs/gc3t_sizes.yaml specs/gc3t.yaml build/layout/gc3t_cell.gds
+	$(MAGIC) layout/gc3t_ref.tcl > build/layout/gc3t_ref.log
+
+build/layout/gc3t_ref_tile.gds: layout/gc3t_ref_tile.tcl layout/rules.tcl build/layout/gc3t_ref.gds
+	$(MAGIC) layout/gc3t_ref_tile.tcl > build/layout/gc3t_ref_tile.log
 
 layout: $(LAYOUTS)
 

@@ -37,6 +37,13 @@ set sky130_rules [dict create \
     nwell_ptap_spacing     0.13 \
     nwell_spacing          1.27 \
     implant_enclosure      0.125 \
+    via2_drawn             0.28 \
+    via2_drawn_spacing     0.12 \
+    m2_via2_enclosure_end  0.045 \
+    m3_via2_enclosure      0.025 \
+    m3_width               0.3 \
+    m3_spacing             0.3 \
+    m3_area                0.24 \
 ]
 
 proc rule {name} {

@@ -1,0 +1,10 @@
+# a negative capacitor count
+reference:
+  units: 4
+  load:
+    device: nfet_01v8
+    w: 4
+    l: 0.8
+    count: -1
+timing:
+  units: 4

@@ -1,0 +1,10 @@
+# the reference count written as a word
+reference:
+  units: four
+  load:
+    device: nfet_01v8
+    w: 4
+    l: 0.8
+    count: 8
+timing:
+  units: 4

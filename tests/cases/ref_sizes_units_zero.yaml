@@ -1,0 +1,10 @@
+# no reference unit, one past the least count
+reference:
+  units: 0
+  load:
+    device: nfet_01v8
+    w: 4
+    l: 0.8
+    count: 8
+timing:
+  units: 4

@@ -1,0 +1,3 @@
+# a sizing file whose assumptions leave out the rows
+assumptions:
+  columns: 8
