@@ -26,6 +26,8 @@ The project needs the machine's `signoff` command, which runs the kit's DRC deck
 | gc3t_cell | MW, MS and MR, a contacted p-tap, WWL and RWL on metal 1, WBL, RBL and two VSS shields on metal 2, the lvt implant over the read strip | 2.780 x 1.780 (4.948 um2) | 5.928 um2 |
 | gc3t_tile | nine gc3t_cell mirrored about both axes as in the array, so that every edge and corner meets its mirror image | 8.340 x 5.340 | 47.403 um2 |
 | gc3t_sa | the column's sense amplifier with its isolation switches and precharge, below | 5.260 x 32.370 | 170.27 um2 |
+| gc3t_ref | the reference and timing unit cells of one row with their bitlines joined, and the row's RBL_REF capacitor, below | 27.705 x 1.780 | 56.495 um2 |
+| gc3t_ref_tile | three gc3t_ref rows, the middle one upside down, each beside a gc3t_cell of the first data column, so that rows meet at their tops and bottoms and the reference column meets the data columns | 30.485 x 5.340 | 170.50 um2 |
 
 | device | role | kit model | W / L (um) |
 |---|---|---|---|
@@ -87,6 +89,29 @@ guard ring check passed
 ```
 
 Its tests (`tests/test_guard_ring.py`) draw small layouts of a pair and its ring with KLayout at test time, and no GDS is committed: a good one, which passes, and a ring with a gap, a side without contacts, fingers out of order, a dummy missing, one drain strip widened, a missing file and a garbled file, each of which must fail, with each limit tried just inside and just past. On the good drawing each drain's junction part must agree within 0.005 fF with its hand figure, 0.9726 fF (cj A + cjsw P of two 1 x 0.29 um strips at tt), and a line of magic's netlist that cannot be read (a capacitor without its value, a transistor short of a terminal, a value that is not a number) fails the check. The no_guard_ring fault runs the check on the drawn cell with its ring left out.
+
+### gc3t_ref
+
+gc3t_ref is one row of the reference column: the row's reference and timing unit cells in the counts of `specs/gc3t_sizes.yaml` (four and four), each a gc3t_cell with its own MW and storage node, reference units on the left, odd columns mirrored as in the array. `layout/gc3t_ref.tcl` takes the row height from `build/layout/gc3t_cell.mag`. Each group's read bitlines are joined by a metal 3 strap on the bottom edge and its write bitlines by one on the top edge, both shared with the mirrored row, with a VSS line on metal 3 between them, and the metal 2 bitlines still run the full height. The sizes file gives as many RBL_REF capacitors as the block has rows (8), so each row carries one at its left end, beside the row drivers. It is an nfet_01v8 W 4 L 0.8 in one finger along the row, with its gate on RBL_REF, drain, source and body on VSS and its own p-tap. With another count it is left to gc3t_array. `xschem/gc3t_ref.py` types out the committed schematic from the same counts, and both generators refuse a missing or garbled count. The symbol `xschem/gc3t_ref.sym` is hand-written.
+
+| port | direction | does |
+|---|---|---|
+| WWL | input | the row's write word line, on the gate of every unit's MW |
+| RWL | input | the row's read word line, on the gate of every unit's MR |
+| WBL_REF | inout | the reference units' write bitlines, joined |
+| RBL_REF | inout | the reference units' read bitlines and the capacitor's gate, joined |
+| WBL_TIM | inout | the timing units' write bitlines, joined |
+| RBL_TIM | inout | the timing units' read bitlines, joined |
+| VSS | supply | |
+
+The table gives the wiring of one row from signoff's extraction (`signoff run signoff/gc3t_array.toml --only drc,lvs,pex` on commit 6e6ae95), as the sum of the extracted capacitors on each net. The sizing takes 0.57 fF of bitline wiring a unit cell, 2.28 fF for four.
+
+| net | gc3t_ref alone (fF) | a row of gc3t_ref_tile (fF) | coupling to its write line (fF) |
+|---|---|---|---|
+| RBL_REF | 5.50 | 5.07 | 0.402 to WBL_REF |
+| RBL_TIM | 3.79 | 3.47 | 0.286 to WBL_TIM |
+
+A row of the tile is a third of the tile's figure, whose straps are shared between rows. The same run gives 0.022 fF from WBL to RBL in one gc3t_cell, so a write line of gc3t_ref couples to its read line about three to five times as strongly as the four units' own cells do.
 
 ## Faults
 
