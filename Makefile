@@ -47,7 +47,7 @@ build/netlist/gc3t_ref_tile.spice: xschem/gc3t_cell.sch xschem/gc3t_ref.sch
 
 # typed out by its generator from the unit counts of the sizes file and the
 # rows of the sizing file, and committed
-xschem/gc3t_ref.sch: xschem/gc3t_ref.py specs/gc3t_sizes.yaml specs/gc3t.yaml | venv
+xschem/gc3t_ref.sch: xschem/gc3t_ref.py specs/gc3t_sizes.yaml specs/gc3t.yaml | $(PYTHON)
 	$(PYTHON) xschem/gc3t_ref.py $@
 
 build/layout/gc3t_ref.gds: layout/gc3t_ref.tcl layout/rules.tcl specs/gc3t_sizes.yaml specs/gc3t.yaml build/layout/gc3t_cell.gds

@@ -96,20 +96,17 @@ def test_bad_counts_fail_and_write_nothing(tmp_path, sizes, spec, message):
 # netlist
 
 def project_copy(tmp_path):
-    """The Makefile, schematics and sizes files in a folder of their own, on the project's venv."""
-    for name in ("Makefile", "pyproject.toml"):
-        shutil.copy2(ROOT / name, tmp_path)
+    """The Makefile, schematics and sizes files in a folder of their own."""
+    shutil.copy2(ROOT / "Makefile", tmp_path)
     for name in ("xschem", "specs"):
         shutil.copytree(ROOT / name, tmp_path / name)
-    (tmp_path / "build").mkdir()
-    (tmp_path / "build" / "venv").symlink_to(ROOT / "build" / "venv")
     return tmp_path
 
 
 def netlist(folder, cell):
     environment = {**os.environ, "PYTHONPATH": str(ROOT)}
-    result = subprocess.run(["make", "-s", f"build/netlist/{cell}.spice"], cwd=folder, env=environment,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+    result = subprocess.run(["make", "-s", f"PYTHON={sys.executable}", f"build/netlist/{cell}.spice"], cwd=folder,
+                            env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
     assert result.returncode == 0, result.stderr
     return (folder / "build" / "netlist" / f"{cell}.spice").read_text().splitlines()
 
