@@ -160,7 +160,8 @@ proc gc3t::draw_cell {sizes} {
     # the edge and leave a gap under the 0.38 um implant spacing.
     if {$read_gate eq "nfetlvt"} {
         set x_implant [expr {$x_read - [rule lvtn_gate_enclosure]}]
-        property MASKHINTS_LVTN "[internal $x_implant] 0 [internal $width] [internal $height]"
+        # the box goes as four arguments; magic 8.3 saves one quoted string as empty
+        property MASKHINTS_LVTN [internal $x_implant] 0 [internal $width] [internal $height]
     }
 
     # local interconnect; the bitline mcon sits lower than the contact, to
