@@ -392,7 +392,7 @@ The sampling operating point has CLK high, the switches on, both inputs at the l
 
 On each mismatch sample (seeds S to S + N - 1, the kit's tt_mm section) a trip search of 14 bisection steps over plus and minus 250 mV finds the trip point with both sources removed, then seven steps 0.8 predicted sigma apart about it each count 10 decisions with both sources on. The tail of gc3t_sa recovers from a decision only through its input pair, so a decision 2.5 ns after another meets a tail about 0.5 V lower than one from rest and its trip point differs (25 mV in one sample, design review, A6). The first decision of every run only sets that state and is not counted, and the trip search judges the second. The fit is by maximum likelihood with scipy, and its standard errors come from the expected information. A sample with fewer than two steps strictly between all low and all high stops the command with an error. The error probability at an input is read from the fit against the correct decision for that input, high above the trip point, and the report gives it 30 mV past each sample's trip point (`--input-mv`). The comparator alone (Vnoise_sn off) is measured on nominal devices with 30 decisions a step, twice as wide. Samples run on the cores with a progress bar, one ngspice run with one thread in each sample's own folder. A missing or garbled bench, a bench without the two sources or with its own analysis, `--mc` below 1, a seed that is not a whole number or a sample that cannot be fitted stops it with exit status 2 and no report.
 
-`rajcellsizer offset benches/sa_decision.sch --mc 40 --seed 7`, run outside CI on this change on four cores, printed (progress lines left out):
+`rajcellsizer offset benches/sa_decision.sch --mc 40 --seed 7`, run outside CI on main at 2c7b093 on four cores, printed (progress lines left out):
 
 ```
 bench = benches/sa_decision.sch
@@ -418,7 +418,9 @@ report = build/offset/offset.md
 plot = build/offset/offset.png
 ```
 
-seconds_fit and seconds_trip are the time on the cores of the sweeps with their fits and of the trip searches, 11.8 s and 5.1 s a sample. The sizing covers the 8 corners of the specification and the 5 crossings. The offset here is the line's trip point with the bench's line capacitances, -75.3 mV in the mean because the data line holds 5.7 fF against RBL_REF's 402 fF and takes far more of the switches' charge; sa_offset gives the offset at the latch inputs. C_SN is 2.264 fF at 0 V, against 2.263 fF by hand in the sizing. The sigma that the sources predict is 1.565 mV, and the samples' fitted sigma is 1.21 times that; the comparator alone fitted 1.348 mV against 0.795 mV from `.noise`, 1.69 times (design review, A7).
+The `make offset` step of CI on main at eec0eb4, on two cores while other runs loaded the machine, printed every figure above to the last digit, with seconds_sizing 86.0, seconds_samples 392.0, seconds_fit 552.3 and seconds_trip 225.0.
+
+seconds_fit and seconds_trip are the sums over the samples of the sweeps with their fits and of the trip searches, in seconds of one core: 11.8 s and 5.1 s a sample on four cores, the fit 2.3 times the trip search, and 13.8 s and 5.6 s a sample in CI, 2.5 times. The sizing covers the 8 corners of the specification and the 5 crossings. The offset here is the line's trip point with the bench's line capacitances, -75.3 mV in the mean because the data line holds 5.7 fF against RBL_REF's 402 fF and takes far more of the switches' charge; sa_offset gives the offset at the latch inputs. C_SN is 2.264 fF at 0 V, against 2.263 fF by hand in the sizing. The sigma that the sources predict is 1.565 mV, and the samples' fitted sigma is 1.21 times that; the comparator alone fitted 1.348 mV against 0.795 mV from `.noise`, 1.69 times (design review, A7).
 
 The proof (`tests/test_offset_proof.py`) reads the report of `make offset`. Every sample's fitted offset lies within four of its standard errors (0.30 mV to 0.50 mV), plus the search's last step of 0.03 mV, of the trip search's on the same seed, the largest distance 2.7 standard errors; the same offsets with their sign turned or doubled fail on every sample. The comparator alone lies between 1 and 2.5 times the `.noise` figure and the samples' mean sigma between 0.75 and 1.6 times the predicted one, so a source off by a factor of 2 fails either window. The kT/C source is held to sqrt(kT / C_SN) at 25 C, and C_SN to the sizing's hand figure within 5 %.
 
