@@ -17,3 +17,19 @@ The unit tests took 1.2 times their share and the faults step 1.1 times its own;
 The spec step ran the retention bench 37 times (the four hot corners, the two low-supply corners, 30 mismatch samples at sf_hot and tt), its short form 30 times (the mismatch samples at ss_cold) and sa_offset 30 times (the mismatch samples at tt). One run of the full bench takes about 62 s on one core and one of the short form about 22 s, against the 25 s budget of a retention run (`rajcellsizer:budget:retention` in `signoff/pending`), and one of sa_offset about 18 s against its 20 s. The spec step of main at a8b600e, the design before gc3t_sa, took 1704 s without sa_offset, in a CI run while other simulations ran on the machine's other cores, so the step's time moves with the machine's load by a third or more. The faults step reran retention_85c at its four corners for short_write_length, rebuilt the cells for the layout faults, ran the guard ring check on the copy without the ring, ran offset_total over its 30 samples on the copy with missized_input, and ran the brute-force comparison test on a clean copy and on the copy with newton_sign, whose shooting stops after three growing updates.
 
 An earlier CI run of this design, before it landed, read the retention bench three times a decade; its spec step took 2784 s and the run 63.7 minutes, over the 60, which set the two reads a decade of the bench (design review, B7).
+
+## The run with the offset step
+
+The offset step (`make offset`, 40 mismatch samples of `rajcellsizer offset`) came in at e7c55da. One run of `.ci/run` on a clean clone of main at eec0eb4, with an empty HOME, under `taskset -c 0,1`, ended with rc 0 in 67 min 15 s, over the 60 minutes. Six other cores of the machine ran other simulations and layout runs throughout, and every step took 1.5 to 2.2 times its time in the run above at 324703b, including steps that did not change (sizing 2.2 times, unit tests 1.7 times), so the figure does not say what a quiet two-core machine takes.
+
+| step | budget on 2 cores | 324703b, quiet | eec0eb4, loaded |
+|---|---|---|---|
+| install | 5 min | 12 s | 25 s |
+| sizing | 8 min | 189 s | 415 s |
+| layout and netlists, guard ring | 2 min | 2 s, under 1 s | 3 s, 2 s |
+| offset | 8 min | not run | 515 s |
+| signoff spec benches | 25 min | 1158 s | 1841 s |
+| signoff faults | 8 min | 535 s | 862 s |
+| unit tests | 7 min | 217 s (463 passed) | 372 s (605 passed, 1 listed miss) |
+
+The offset step spent 86 s sizing its sources at the 13 corners and 392 s on the samples. Before the project's next cells go in, the whole run must be timed once on a quiet machine; until then the budget is not shown to hold (`rajcellsizer:budget:ci` in `signoff/pending`).
