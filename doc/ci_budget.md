@@ -20,16 +20,16 @@ An earlier CI run of this design, before it landed, read the retention bench thr
 
 ## The run with the offset step
 
-The offset step (`make offset`, 40 mismatch samples of `rajcellsizer offset`) came in at e7c55da. One run of `.ci/run` on a clean clone of main at eec0eb4, with an empty HOME, under `taskset -c 0,1`, ended with rc 0 in 67 min 15 s, over the 60 minutes. Six other cores of the machine ran other simulations and layout runs throughout, and every step took 1.5 to 2.2 times its time in the run above at 324703b, including steps that did not change (sizing 2.2 times, unit tests 1.7 times), so the figure does not say what a quiet two-core machine takes.
+The offset step (`make offset`, 40 mismatch samples of `rajcellsizer offset`) came in at e7c55da. One run of `.ci/run` on a clean clone of main at eec0eb4, with an empty HOME, under `taskset -c 0,1`, ended with rc 0 in 67 min 15 s, over the 60 minutes. Six other cores of the machine ran other simulations and layout runs throughout, and every step took 1.5 to 2.2 times its time in the run above at 324703b, including steps that did not change (sizing 2.2 times, unit tests 1.7 times), so the figure does not say what a quiet two-core machine takes. The budgets above were set before the offset step and leave it 4 minutes of the 60.
 
 | step | budget on 2 cores | 324703b, quiet | eec0eb4, loaded |
 |---|---|---|---|
 | install | 5 min | 12 s | 25 s |
 | sizing | 8 min | 189 s | 415 s |
 | layout and netlists, guard ring | 2 min | 2 s, under 1 s | 3 s, 2 s |
-| offset | 8 min | not run | 515 s |
+| offset | none set | not run | 515 s |
 | signoff spec benches | 25 min | 1158 s | 1841 s |
 | signoff faults | 8 min | 535 s | 862 s |
-| unit tests | 7 min | 217 s (463 passed) | 372 s (605 passed, 1 listed miss) |
+| unit tests | 3 min | 217 s (463 passed) | 372 s (605 passed, 1 listed miss) |
 
 The offset step spent 86 s sizing its sources at the 13 corners and 392 s on the samples. Before the project's next cells go in, the whole run must be timed once on a quiet machine; until then the budget is not shown to hold (`rajcellsizer:budget:ci` in `signoff/pending`).
