@@ -37,6 +37,7 @@ set sky130_rules [dict create \
     nwell_ptap_spacing     0.13 \
     nwell_spacing          1.27 \
     implant_enclosure      0.125 \
+    m1_area                0.083 \
 ]
 
 proc rule {name} {

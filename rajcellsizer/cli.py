@@ -60,6 +60,10 @@ def make_sizes(arguments, argv):
     print(f"reference_precharge = {reference['precharge']}")
     print(f"reference_position = {reference['position']:.3f}")
     print(f"timing_drop_mv = {result.sizes['timing']['drop_mv']}")
+    for group, devices in result.sizes.get("drivers", {}).items():
+        for name, item in devices.items():
+            print(f"{group}_driver_{name} = " + (f"W {item['w']:g} L {item['l']:g}" if isinstance(item, dict)
+                                                  else f"{item}"))
     print(f"report = {result.report}")
     print(f"sizes = {result.sizes_path}")
     for item in result.unmet:

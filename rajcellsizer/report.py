@@ -728,10 +728,15 @@ def section_sizes(context):
     return out
 
 
+def section_drivers(context):
+    from rajcellsizer import drivers
+    return drivers.report_lines(context.chosen["drivers"]) if "drivers" in context.chosen else []
+
+
 SECTIONS = (section_header, section_mismatch, section_write_length, section_write_width, section_storage_node,
             section_timing_drop, section_units, section_read, section_retention, section_short_write_length,
             section_amplifier, section_amplifier_devices, section_area, section_write_sizes, section_misses,
-            section_stand_ins, section_sizes)
+            section_stand_ins, section_drivers, section_sizes)
 
 
 def write(sizer, spec, build, chosen, attempts, amplifier, unmet, folder, command):

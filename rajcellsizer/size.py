@@ -1221,6 +1221,15 @@ def run(spec_path, processes, temperatures, write_report, tables_root="build/tab
     }
     notes = {("reference", "position"): (".3f", f"at {chosen['nominal'].name}")}
 
+    # row, write and reference drivers of the chosen cell
+    from rajcellsizer import drivers
+    try:
+        chosen["drivers"] = drivers.size(sizer, trial)
+    except drivers.DriverError as error:
+        raise SizeError(str(error)) from None
+    sizes["drivers"] = chosen["drivers"].sizes
+    unmet += chosen["drivers"].unmet
+
     sizes_path = Path(sizes_path) if sizes_path else Path(spec["path"]).with_name(
         Path(spec["path"]).stem + "_sizes.yaml")
     text = write_report(sizer, spec, build, chosen, attempts, amplifier, unmet, report_path.parent, command)

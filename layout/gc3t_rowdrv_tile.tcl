@@ -1,0 +1,115 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gc3t_rowdrv_tile.tcl
+# two rows of gc3t_rowdrv, the second upside down as in the array, each with
+# its gc3t_cell on the right, so that the driver meets the cell and the
+# driver's and cell's mirrors meet along the row edge
+
+source [file join [file dirname [info script]] rules.tcl]
+
+# the pitch (the cell's fixed box, which paint shared with a mirrored
+# neighbour may pass) and the label boxes of a built cell, by name, in
+# internal units, read from its .mag
+proc label_boxes {cell} {
+    set handle [open $cell.mag]
+    set text [read $handle]
+    close $handle
+    if {![regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text - left bottom right top]} {
+        error "gc3t_rowdrv_tile: $cell has no fixed box"
+    }
+    if {$left != 0 || $bottom != 0} {
+        error "gc3t_rowdrv_tile: $cell must have its origin at its lower left corner"
+    }
+    set boxes [dict create]
+    foreach {- layer x0 y0 x1 y1 name} [regexp -all -inline -line \
+        {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        dict lappend boxes $name [list $layer $x0 $y0 $x1 $y1]
+    }
+    return [list $right $top $boxes]
+}
+
+proc flipped {area height row} {
+    lassign $area layer x0 y0 x1 y1
+    if {$row % 2} {
+        return [list $layer $x0 [expr {2 * $height - $y1}] $x1 [expr {2 * $height - $y0}]]
+    }
+    return $area
+}
+
+proc moved {area dx} {
+    lassign $area layer x0 y0 x1 y1
+    return [list $layer [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
+}
+
+set out [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
+if {[catch {
+    foreach cell {gc3t_cell gc3t_rowdrv} {
+        if {![file readable [file join $out $cell.mag]]} {
+            error "gc3t_rowdrv_tile: [file join $out $cell.mag] is missing, build $cell first"
+        }
+    }
+    cd $out
+    file delete -force gc3t_rowdrv_tile.mag gc3t_rowdrv_tile.gds
+    drc off
+    units internal
+    snap internal
+
+    lassign [label_boxes gc3t_cell] cell_width cell_height cell_labels
+    lassign [label_boxes gc3t_rowdrv] driver_width driver_height driver_labels
+    if {$cell_height != $driver_height} {
+        error "gc3t_rowdrv_tile: gc3t_rowdrv is [expr {$driver_height * 0.005}] um high, gc3t_cell\
+            [expr {$cell_height * 0.005}] um"
+    }
+
+    load gc3t_rowdrv_tile -silent
+    for {set row 0} {$row < 2} {incr row} {
+        foreach {cell x} [list gc3t_rowdrv 0 gc3t_cell $driver_width] {
+            select clear
+            set y [expr {$row * $cell_height}]
+            box values $x $y $x $y
+            getcell $cell
+            identify [expr {$cell eq "gc3t_cell" ? "XC$row" : "XD$row"}]
+            if {$row % 2} { upsidedown }
+        }
+    }
+    select clear
+
+    # ports: each row's inputs, EN_N and the cell's bitlines along the
+    # column, and every supply piece of row 0
+    set index 1
+    foreach {name row} {WROW 0 RROW 0 WROW 1 RROW 1} {
+        foreach area [dict get $driver_labels $name] {
+            lassign [flipped $area $cell_height $row] layer x0 y0 x1 y1
+            box values $x0 $y0 $x1 $y1
+            label $name$row c $layer
+            port make $index
+        }
+        incr index
+    }
+    foreach {name labels dx} [list EN_N $driver_labels 0 WBL $cell_labels $driver_width RBL $cell_labels $driver_width] {
+        lassign [moved [lindex [dict get $labels $name] 0] $dx] layer x0 y0 x1 y1
+        box values $x0 $y0 $x1 [expr {2 * $cell_height}]
+        label $name c $layer
+        port make $index
+        incr index
+    }
+    foreach name {VDD VSS} {
+        set areas [dict get $driver_labels $name]
+        if {$name eq "VSS"} {
+            lappend areas {*}[lmap area [dict get $cell_labels VSS] {moved $area $driver_width}]
+        }
+        foreach area $areas {
+            lassign $area layer x0 y0 x1 y1
+            box values $x0 $y0 $x1 $y1
+            label $name c $layer
+            port make $index
+        }
+        incr index
+    }
+
+    save gc3t_rowdrv_tile
+    gds write gc3t_rowdrv_tile.gds
+} message]} {
+    puts stderr $message
+    exit 1
+}
+puts "gc3t_rowdrv_tile: [format %.3f [expr {($driver_width + $cell_width) * 0.005}]] x [format %.3f [expr {2 * $cell_height * 0.005}]] um"
+quit -noprompt

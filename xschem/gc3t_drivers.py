@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rajcellsizer.drivers import DriverError, read_sizes  # noqa: E402
+
+PORTS = {
+    "gc3t_rowdrv": [("WROW", "ipin"), ("RROW", "ipin"), ("EN_N", "iopin"), ("WWL", "opin"), ("RWL", "opin"),
+                    ("VDD", "iopin"), ("VSS", "iopin")],
+    "gc3t_wdrv": [("DIN", "ipin"), ("WBL", "opin"), ("VDD", "iopin"), ("VSS", "iopin")],
+    "gc3t_refdrv": [(f"WROW{row}", "ipin") for row in range(8)] + [("WBL_REF", "opin"), ("WBL_TIM", "opin"),
+                                                                   ("EN_N", "opin"), ("VDD", "iopin"),
+                                                                   ("VSS", "iopin")],
+}
+
+# two rows of gc3t_rowdrv, the second upside down, each beside its gc3t_cell
+TILE = "gc3t_rowdrv_tile"
+TILE_PORTS = [("WROW0", "ipin"), ("RROW0", "ipin"), ("WROW1", "ipin"), ("RROW1", "ipin"), ("EN_N", "iopin"),
+              ("WBL", "iopin"), ("RBL", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")]
+
+# pin offsets of the kit's symbols at rotation 0
+PINS = {"nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+        "pmos": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}}
+PITCH_X, PITCH_Y = 200, 160
+
+
+def inverter(name, group, key, input_, output, row, column, source_n="VSS"):
+    return [(f"M{name}_P", (group, f"{key}_p"), (output, input_, "VDD", "VDD"), column, row),
+            (f"M{name}_N", (group, f"{key}_n"), (output, input_, source_n, "VSS"), column, row + 1)]
+
+
+def devices(cell, sizes):
+    """Name, size key, terminals (D G S B) and grid place of every device of a cell."""
+    if cell == "gc3t_rowdrv":
+        # the first WWL stage's NMOS takes its source from EN_N, which the reference driver pulls low once
+        # both reference lines are high
+        return (inverter("WI", "row", "wwl_input", "WROW", "WWL_N", 0, 0, source_n="EN_N")
+                + inverter("W", "row", "wwl", "WWL_N", "WWL", 0, 1)
+                + inverter("RI", "row", "rwl_input", "RROW", "RWL_N", 2, 0)
+                + inverter("R", "row", "rwl", "RWL_N", "RWL", 2, 1))
+    if cell == "gc3t_wdrv":
+        return (inverter("I", "write", "input", "DIN", "DIN_N", 0, 0)
+                + inverter("O", "write", "output", "DIN_N", "WBL", 0, 1))
+
+    # NOR of the eight WROW: parallel NMOS, series PMOS from VDD to X
+    placed = []
+    for row in range(8):
+        placed.append((f"MNOR_N{row}", ("reference", "nor_n"), ("X", f"WROW{row}", "VSS", "VSS"), row, 1))
+        top = "VDD" if row == 0 else f"S{row}"
+        bottom = "X" if row == 7 else f"S{row + 1}"
+        placed.append((f"MNOR_P{row}", ("reference", "nor_p"), (bottom, f"WROW{row}", top, "VDD"), row, 0))
+    # delay chain from X to XD
+    stages = sizes[("reference", "delay_stages")]
+    for stage in range(stages):
+        input_ = "X" if stage == 0 else f"D{stage}"
+        output = "XD" if stage == stages - 1 else f"D{stage + 1}"
+        placed += [(f"MD{stage}_P", ("reference", "delay_p"), (output, input_, "VDD", "VDD"), stage, 2),
+                   (f"MD{stage}_N", ("reference", "delay_n"), (output, input_, "VSS", "VSS"), stage, 3)]
+    # NAND2 of X and XD on each line, and the sense NAND2 of both lines onto EN_N
+    for index, (line, middle) in enumerate((("WBL_REF", "REF_M"), ("WBL_TIM", "TIM_M"))):
+        column = 3 * index
+        prefix = "MREF" if index == 0 else "MTIM"
+        placed += [(f"{prefix}_PA", ("reference", "line_p"), (line, "X", "VDD", "VDD"), column, 4),
+                   (f"{prefix}_PB", ("reference", "line_p"), (line, "XD", "VDD", "VDD"), column + 1, 4),
+                   (f"{prefix}_NA", ("reference", "line_n"), (line, "X", middle, "VSS"), column, 5),
+                   (f"{prefix}_NB", ("reference", "line_n"), (middle, "XD", "VSS", "VSS"), column + 1, 5)]
+    placed += [("MSEN_PA", ("reference", "sense_p"), ("EN_N", "WBL_REF", "VDD", "VDD"), 0, 6),
+               ("MSEN_PB", ("reference", "sense_p"), ("EN_N", "WBL_TIM", "VDD", "VDD"), 1, 6),
+               ("MSEN_NA", ("reference", "sense_n"), ("EN_N", "WBL_REF", "SEN_M", "VSS"), 0, 7),
+               ("MSEN_NB", ("reference", "sense_n"), ("SEN_M", "WBL_TIM", "VSS", "VSS"), 1, 7)]
+    return placed
+
+
+def stub(px, py):
+    """A wire away from the symbol and the turn of its label."""
+    if py < 0:
+        return 0, -20, "1 0"
+    if py > 0:
+        return 0, 20, "3 0"
+    if px < 0:
+        return -20, 0, "0 0"
+    return 40, 0, "0 1"
+
+
+def attributes(name, model, w, l):
+    return "\n".join([
+        f"name={name}", f"W={w:g}", f"L={l:g}", "nf=1", "mult=1",
+        "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"", "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"",
+        "as=\"'int((nf+2)/2) * W/nf * 0.29'\"", "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"",
+        "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"", "sa=0 sb=0 sd=0", f"model={model}", "spiceprefix=X"])
+
+
+def schematic(cell, sizes):
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             f"T {{generated by xschem/gc3t_drivers.py from specs/gc3t_sizes.yaml, do not edit}} 40 -1300 0 0 0.3 "
+             "0.3 {}"]
+    for index, (name, kind) in enumerate(PORTS[cell]):
+        lines.append(f"C {{devices/{kind}.sym}} 40 {-1240 + 30 * index} 0 0 {{name=p{index + 1} lab={name}}}")
+    label = 1
+    for name, key, terminals, column, row in devices(cell, sizes):
+        model, w, l = sizes[key]
+        kind = "pmos" if model.startswith("pfet") else "nmos"
+        x, y = 300 + PITCH_X * column, -(800 - PITCH_Y * row)
+        lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{{attributes(name, model, w, l)}\n}}")
+        for pin, net in zip("DGSB", terminals):
+            px, py = PINS[kind][pin]
+            dx, dy, turn = stub(px, py)
+            start = (x + px, y + py)
+            end = (start[0] + dx, start[1] + dy)
+            lines.append(f"N {min(start[0], end[0])} {min(start[1], end[1])} {max(start[0], end[0])} "
+                         f"{max(start[1], end[1])} {{lab={net}}}")
+            lines.append(f"C {{devices/lab_pin.sym}} {end[0]} {end[1]} {turn} {{name=l{label} lab={net}}}")
+            label += 1
+    return "\n".join(lines) + "\n"
+
+
+def symbol(cell):
+    """A box with the inputs on the left, the outputs and inouts on the right, VDD on top and VSS below."""
+    ports = PORTS[cell]
+    left = [(name, kind) for name, kind in ports if kind == "ipin"]
+    right = [(name, kind) for name, kind in ports if kind != "ipin" and name not in ("VDD", "VSS")]
+    half = 20 * max(len(left), len(right)) + 20
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
+             "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}", "V {}", "S {}", "E {}",
+             f"L 4 -80 {-half} 80 {-half} {{}}", f"L 4 -80 {half} 80 {half} {{}}",
+             f"L 4 -80 {-half} -80 {half} {{}}", f"L 4 80 {-half} 80 {half} {{}}"]
+    directions = {"ipin": "in", "opin": "out", "iopin": "inout"}
+    pins = []
+    for side, group in ((-1, left), (1, right)):
+        for index, (name, kind) in enumerate(group):
+            y = -half + 20 + 40 * index
+            x = 100 * side
+            pins.append((name, x, y, directions[kind]))
+            lines.append(f"L 4 {80 * side} {y} {x} {y} {{}}")
+            anchor = "0 0" if side < 0 else "0 1"
+            lines.append(f"T {{{name}}} {75 * side} {y - 4} {anchor} 0.2 0.2 {{}}")
+    pins += [("VDD", 0, -half - 20, "inout"), ("VSS", 0, half + 20, "inout")]
+    lines += [f"L 4 0 {-half - 20} 0 {-half} {{}}", f"L 4 0 {half} 0 {half + 20} {{}}",
+              f"T {{VDD}} 0 {-half + 4} 0 0 0.2 0.2 {{hcenter=true}}",
+              f"T {{VSS}} 0 {half - 20} 0 0 0.2 0.2 {{hcenter=true}}"]
+    # pins in the port order of the schematic
+    order = [name for name, _ in ports]
+    for name, x, y, direction in sorted(pins, key=lambda pin: order.index(pin[0])):
+        lines.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} {{name={name} dir={direction}}}")
+    lines += ["T {@symname} 0 -6 0 0 0.3 0.3 {hcenter=true}", f"T {{@name}} 80 {-half - 16} 0 1 0.2 0.2 {{}}",
+              "T {generated by xschem/gc3t_drivers.py, do not edit} -80 " + f"{half + 30} 0 0 0.15 0.15 {{}}"]
+    return "\n".join(lines) + "\n"
+
+
+def tile():
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             f"T {{generated by xschem/gc3t_drivers.py, do not edit}} 40 -800 0 0 0.3 0.3 {{}}"]
+    for index, (name, kind) in enumerate(TILE_PORTS):
+        lines.append(f"C {{devices/{kind}.sym}} 40 {-740 + 30 * index} 0 0 {{name=p{index + 1} lab={name}}}")
+    label = 1
+    driver_pins = [name for name, _ in PORTS["gc3t_rowdrv"]]
+    for row in range(2):
+        y = -(200 + 300 * row)
+        nets = {"WROW": f"WROW{row}", "RROW": f"RROW{row}", "EN_N": "EN_N", "WWL": f"WWL{row}", "RWL": f"RWL{row}",
+                "VDD": "VDD", "VSS": "VSS"}
+        lines.append(f"C {{gc3t_rowdrv.sym}} 400 {y} 0 0 {{name=XD{row}}}")
+        left = [name for name, kind in PORTS["gc3t_rowdrv"] if kind == "ipin"]
+        right = [name for name, kind in PORTS["gc3t_rowdrv"] if kind != "ipin" and name not in ("VDD", "VSS")]
+        half = 20 * max(len(left), len(right)) + 20
+        places = {name: (300, y - half + 20 + 40 * index) for index, name in enumerate(left)}
+        places.update({name: (500, y - half + 20 + 40 * index) for index, name in enumerate(right)})
+        places.update({"VDD": (400, y - half - 20), "VSS": (400, y + half + 20)})
+        for name in driver_pins:
+            x, yy = places[name]
+            turn = "0 0" if x < 400 else "0 1"
+            lines.append(f"C {{devices/lab_pin.sym}} {x} {yy} {turn} {{name=l{label} lab={nets[name]}}}")
+            label += 1
+        cx = 800
+        lines.append(f"C {{gc3t_cell.sym}} {cx} {y} 0 0 {{name=XC{row}}}")
+        for (px, py, turn), net in zip(((cx - 80, y - 20, "0 0"), (cx - 80, y + 20, "0 0"), (cx + 80, y - 20, "0 1"),
+                                        (cx + 80, y + 20, "0 1"), (cx, y + 60, "3 0")),
+                                       (f"WWL{row}", f"RWL{row}", "WBL", "RBL", "VSS")):
+            lines.append(f"C {{devices/lab_pin.sym}} {px} {py} {turn} {{name=l{label} lab={net}}}")
+            label += 1
+    return "\n".join(lines) + "\n"
+
+
+def write(target, sizes_path):
+    target = Path(target)
+    cell = target.stem
+    if cell == TILE and target.suffix == ".sch":
+        target.write_text(tile())
+        return
+    if cell not in PORTS or target.suffix not in (".sch", ".sym"):
+        raise DriverError(f"{target}: the generator writes {', '.join(f'{name}.sch and .sym' for name in PORTS)} "
+                          f"and {TILE}.sch")
+    text = symbol(cell) if target.suffix == ".sym" else schematic(cell, read_sizes(sizes_path))
+    target.write_text(text)
+
+
+if __name__ == "__main__":
+    arguments = sys.argv[1:]
+    sizes_path = ROOT / "specs" / "gc3t_sizes.yaml"
+    if len(arguments) > 2 and arguments[-2] == "--sizes":
+        sizes_path = Path(arguments[-1])
+        arguments = arguments[:-2]
+    if not arguments:
+        print("usage: gc3t_drivers.py TARGET.sch|TARGET.sym ... [--sizes FILE]", file=sys.stderr)
+        sys.exit(2)
+    try:
+        for target in arguments:
+            write(target, sizes_path)
+    except DriverError as error:
+        print(f"gc3t_drivers.py: {error}", file=sys.stderr)
+        sys.exit(1)
