@@ -1,16 +1,3 @@
-# CMOS devices and gates drawn from layout/rules.tcl, in um, for the
-# periphery cells. Two families:
-#
-#   rows:   single-finger devices in an NMOS row and a PMOS row with vertical
-#           gates, each terminal on its own metal 1 stub to a metal 2 track
-#           of its net in a channel between the rows (gates::device,
-#           gates::channel, gates::tap_row)
-#   slices: fingers stacked along y with horizontal gates, NMOS and PMOS side
-#           by side, for cells pitch-matched to a row of gc3t_cell
-#           (gates::slice)
-#
-# Every proc paints into the edit cell and returns where its terminals are.
-
 source [file join [file dirname [info script]] rules.tcl]
 
 namespace eval gates {
@@ -82,7 +69,9 @@ proc gates::contact_column {layer x y0 y1} {
     return [list $x0 $y [expr {$y + $span}]]
 }
 
-# --- rows ---------------------------------------------------------------
+# rows: single-finger devices with vertical gates in an NMOS row and a PMOS
+# row, each terminal on its own metal 1 stub to a metal 2 track of its net in
+# a channel between the rows
 
 # Extent along x of one device from its gate centre: the diffusion's left
 # edge, and the right edge of its gate contact's stub, poly pad included.
@@ -271,7 +260,8 @@ proc gates::row {kind x0 y0 devices} {
     return [dict create places $places reach $reach right [expr {$last_x + $right}]]
 }
 
-# --- slices -------------------------------------------------------------
+# slices: fingers stacked along y with horizontal gates, NMOS and PMOS side
+# by side, for a cell whose height the array fixes
 
 # x of a slice's columns from x0: p-tap, NMOS, NMOS end, the two gate
 # contact slots, PMOS, PMOS end, n-tap, end, and the n-well's left edge
@@ -473,7 +463,7 @@ proc gates::via {x y} {
     gates::rect metal2 [expr {$x - $half}] [expr {$y - $half - $enclosure}] [expr {$x + $half}] [expr {$y + $half + $enclosure}]
 }
 
-# --- sizes ----------------------------------------------------------------
+# sizes
 
 proc gates::is_number {value} {
     return [regexp {^-?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)$} $value]

@@ -273,7 +273,7 @@ class DriverSizer:
     # one buffer of two inverters
 
     def buffer(self, condition, stage, driver, line):
-        """Input edge to the far end of the line, for a rise to 90 % and a fall to 10 % and to the off level:
+        """Input edge to the far end of the line, for a rise to 90 % and a fall to 10 %:
         t_1 = integral to half the supply of stage 1 on the driver's gates, then the far-end edge."""
         vdd = condition.supply
         p1, n1 = (self.part(kind, condition, w) for kind, w in zip("pn", stage))
@@ -285,10 +285,8 @@ class DriverSizer:
         rise_1 = pull_time(p1, vdd, 0.0, vdd / 2, inner)
         up = on_resistance(p2, vdd, True, 0.9 * vdd)
         down = on_resistance(n2, vdd, False, 0.1 * vdd)
-        off = on_resistance(n2, vdd, False, self.settings.off_level)
         return {"rise": fall_1 + far_edge(up, driven, line, 0.9), "fall": rise_1 + far_edge(down, driven, line, 0.9),
-                "off": rise_1 + math.log(vdd / self.settings.off_level) * (off * driven + line.elmore()),
-                "r_up": up, "r_down": down, "c_driven": driven, "c_inner": inner, "t_stage": fall_1}
+                "r_up": up, "r_down": down, "c_driven": driven, "c_inner": inner}
 
     def least_buffer(self, line_name, edge="rise", fixed=None):
         """The least driver of the ladder whose edge meets the target at the edge condition; the other device of
@@ -524,6 +522,10 @@ def ns(value):
     return f"{value / NANO:.3f}"
 
 
+LINE_NAMES = {"wwl": "WWL", "rwl": "RWL", "wbl": "WBL", "ref": "WBL_REF", "tim": "WBL_TIM", "enable": "EN_N"}
+GROUP_CELLS = {"row": "gc3t_rowdrv", "write": "gc3t_wdrv", "reference": "gc3t_refdrv"}
+
+
 def report_lines(result):
     s, choice, sizes = result.settings, result.choice, result.sizes
     target = s.edge * s.edge_fraction
@@ -556,13 +558,13 @@ def report_lines(result):
         f"{s.edge_fraction:g} of the {s.edge / NANO:g} ns target at {edge.condition.name}.\n")
     lines = result.lines
     out.append(table(["line", "cells' gates or drains (fF)", "wiring (fF)", "series resistance (ohm)"], [
-        [name.upper(), f"{line.load / FEMTO:.2f}", f"{line.wiring / FEMTO:.2f}", f"{line.resistance:.1f}"]
+        [LINE_NAMES[name], f"{line.load / FEMTO:.2f}", f"{line.wiring / FEMTO:.2f}", f"{line.resistance:.1f}"]
         for name, line in lines.items()]) + "\n")
     rows = []
     for group, devices in sizes.items():
         for name, item in devices.items():
             if isinstance(item, dict):
-                rows.append([group, name, item["device"], f"{item['w']:g}", f"{item['l']:g}"])
+                rows.append([GROUP_CELLS[group], name, item["device"], f"{item['w']:g}", f"{item['l']:g}"])
     out.append(table(["cell", "device", "kit model", "W (um)", "L (um)"], rows) + "\n")
     out.append(f"The reference lines' delay chain has {choice['delay_stages']} inverters of W "
                f"{choice['delay_p']:g} um at L {choice['delay_l']:g} um, the fewest whose fall comes at least "

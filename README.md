@@ -26,6 +26,10 @@ The project needs the machine's `signoff` command, which runs the kit's DRC deck
 | gc3t_cell | MW, MS and MR, a contacted p-tap, WWL and RWL on metal 1, WBL, RBL and two VSS shields on metal 2, the lvt implant over the read strip | 2.780 x 1.780 (4.948 um2) | 5.928 um2 |
 | gc3t_tile | nine gc3t_cell mirrored about both axes as in the array, so that every edge and corner meets its mirror image | 8.340 x 5.340 | 47.403 um2 |
 | gc3t_sa | the column's sense amplifier with its isolation switches and precharge, below | 5.260 x 32.370 | 170.27 um2 |
+| gc3t_rowdrv | the WWL and RWL drivers of one row, below, pitch-matched to a row of gc3t_cell | 16.680 x 1.780 | 35.963 um2 |
+| gc3t_wdrv | the WBL driver of one column, below, pitch-matched to a column of gc3t_cell | 2.780 x 4.500 | 14.13 um2 |
+| gc3t_refdrv | the drivers of WBL_REF and WBL_TIM and the word lines' hold-back, below | 43.880 x 26.845 | 1190.2 um2 |
+| gc3t_rowdrv_tile | two gc3t_rowdrv, the second upside down, each with its gc3t_cell on the right | 19.460 x 3.560 | 76.832 um2 |
 
 | device | role | kit model | W / L (um) |
 |---|---|---|---|
@@ -87,6 +91,51 @@ guard ring check passed
 ```
 
 Its tests (`tests/test_guard_ring.py`) draw small layouts of a pair and its ring with KLayout at test time, and no GDS is committed: a good one, which passes, and a ring with a gap, a side without contacts, fingers out of order, a dummy missing, one drain strip widened, a missing file and a garbled file, each of which must fail, with each limit tried just inside and just past. On the good drawing each drain's junction part must agree within 0.005 fF with its hand figure, 0.9726 fF (cj A + cjsw P of two 1 x 0.29 um strips at tt), and a line of magic's netlist that cannot be read (a capacitor without its value, a transistor short of a terminal, a value that is not a number) fails the check. The no_guard_ring fault runs the check on the drawn cell with its ring left out.
+
+### Drivers
+
+The row, write and reference drivers are two-inverter buffers and simple gates of nfet_01v8 and pfet_01v8, sized by `rajcellsizer size` (section Drivers of the sizing report) and held in the `drivers` section of `specs/gc3t_sizes.yaml`. Their schematics and symbols are typed out by `xschem/gc3t_drivers.py` from that file and committed. A word line rises only once both reference lines are high, and the reference lines fall only after the word line's far end is below 0.3 V (design review, R13), as the periphery document (Periphery: row, write and reference drivers, sections Circuits and Bench) explains with the bench that holds it at every corner. The layouts are drawn by procedures of `layout/gates.tcl`, and each cell passes DRC, LVS and extraction in `signoff run signoff/gc3t_array.toml --only drc,lvs,pex`.
+
+gc3t_rowdrv drives WWL[i] from WROW[i] and RWL[i] from RROW[i]. The first WWL stage takes its NMOS source from EN_N, so that WWL stays low until gc3t_refdrv has raised both reference lines. The cell takes its height and the word line tracks from the drawn gc3t_cell and is mirrored like the rows; its outputs leave its right edge on the cells' WWL and RWL tracks on metal 1, and VDD, VSS and EN_N run down the column on metal 2. VDD and VSS come in two labelled pieces each, one rail over each tap, which gc3t_array must join. gc3t_rowdrv_tile checks two mirrored rows beside their cells for DRC and LVS.
+
+| port | direction | does |
+|---|---|---|
+| WROW | input | write row select of the row |
+| RROW | input | read row select of the row |
+| EN_N | inout | the sources of the first WWL stage's NMOS; low from gc3t_refdrv once both reference lines are high |
+| WWL, RWL | output | the row's word lines, on the metal 1 tracks of gc3t_cell |
+| VDD, VSS | supply | two metal 2 rails each, joined by the block |
+
+gc3t_wdrv drives WBL[j] from DIN[j]. It takes the column's width and the x of WBL from the drawn gc3t_cell, is mirrored like the columns, and drops WBL onto the cells' WBL track on metal 2 at its bottom edge, where its metal 1 VSS rail meets the cells' own.
+
+| port | direction | does |
+|---|---|---|
+| DIN | input | write data of the column |
+| WBL | output | the column's write bitline, on the WBL track of gc3t_cell |
+| VDD, VSS | supply | metal 1 rails across the column, shared with the neighbours |
+
+gc3t_refdrv drives WBL_REF and WBL_TIM high while any WROW is high, through a NOR of the eight WROW (eight parallel NMOS, eight series PMOS) and a NAND2 of its output and a copy delayed by the delay chain on each line, so that the lines rise one gate after the NOR falls and fall only after the NOR has risen through its PMOS stack and the chain has turned. A NAND2 of the two lines pulls EN_N low once both are high.
+
+| port | direction | does |
+|---|---|---|
+| WROW0 to WROW7 | input | the block's write row selects |
+| WBL_REF, WBL_TIM | output | the write lines of the reference and timing units |
+| EN_N | output | low once both lines are high; the first WWL stages' NMOS sources |
+| VDD, VSS | supply | metal 2 tracks across the cell |
+
+| cell | device | kit model | W / L (um) |
+|---|---|---|---|
+| gc3t_rowdrv | MWI_P, MWI_N: first WWL stage | pfet_01v8, nfet_01v8 | 1 / 0.15, 2 / 0.15 |
+| gc3t_rowdrv | MW_P, MW_N: WWL driver | pfet_01v8, nfet_01v8 | 4 / 0.15, 1 / 0.15 |
+| gc3t_rowdrv | MRI_P, MRI_N: first RWL stage | pfet_01v8, nfet_01v8 | 1 / 0.15, 0.84 / 0.15 |
+| gc3t_rowdrv | MR_P, MR_N: RWL driver, as wide as the WWL driver, with which it shares a slice | pfet_01v8, nfet_01v8 | 4 / 0.15, 1 / 0.15 |
+| gc3t_wdrv | MI_P, MI_N: first stage; MO_P, MO_N: WBL driver | pfet_01v8, nfet_01v8 | 0.84 / 0.15 each |
+| gc3t_refdrv | MNOR_N0 to MNOR_N7, MNOR_P0 to MNOR_P7: the NOR | nfet_01v8, pfet_01v8 | 6 / 0.15, 1 / 0.15 |
+| gc3t_refdrv | MD0_P, MD0_N, MD1_P, MD1_N: the delay chain | pfet_01v8, nfet_01v8 | 0.42 / 0.15 each |
+| gc3t_refdrv | MREF_PA, MREF_PB, MREF_NA, MREF_NB and the same for MTIM: the lines' NAND2 | pfet_01v8, nfet_01v8 | 8 / 0.15, 4 / 0.15 |
+| gc3t_refdrv | MSEN_PA, MSEN_PB, MSEN_NA, MSEN_NB: the sense NAND2 onto EN_N | pfet_01v8, nfet_01v8 | 1 / 0.15, 3 / 0.15 |
+
+`build/venv/bin/python -m rajcellsizer.drivers bench` runs the three drivers' schematics on 128 schematic gc3t_cell with RC ladders of the hand wiring at every corner of the lock and of the crossings, prints each edge and both order margins and writes `build/drivers/bench.md`; it exits 1 if the order breaks or an edge misses 0.5 ns at ss 85 C 1.62 V. `python -m rajcellsizer.drivers check DECK` runs one deck that prints the order figures and judges it. At ss_hot the far ends of WWL, RWL and WBL reach 90 % in 0.493, 0.199 and 0.334 ns, 1.28 to 1.33 times the hand figures, and the order holds at every corner with rise margins of 31 ps to 97 ps (Periphery: row, write and reference drivers, section Bench). The retention and refresh benches still drive their lines from ideal sources (`signoff/pending`).
 
 ## Faults
 
