@@ -9,7 +9,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 
 # benches keep the kit's diffusion areas on every device, which the LVS format drops
 XSCHEM_BENCH := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-CELLS := gc3t_cell gc3t_tile gc3t_sa gc3t_rowdrv gc3t_wdrv gc3t_refdrv gc3t_rowdrv_tile
+CELLS := gc3t_cell gc3t_tile gc3t_sa gc3t_rowdrv gc3t_wdrv gc3t_refdrv gc3t_rowdrv_tile gc3t_wdrv_tile
 SIZE_ARGUMENTS := --spec specs/gc3t.yaml --corners tt,ss,ff,sf,fs --temps -40,85
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
@@ -90,19 +90,23 @@ build/layout/gc3t_sa.gds: layout/gc3t_sa.tcl layout/rules.tcl specs/gc3t_sizes.y
 # gc3t_cell's pitch and tracks
 DRIVERS := gc3t_rowdrv gc3t_wdrv gc3t_refdrv
 
-$(DRIVERS:%=xschem/%.sch) xschem/gc3t_rowdrv_tile.sch: xschem/gc3t_drivers.py rajcellsizer/drivers.py specs/gc3t_sizes.yaml | venv
+$(DRIVERS:%=xschem/%.sch) xschem/gc3t_rowdrv_tile.sch xschem/gc3t_wdrv_tile.sch: xschem/gc3t_drivers.py rajcellsizer/drivers.py specs/gc3t_sizes.yaml | venv
 	$(PYTHON) xschem/gc3t_drivers.py $@
 
 $(DRIVERS:%=xschem/%.sym): xschem/gc3t_drivers.py | venv
 	$(PYTHON) xschem/gc3t_drivers.py $@
 
 build/netlist/gc3t_rowdrv_tile.spice: xschem/gc3t_cell.sch xschem/gc3t_rowdrv.sch
+build/netlist/gc3t_wdrv_tile.spice: xschem/gc3t_cell.sch xschem/gc3t_wdrv.sch
 
 $(DRIVERS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/gates.tcl layout/rules.tcl specs/gc3t_sizes.yaml build/layout/gc3t_cell.gds
 	$(MAGIC) layout/$*.tcl > build/layout/$*.log
 
 build/layout/gc3t_rowdrv_tile.gds: layout/gc3t_rowdrv_tile.tcl layout/rules.tcl build/layout/gc3t_rowdrv.gds build/layout/gc3t_cell.gds
 	$(MAGIC) layout/gc3t_rowdrv_tile.tcl > build/layout/gc3t_rowdrv_tile.log
+
+build/layout/gc3t_wdrv_tile.gds: layout/gc3t_wdrv_tile.tcl layout/rules.tcl build/layout/gc3t_wdrv.gds build/layout/gc3t_cell.gds
+	$(MAGIC) layout/gc3t_wdrv_tile.tcl > build/layout/gc3t_wdrv_tile.log
 
 signoff: all
 	signoff run signoff/gc3t_array.toml

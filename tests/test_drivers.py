@@ -244,7 +244,7 @@ def test_sizing_specification_needs_its_drivers_section():
 # generated schematics and symbols
 
 @pytest.mark.parametrize("name", [f"{cell}.{kind}" for cell in CELLS for kind in ("sch", "sym")]
-                         + ["gc3t_rowdrv_tile.sch"])
+                         + ["gc3t_rowdrv_tile.sch", "gc3t_wdrv_tile.sch"])
 def test_committed_schematics_are_the_generators(tmp_path, name):
     target = tmp_path / name
     subprocess.run([sys.executable, str(GENERATOR), str(target)], check=True)
@@ -407,3 +407,42 @@ def test_hand_edges_hold_to_the_bench_at_ss_hot(tmp_path):
         print(f"{what}: hand {by_hand / NANO:.3f} ns, bench {simulated:.3f} ns, ratio {ratio:.2f}")
         # a hand figure half or twice as large falls outside
         assert 0.7 <= ratio <= 1.45, what
+
+
+def placements(path):
+    lines = path.read_text().splitlines()
+    return {lines[index].split()[-1]: lines[index + 2] for index, line in enumerate(lines) if line.startswith("use ")}
+
+
+def test_row_driver_tile_turns_the_second_row_upside_down(cell_folder):
+    assert build(cell_folder, "gc3t_rowdrv").returncode == 0
+    result = magic(ROOT / "layout" / "gc3t_rowdrv_tile.tcl", {"LAYOUT_DIR": str(cell_folder)})
+    assert result.returncode == 0, result.stderr
+    width = int(re.search(r"FIXED_BBOX 0 0 (\d+) (\d+)", (cell_folder / "gc3t_rowdrv.mag").read_text())[1])
+    height = int(re.search(r"FIXED_BBOX 0 0 (\d+) (\d+)", (cell_folder / "gc3t_cell.mag").read_text())[2])
+    placed = placements(cell_folder / "gc3t_rowdrv_tile.mag")
+    assert placed["XD0"] == "transform 1 0 0 0 1 0"
+    assert placed["XC0"] == f"transform 1 0 {width} 0 1 0"
+    assert placed["XD1"] == f"transform 1 0 0 0 -1 {2 * height}"
+    assert placed["XC1"] == f"transform 1 0 {width} 0 -1 {2 * height}"
+
+
+def test_write_driver_tile_stands_on_the_top_rows_cells(cell_folder):
+    assert build(cell_folder, "gc3t_wdrv").returncode == 0
+    result = magic(ROOT / "layout" / "gc3t_wdrv_tile.tcl", {"LAYOUT_DIR": str(cell_folder)})
+    assert result.returncode == 0, result.stderr
+    width, height = (int(value) for value in re.search(r"FIXED_BBOX 0 0 (\d+) (\d+)",
+                                                       (cell_folder / "gc3t_cell.mag").read_text()).groups())
+    placed = placements(cell_folder / "gc3t_wdrv_tile.mag")
+    assert placed["XC0"] == f"transform 1 0 0 0 -1 {height}"
+    assert placed["XW0"] == f"transform 1 0 0 0 1 {height}"
+    assert placed["XC1"] == f"transform -1 0 {2 * width} 0 -1 {height}"
+    assert placed["XW1"] == f"transform -1 0 {2 * width} 0 1 {height}"
+
+
+@pytest.mark.parametrize("tile, missing", [("gc3t_rowdrv_tile", "gc3t_rowdrv"), ("gc3t_wdrv_tile", "gc3t_wdrv")])
+def test_a_tile_without_its_driver_fails(cell_folder, tile, missing):
+    result = magic(ROOT / "layout" / f"{tile}.tcl", {"LAYOUT_DIR": str(cell_folder)})
+    assert result.returncode == 1
+    assert f"build {missing} first" in result.stderr
+    assert not (cell_folder / f"{tile}.gds").exists()

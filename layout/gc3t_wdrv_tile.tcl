@@ -1,0 +1,123 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gc3t_wdrv_tile.tcl
+# two columns of gc3t_wdrv, the second sideways as in the array, each above a
+# gc3t_cell turned upside down as the top row is, so that the driver meets the
+# cell and the two columns meet their mirror images
+
+source [file join [file dirname [info script]] rules.tcl]
+
+# the pitch (the cell's fixed box, which paint shared with a mirrored
+# neighbour may pass) and the label boxes of a built cell, by name, in
+# internal units, read from its .mag
+proc label_boxes {cell} {
+    set handle [open $cell.mag]
+    set text [read $handle]
+    close $handle
+    if {![regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text - left bottom right top]} {
+        error "gc3t_wdrv_tile: $cell has no fixed box"
+    }
+    if {$left != 0 || $bottom != 0} {
+        error "gc3t_wdrv_tile: $cell must have its origin at its lower left corner"
+    }
+    set boxes [dict create]
+    foreach {- layer x0 y0 x1 y1 name} [regexp -all -inline -line \
+        {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        dict lappend boxes $name [list $layer $x0 $y0 $x1 $y1]
+    }
+    return [list $right $top $boxes]
+}
+
+# a label box of a cell placed at (x, y), mirrored sideways over its width
+# and upside down over its height where asked
+proc placed {area x y width height sideways upsidedown} {
+    lassign $area layer x0 y0 x1 y1
+    if {$sideways} {
+        lassign [list [expr {$width - $x1}] [expr {$width - $x0}]] x0 x1
+    }
+    if {$upsidedown} {
+        lassign [list [expr {$height - $y1}] [expr {$height - $y0}]] y0 y1
+    }
+    return [list $layer [expr {$x0 + $x}] [expr {$y0 + $y}] [expr {$x1 + $x}] [expr {$y1 + $y}]]
+}
+
+set out [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
+if {[catch {
+    foreach cell {gc3t_cell gc3t_wdrv} {
+        if {![file readable [file join $out $cell.mag]]} {
+            error "gc3t_wdrv_tile: [file join $out $cell.mag] is missing, build $cell first"
+        }
+    }
+    cd $out
+    file delete -force gc3t_wdrv_tile.mag gc3t_wdrv_tile.gds
+    drc off
+    units internal
+    snap internal
+
+    lassign [label_boxes gc3t_cell] cell_width cell_height cell_labels
+    lassign [label_boxes gc3t_wdrv] driver_width driver_height driver_labels
+    if {$cell_width != $driver_width} {
+        error "gc3t_wdrv_tile: gc3t_wdrv is [expr {$driver_width * 0.005}] um wide, gc3t_cell\
+            [expr {$cell_width * 0.005}] um"
+    }
+
+    # (cell, name, x, y, sideways, upside down)
+    set places [list gc3t_cell XC0 0 0 0 1 gc3t_wdrv XW0 0 $cell_height 0 0 \
+        gc3t_cell XC1 $cell_width 0 1 1 gc3t_wdrv XW1 $cell_width $cell_height 1 0]
+    load gc3t_wdrv_tile -silent
+    foreach {cell name x y sideways upsidedown} $places {
+        select clear
+        box values $x $y $x $y
+        getcell $cell
+        identify $name
+        if {$sideways} { sideways }
+        if {$upsidedown} { upsidedown }
+    }
+    select clear
+
+    # ports: each column's DIN and RBL, the row's word lines across both
+    # columns, and every supply piece
+    set index 1
+    foreach {name column} {DIN 0 DIN 1} {
+        lassign [placed [lindex [dict get $driver_labels $name] 0] [expr {$column * $cell_width}] $cell_height \
+            $driver_width $driver_height $column 0] layer x0 y0 x1 y1
+        box values $x0 $y0 $x1 $y1
+        label $name$column c $layer
+        port make $index
+        incr index
+    }
+    foreach name {WWL RWL} {
+        lassign [placed [lindex [dict get $cell_labels $name] 0] 0 0 $cell_width $cell_height 0 1] layer x0 y0 x1 y1
+        box values $x0 $y0 [expr {2 * $cell_width}] $y1
+        label $name c $layer
+        port make $index
+        incr index
+    }
+    foreach column {0 1} {
+        lassign [placed [lindex [dict get $cell_labels RBL] 0] [expr {$column * $cell_width}] 0 $cell_width \
+            $cell_height $column 1] layer x0 y0 x1 y1
+        box values $x0 $y0 $x1 $y1
+        label RBL$column c $layer
+        port make $index
+        incr index
+    }
+    foreach name {VDD VSS} {
+        set areas [lmap area [dict get $driver_labels $name] {placed $area 0 $cell_height $driver_width $driver_height 0 0}]
+        if {$name eq "VSS"} {
+            lappend areas {*}[lmap area [dict get $cell_labels VSS] {placed $area 0 0 $cell_width $cell_height 0 1}]
+        }
+        foreach area $areas {
+            lassign $area layer x0 y0 x1 y1
+            box values $x0 $y0 [expr {$x0 + 2 * $cell_width}] $y1
+            label $name c $layer
+            port make $index
+        }
+        incr index
+    }
+
+    save gc3t_wdrv_tile
+    gds write gc3t_wdrv_tile.gds
+} message]} {
+    puts stderr $message
+    exit 1
+}
+puts "gc3t_wdrv_tile: [format %.3f [expr {2 * $cell_width * 0.005}]] x [format %.3f [expr {($cell_height + $driver_height) * 0.005}]] um"
+quit -noprompt

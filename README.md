@@ -30,6 +30,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC deck
 | gc3t_wdrv | the WBL driver of one column, below, pitch-matched to a column of gc3t_cell | 2.780 x 4.500 | 14.13 um2 |
 | gc3t_refdrv | the drivers of WBL_REF and WBL_TIM and the word lines' hold-back, below | 43.880 x 26.845 | 1190.2 um2 |
 | gc3t_rowdrv_tile | two gc3t_rowdrv, the second upside down, each with its gc3t_cell on the right | 19.460 x 3.560 | 76.832 um2 |
+| gc3t_wdrv_tile | two gc3t_wdrv, the second sideways, each above its gc3t_cell turned upside down as the top row is | 5.560 x 6.280 | 37.918 um2 |
 
 | device | role | kit model | W / L (um) |
 |---|---|---|---|
@@ -106,7 +107,7 @@ gc3t_rowdrv drives WWL[i] from WROW[i] and RWL[i] from RROW[i]. The first WWL st
 | WWL, RWL | output | the row's word lines, on the metal 1 tracks of gc3t_cell |
 | VDD, VSS | supply | two metal 2 rails each, joined by the block |
 
-gc3t_wdrv drives WBL[j] from DIN[j]. It takes the column's width and the x of WBL from the drawn gc3t_cell, is mirrored like the columns, and drops WBL onto the cells' WBL track on metal 2 at its bottom edge, where its metal 1 VSS rail meets the cells' own.
+gc3t_wdrv drives WBL[j] from DIN[j]. It takes the column's width and the x of WBL from the drawn gc3t_cell, is mirrored like the columns, and drops WBL onto the cells' WBL track on metal 2 at its bottom edge, where its metal 1 VSS rail meets the cells' own. gc3t_wdrv_tile checks two mirrored columns above the top row's cells for DRC and LVS.
 
 | port | direction | does |
 |---|---|---|
