@@ -293,10 +293,11 @@ proc gates::slice_columns {x0 wn wp} {
 # source_p}, the lower one first: strips from the bottom are the lower
 # inverter's output, its gate, the sources, the upper gate and the upper
 # output. A slice of one inverter has it in the lower or upper place
-# (place lower or upper). A source on a tap is joined to it on li; any other
-# source is left on its strip's li for the caller (returned as
-# source_n_x etc.). Inputs are left on their gate contact's li and outputs
-# on their drain strips' li, joined across the slice.
+# (place lower or upper). A source on its tap's net is joined to the tap on
+# li; any other is left on its strip's li for the caller, which finds it in
+# source_n or source_p of the result. Each inverter's input is left on its
+# gate contact's li and its output on its drain strips' li, joined across
+# the slice; the result gives both under the inverter's name.
 proc gates::slice {x0 height inverters {place both}} {
     set cut [rule licon_size]
     set li_end [rule li_enclosure_end]

@@ -303,7 +303,7 @@ class DriverSizer:
                 return width, tried, True
         return WIDTHS[-1], tried, False
 
-    # the reference lines and the word line's supply
+    # the reference lines and the word line's hold-back
 
     def reference_path(self, condition, choice):
         """Figures of the hold-back, the word line's rise behind EN_N and the delayed fall of the reference lines,

@@ -446,3 +446,56 @@ def test_a_tile_without_its_driver_fails(cell_folder, tile, missing):
     assert result.returncode == 1
     assert f"build {missing} first" in result.stderr
     assert not (cell_folder / f"{tile}.gds").exists()
+
+
+# the least driver of the ladder, and the corners of the bench
+
+def ladder_sizer(edges):
+    """A sizer whose buffer edge at each driver width is given, against the 0.5 ns target held to 0.8."""
+    sizer = drivers.DriverSizer.__new__(drivers.DriverSizer)
+    sizer.settings = drivers.settings(size.read_spec(SPEC))
+    sizer.edge_condition = None
+    sizer.lines = lambda condition: {"wwl": None}
+    sizer.buffer = lambda condition, stage, driver, line: {"rise": edges[driver[0]] * NANO,
+                                                           "fall": edges[driver[1]] * NANO}
+    return sizer
+
+
+def test_least_driver_is_the_first_width_within_the_target():
+    # 0.4 ns is the target: 0.4001 at W 2 is past it, 0.3999 at W 3 within
+    edges = {width: 1.0 for width in drivers.WIDTHS}
+    edges.update({2.0: 0.4001, 3.0: 0.3999, 4.0: 0.2})
+    width, tried, met = ladder_sizer(edges).least_buffer("wwl", "rise", fixed=0.84)
+    assert (width, met) == (3.0, True)
+    assert tried[-1] == (3.0, pytest.approx(0.3999 * NANO))
+
+
+def test_no_width_within_the_target_is_unmet():
+    width, _, met = ladder_sizer({width: 0.41 for width in drivers.WIDTHS}).least_buffer("wwl", "fall", fixed=1.0)
+    assert (width, met) == (drivers.WIDTHS[-1], False)
+
+
+def test_bench_corners_are_the_lock_then_the_crossings_once_each():
+    found = drivers.corners([drivers.DEFAULT_LIMITS, drivers.DEFAULT_CROSSINGS])
+    names = [corner.name for corner in found]
+    assert names[:8] == ["tt", "ss_hot", "ff_hot", "sf_hot", "fs_hot", "ss_cold", "sf_hot_low", "fs_hot_low"]
+    assert names[8:] == ["ff_hot_low", "ss_hot_low_rc", "ff_hot_high_rc", "ff_cold", "fs_cold"]
+    assert {corner.name: corner.rc for corner in found}["ss_hot_low_rc"] == "low"
+
+
+def test_bench_corners_refuse_unequal_res_and_cap_and_a_missing_file(tmp_path):
+    mixed = tmp_path / "mixed.toml"
+    mixed.write_text('[[corner]]\nname = "odd"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\nres = "high"\ncap = "low"\n')
+    with pytest.raises(drivers.DriverError, match="res high and cap low"):
+        drivers.corners([mixed])
+    with pytest.raises(drivers.DriverError, match="cannot be read"):
+        drivers.corners([tmp_path / "none.toml"])
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\n")
+    with pytest.raises(drivers.DriverError, match="cannot be read"):
+        drivers.corners([garbled])
+
+
+def test_a_netlist_without_its_subcircuit_fails():
+    with pytest.raises(drivers.DriverError, match="holds no subcircuit gc3t_wdrv"):
+        drivers.subcircuits(".subckt gc3t_cell A B\n.ends\n", ["gc3t_cell", "gc3t_wdrv"], "netlist")
