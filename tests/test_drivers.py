@@ -3,7 +3,6 @@ generated schematics and layouts, and the hand edges against the bench."""
 
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -381,7 +380,7 @@ def hand_figures():
     spec = size.read_sizing(size.read_spec(SPEC))
     processes, temperatures = ["ss"], [85.0]
     document = yaml.safe_load(SIZES.read_text())
-    comparison = size.Library("build/tables", "nfet_01v8_lvt", processes, temperatures)
+    comparison = size.Library(ROOT / "build" / "tables", "nfet_01v8_lvt", processes, temperatures)
     sizer = size.Sizer(spec, ROOT / "build" / "tables", processes, temperatures, comparison=comparison)
     cell = {f"{name}_{key}": float(document["cell"][name][key]) for name in ("mw", "ms", "mr") for key in ("w", "l")}
     cell["read_device"] = document["cell"]["read_device"]
@@ -392,8 +391,8 @@ def hand_figures():
     return result, condition.values
 
 
-def test_hand_edges_hold_to_the_bench_at_ss_hot(tmp_path):
-    os.chdir(ROOT)
+def test_hand_edges_hold_to_the_bench_at_ss_hot(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
     result, hand = hand_figures()
     # the hand sizes are those drawn
     drawn = drivers.read_sizes(SIZES)

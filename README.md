@@ -95,7 +95,7 @@ Its tests (`tests/test_guard_ring.py`) draw small layouts of a pair and its ring
 
 ### Drivers
 
-The row, write and reference drivers are two-inverter buffers and simple gates of nfet_01v8 and pfet_01v8, sized by `rajcellsizer size` (section Drivers of the sizing report) and held in the `drivers` section of `specs/gc3t_sizes.yaml`. Their schematics and symbols are typed out by `xschem/gc3t_drivers.py` from that file and committed. A word line rises only once both reference lines are high, and the reference lines fall only after the word line's far end is below 0.3 V (design review, R13), as the periphery document (Periphery: row, write and reference drivers, sections Circuits and Bench) explains with the bench that holds it at every corner. The layouts are drawn by procedures of `layout/gates.tcl`, and each cell passes DRC, LVS and extraction in `signoff run signoff/gc3t_array.toml --only drc,lvs,pex`.
+The row, write and reference drivers are two-inverter buffers and simple gates of nfet_01v8 and pfet_01v8, sized by `rajcellsizer size` (section Drivers of the sizing report) and held in the `drivers` section of `specs/gc3t_sizes.yaml`. Their schematics and symbols are typed out by `xschem/gc3t_drivers.py` from that file and committed. A word line rises only once both reference lines are high, and the reference lines fall only after the word line's far end is below 0.3 V (design review, R13); Periphery: row, write and reference drivers (sections Circuits and Bench) explains how, with the bench that holds it at every corner. The layouts are drawn by procedures of `layout/gates.tcl`, and each cell passes DRC, LVS and extraction in `signoff run signoff/gc3t_array.toml --only drc,lvs,pex`.
 
 gc3t_rowdrv drives WWL[i] from WROW[i] and RWL[i] from RROW[i]. The first WWL stage takes its NMOS source from EN_N, so that WWL stays low until gc3t_refdrv has raised both reference lines. The cell takes its height and the word line tracks from the drawn gc3t_cell and is mirrored like the rows; its outputs leave its right edge on the cells' WWL and RWL tracks on metal 1, and VDD, VSS and EN_N run down the column on metal 2. VDD and VSS come in two labelled pieces each, one rail over each tap, which gc3t_array must join. gc3t_rowdrv_tile checks two mirrored rows beside their cells for DRC and LVS.
 
@@ -455,11 +455,11 @@ The decision bench is `python -m rajcellsizer.decision measure`, which signoff r
 |---|---|
 | `rajcellsizer/` | the Python package: kit, tables, hand equations, sizing of the cell and the sense amplifier, report, drawn area, the bench generators, the periodic steady state, the guard ring check, the offset and noise fit and the decision bench |
 | `specs/` | the sizing specification, the generated sizes file and the swings that the decision bench stands in for |
-| `xschem/` | cell schematics and symbols, the scripts that type out the tile's and gc3t_sa's schematics, and the xschem rc file |
+| `xschem/` | cell schematics and symbols, the scripts that type out the tile's, gc3t_sa's and the drivers' schematics (and the drivers' symbols), and the xschem rc file |
 | `layout/` | Magic Tcl generators and their rules |
 | `benches/` | the retention bench and its short form, the refresh bench, the offset bench and the decision bench of `rajcellsizer offset` (sa_decision), typed out by `rajcellsizer.retention`, `rajcellsizer.refresh`, `rajcellsizer.sa_offset` and `rajcellsizer.offset`, and `benches/probes/`, short ngspice probes of the cell for the design review, run outside CI by `benches/probes/run` |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
-| `doc/` | design review table, probe report and CI budget |
+| `doc/` | design review table, probe report, CI budget, corner crossings and the periphery |
 | `tests/` | pytest tests, cases written here (`tests/cases/`), fixtures from elsewhere (`tests/fixtures/`) and fault patches (`tests/faults/`) |
 
 Built files go to `build/` and are never committed.
