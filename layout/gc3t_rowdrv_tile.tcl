@@ -1,7 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gc3t_rowdrv_tile.tcl
-# two rows of gc3t_rowdrv, the second upside down as in the array, each with
-# its gc3t_cell on the right, so that the driver meets the cell and the
-# driver's and cell's mirrors meet along the row edge
+# three rows of gc3t_rowdrv, the middle one upside down as in the array, each
+# with its gc3t_cell on the right, so that the driver meets the cell and both
+# of the driver's edges meet their mirror images
 
 source [file join [file dirname [info script]] rules.tcl]
 
@@ -26,12 +26,15 @@ proc label_boxes {cell} {
     return [list $right $top $boxes]
 }
 
+set rows 3
+
+# a label box of a cell in a row, odd rows upside down
 proc flipped {area height row} {
     lassign $area layer x0 y0 x1 y1
     if {$row % 2} {
-        return [list $layer $x0 [expr {2 * $height - $y1}] $x1 [expr {2 * $height - $y0}]]
+        return [list $layer $x0 [expr {($row + 1) * $height - $y1}] $x1 [expr {($row + 1) * $height - $y0}]]
     }
-    return $area
+    return [list $layer $x0 [expr {$y0 + $row * $height}] $x1 [expr {$y1 + $row * $height}]]
 }
 
 proc moved {area dx} {
@@ -60,7 +63,7 @@ if {[catch {
     }
 
     load gc3t_rowdrv_tile -silent
-    for {set row 0} {$row < 2} {incr row} {
+    for {set row 0} {$row < $rows} {incr row} {
         foreach {cell x} [list gc3t_rowdrv 0 gc3t_cell $driver_width] {
             select clear
             set y [expr {$row * $cell_height}]
@@ -73,9 +76,13 @@ if {[catch {
     select clear
 
     # ports: each row's inputs, EN_N and the cell's bitlines along the
-    # column, and every supply piece of row 0
+    # column, and every supply piece of the first row
     set index 1
-    foreach {name row} {WROW 0 RROW 0 WROW 1 RROW 1} {
+    set inputs {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend inputs WROW $row RROW $row
+    }
+    foreach {name row} $inputs {
         foreach area [dict get $driver_labels $name] {
             lassign [flipped $area $cell_height $row] layer x0 y0 x1 y1
             box values $x0 $y0 $x1 $y1
@@ -86,7 +93,7 @@ if {[catch {
     }
     foreach {name labels dx} [list EN_N $driver_labels 0 WBL $cell_labels $driver_width RBL $cell_labels $driver_width] {
         lassign [moved [lindex [dict get $labels $name] 0] $dx] layer x0 y0 x1 y1
-        box values $x0 $y0 $x1 [expr {2 * $cell_height}]
+        box values $x0 $y0 $x1 [expr {$rows * $cell_height}]
         label $name c $layer
         port make $index
         incr index
@@ -111,5 +118,5 @@ if {[catch {
     puts stderr $message
     exit 1
 }
-puts "gc3t_rowdrv_tile: [format %.3f [expr {($driver_width + $cell_width) * 0.005}]] x [format %.3f [expr {2 * $cell_height * 0.005}]] um"
+puts "gc3t_rowdrv_tile: [format %.3f [expr {($driver_width + $cell_width) * 0.005}]] x [format %.3f [expr {$rows * $cell_height * 0.005}]] um"
 quit -noprompt

@@ -1,7 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gc3t_wdrv_tile.tcl
-# two columns of gc3t_wdrv, the second sideways as in the array, each above a
-# gc3t_cell turned upside down as the top row is, so that the driver meets the
-# cell and the two columns meet their mirror images
+# three columns of gc3t_wdrv, the middle one sideways as in the array, each
+# above a gc3t_cell turned upside down as the top row is, so that the driver
+# meets the cell and both of its side edges meet their mirror images
 
 source [file join [file dirname [info script]] rules.tcl]
 
@@ -59,9 +59,14 @@ if {[catch {
             [expr {$cell_width * 0.005}] um"
     }
 
-    # (cell, name, x, y, sideways, upside down)
-    set places [list gc3t_cell XC0 0 0 0 1 gc3t_wdrv XW0 0 $cell_height 0 0 \
-        gc3t_cell XC1 $cell_width 0 1 1 gc3t_wdrv XW1 $cell_width $cell_height 1 0]
+    # (cell, name, x, y, sideways, upside down), odd columns sideways
+    set columns 3
+    set places {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $cell_width}]
+        lappend places gc3t_cell XC$column $x 0 [expr {$column % 2}] 1 gc3t_wdrv XW$column $x $cell_height \
+            [expr {$column % 2}] 0
+    }
     load gc3t_wdrv_tile -silent
     foreach {cell name x y sideways upsidedown} $places {
         select clear
@@ -76,9 +81,10 @@ if {[catch {
     # ports: each column's DIN and RBL, the row's word lines across both
     # columns, and every supply piece
     set index 1
-    foreach {name column} {DIN 0 DIN 1} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set name DIN
         lassign [placed [lindex [dict get $driver_labels $name] 0] [expr {$column * $cell_width}] $cell_height \
-            $driver_width $driver_height $column 0] layer x0 y0 x1 y1
+            $driver_width $driver_height [expr {$column % 2}] 0] layer x0 y0 x1 y1
         box values $x0 $y0 $x1 $y1
         label $name$column c $layer
         port make $index
@@ -86,14 +92,14 @@ if {[catch {
     }
     foreach name {WWL RWL} {
         lassign [placed [lindex [dict get $cell_labels $name] 0] 0 0 $cell_width $cell_height 0 1] layer x0 y0 x1 y1
-        box values $x0 $y0 [expr {2 * $cell_width}] $y1
+        box values $x0 $y0 [expr {$columns * $cell_width}] $y1
         label $name c $layer
         port make $index
         incr index
     }
-    foreach column {0 1} {
+    for {set column 0} {$column < $columns} {incr column} {
         lassign [placed [lindex [dict get $cell_labels RBL] 0] [expr {$column * $cell_width}] 0 $cell_width \
-            $cell_height $column 1] layer x0 y0 x1 y1
+            $cell_height [expr {$column % 2}] 1] layer x0 y0 x1 y1
         box values $x0 $y0 $x1 $y1
         label RBL$column c $layer
         port make $index
@@ -106,7 +112,7 @@ if {[catch {
         }
         foreach area $areas {
             lassign $area layer x0 y0 x1 y1
-            box values $x0 $y0 [expr {$x0 + 2 * $cell_width}] $y1
+            box values $x0 $y0 [expr {$x0 + $columns * $cell_width}] $y1
             label $name c $layer
             port make $index
         }
@@ -119,5 +125,5 @@ if {[catch {
     puts stderr $message
     exit 1
 }
-puts "gc3t_wdrv_tile: [format %.3f [expr {2 * $cell_width * 0.005}]] x [format %.3f [expr {($cell_height + $driver_height) * 0.005}]] um"
+puts "gc3t_wdrv_tile: [format %.3f [expr {$columns * $cell_width * 0.005}]] x [format %.3f [expr {($cell_height + $driver_height) * 0.005}]] um"
 quit -noprompt

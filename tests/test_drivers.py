@@ -413,17 +413,18 @@ def placements(path):
     return {lines[index].split()[-1]: lines[index + 2] for index, line in enumerate(lines) if line.startswith("use ")}
 
 
-def test_row_driver_tile_turns_the_second_row_upside_down(cell_folder):
+def test_row_driver_tile_turns_the_middle_row_upside_down(cell_folder):
     assert build(cell_folder, "gc3t_rowdrv").returncode == 0
     result = magic(ROOT / "layout" / "gc3t_rowdrv_tile.tcl", {"LAYOUT_DIR": str(cell_folder)})
     assert result.returncode == 0, result.stderr
     width = int(re.search(r"FIXED_BBOX 0 0 (\d+) (\d+)", (cell_folder / "gc3t_rowdrv.mag").read_text())[1])
     height = int(re.search(r"FIXED_BBOX 0 0 (\d+) (\d+)", (cell_folder / "gc3t_cell.mag").read_text())[2])
     placed = placements(cell_folder / "gc3t_rowdrv_tile.mag")
-    assert placed["XD0"] == "transform 1 0 0 0 1 0"
-    assert placed["XC0"] == f"transform 1 0 {width} 0 1 0"
-    assert placed["XD1"] == f"transform 1 0 0 0 -1 {2 * height}"
-    assert placed["XC1"] == f"transform 1 0 {width} 0 -1 {2 * height}"
+    for row in range(3):
+        flip = "-1" if row % 2 else "1"
+        shift = (row + 1) * height if row % 2 else row * height
+        assert placed[f"XD{row}"] == f"transform 1 0 0 0 {flip} {shift}"
+        assert placed[f"XC{row}"] == f"transform 1 0 {width} 0 {flip} {shift}"
 
 
 def test_write_driver_tile_stands_on_the_top_rows_cells(cell_folder):
@@ -433,10 +434,11 @@ def test_write_driver_tile_stands_on_the_top_rows_cells(cell_folder):
     width, height = (int(value) for value in re.search(r"FIXED_BBOX 0 0 (\d+) (\d+)",
                                                        (cell_folder / "gc3t_cell.mag").read_text()).groups())
     placed = placements(cell_folder / "gc3t_wdrv_tile.mag")
-    assert placed["XC0"] == f"transform 1 0 0 0 -1 {height}"
-    assert placed["XW0"] == f"transform 1 0 0 0 1 {height}"
-    assert placed["XC1"] == f"transform -1 0 {2 * width} 0 -1 {height}"
-    assert placed["XW1"] == f"transform -1 0 {2 * width} 0 1 {height}"
+    for column in range(3):
+        flip = "-1" if column % 2 else "1"
+        shift = (column + 1) * width if column % 2 else column * width
+        assert placed[f"XC{column}"] == f"transform {flip} 0 {shift} 0 -1 {height}"
+        assert placed[f"XW{column}"] == f"transform {flip} 0 {shift} 0 1 {height}"
 
 
 @pytest.mark.parametrize("tile, missing", [("gc3t_rowdrv_tile", "gc3t_rowdrv"), ("gc3t_wdrv_tile", "gc3t_wdrv")])

@@ -17,25 +17,24 @@ PORTS = {
                                                                    ("VSS", "iopin")],
 }
 
-# Tiles that check a driver against gc3t_cell as placed in the array: two rows
-# of gc3t_rowdrv, the second upside down, each beside its cell, and two columns
-# of gc3t_wdrv, the second sideways, each above the top row's cell. Each
-# instance is its symbol, its name and the nets on its pins in order.
+# Tiles that check a driver against gc3t_cell as placed in the array, three of
+# each so that both kinds of edge meet their mirror images: rows of gc3t_rowdrv,
+# the middle one upside down, each beside its cell, and columns of gc3t_wdrv,
+# the middle one sideways, each above the top row's cell. Each instance is its
+# symbol, its name and the nets on its pins in order.
 TILES = {
     "gc3t_rowdrv_tile": {
-        "ports": [("WROW0", "ipin"), ("RROW0", "ipin"), ("WROW1", "ipin"), ("RROW1", "ipin"), ("EN_N", "iopin"),
-                  ("WBL", "iopin"), ("RBL", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")],
-        "instances": [("gc3t_rowdrv", "XD0", ["WROW0", "RROW0", "EN_N", "WWL0", "RWL0", "VDD", "VSS"]),
-                      ("gc3t_cell", "XC0", ["WWL0", "RWL0", "WBL", "RBL", "VSS"]),
-                      ("gc3t_rowdrv", "XD1", ["WROW1", "RROW1", "EN_N", "WWL1", "RWL1", "VDD", "VSS"]),
-                      ("gc3t_cell", "XC1", ["WWL1", "RWL1", "WBL", "RBL", "VSS"])]},
+        "ports": [(f"{name}{row}", "ipin") for row in range(3) for name in ("WROW", "RROW")]
+                 + [("EN_N", "iopin"), ("WBL", "iopin"), ("RBL", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")],
+        "instances": [item for row in range(3) for item in (
+            ("gc3t_rowdrv", f"XD{row}", [f"WROW{row}", f"RROW{row}", "EN_N", f"WWL{row}", f"RWL{row}", "VDD", "VSS"]),
+            ("gc3t_cell", f"XC{row}", [f"WWL{row}", f"RWL{row}", "WBL", "RBL", "VSS"]))]},
     "gc3t_wdrv_tile": {
-        "ports": [("DIN0", "ipin"), ("DIN1", "ipin"), ("WWL", "ipin"), ("RWL", "ipin"), ("RBL0", "iopin"),
-                  ("RBL1", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")],
-        "instances": [("gc3t_cell", "XC0", ["WWL", "RWL", "WBL0", "RBL0", "VSS"]),
-                      ("gc3t_wdrv", "XW0", ["DIN0", "WBL0", "VDD", "VSS"]),
-                      ("gc3t_cell", "XC1", ["WWL", "RWL", "WBL1", "RBL1", "VSS"]),
-                      ("gc3t_wdrv", "XW1", ["DIN1", "WBL1", "VDD", "VSS"])]},
+        "ports": [(f"DIN{column}", "ipin") for column in range(3)] + [("WWL", "ipin"), ("RWL", "ipin")]
+                 + [(f"RBL{column}", "iopin") for column in range(3)] + [("VDD", "iopin"), ("VSS", "iopin")],
+        "instances": [item for column in range(3) for item in (
+            ("gc3t_cell", f"XC{column}", ["WWL", "RWL", f"WBL{column}", f"RBL{column}", "VSS"]),
+            ("gc3t_wdrv", f"XW{column}", [f"DIN{column}", f"WBL{column}", "VDD", "VSS"]))]},
 }
 
 # pin offsets of the kit's symbols at rotation 0

@@ -29,8 +29,8 @@ The project needs the machine's `signoff` command, which runs the kit's DRC deck
 | gc3t_rowdrv | the WWL and RWL drivers of one row, below, pitch-matched to a row of gc3t_cell | 16.680 x 1.780 | 35.963 um2 |
 | gc3t_wdrv | the WBL driver of one column, below, pitch-matched to a column of gc3t_cell | 2.780 x 4.500 | 14.13 um2 |
 | gc3t_refdrv | the drivers of WBL_REF and WBL_TIM and the word lines' hold-back, below | 43.880 x 26.845 | 1190.2 um2 |
-| gc3t_rowdrv_tile | two gc3t_rowdrv, the second upside down, each with its gc3t_cell on the right | 19.460 x 3.560 | 76.832 um2 |
-| gc3t_wdrv_tile | two gc3t_wdrv, the second sideways, each above its gc3t_cell turned upside down as the top row is | 5.560 x 6.280 | 37.918 um2 |
+| gc3t_rowdrv_tile | three gc3t_rowdrv, the middle one upside down, each with its gc3t_cell on the right | 19.460 x 5.340 | 111.72 um2 |
+| gc3t_wdrv_tile | three gc3t_wdrv, the middle one sideways, each above its gc3t_cell turned upside down as the top row is | 8.340 x 6.280 | 55.724 um2 |
 
 | device | role | kit model | W / L (um) |
 |---|---|---|---|
@@ -97,7 +97,7 @@ Its tests (`tests/test_guard_ring.py`) draw small layouts of a pair and its ring
 
 The row, write and reference drivers are two-inverter buffers and simple gates of nfet_01v8 and pfet_01v8, sized by `rajcellsizer size` (section Drivers of the sizing report) and held in the `drivers` section of `specs/gc3t_sizes.yaml`. Their schematics and symbols are typed out by `xschem/gc3t_drivers.py` from that file and committed. A word line rises only once both reference lines are high, and the reference lines fall only after the word line's far end is below 0.3 V (design review, R13); Periphery: row, write and reference drivers (sections Circuits and Bench) explains how, with the bench that holds it at every corner. The layouts are drawn by procedures of `layout/gates.tcl`, and each cell passes DRC, LVS and extraction in `signoff run signoff/gc3t_array.toml --only drc,lvs,pex`.
 
-gc3t_rowdrv drives WWL[i] from WROW[i] and RWL[i] from RROW[i]. The first WWL stage takes its NMOS source from EN_N, so that WWL stays low until gc3t_refdrv has raised both reference lines. The cell takes its height and the word line tracks from the drawn gc3t_cell and is mirrored like the rows; its outputs leave its right edge on the cells' WWL and RWL tracks on metal 1, and VDD, VSS and EN_N run down the column on metal 2. VDD and VSS come in two labelled pieces each, one rail over each tap, which gc3t_array must join. gc3t_rowdrv_tile checks two mirrored rows beside their cells for DRC and LVS.
+gc3t_rowdrv drives WWL[i] from WROW[i] and RWL[i] from RROW[i]. The first WWL stage takes its NMOS source from EN_N, so that WWL stays low until gc3t_refdrv has raised both reference lines. The cell takes its height and the word line tracks from the drawn gc3t_cell and is mirrored like the rows; its outputs leave its right edge on the cells' WWL and RWL tracks on metal 1, and VDD, VSS and EN_N run down the column on metal 2. VDD and VSS come in two labelled pieces each, one rail over each tap, which gc3t_array must join. gc3t_rowdrv_tile checks three rows, so that both of the driver's edges meet their mirror images, beside their cells for DRC and LVS.
 
 | port | direction | does |
 |---|---|---|
@@ -107,7 +107,7 @@ gc3t_rowdrv drives WWL[i] from WROW[i] and RWL[i] from RROW[i]. The first WWL st
 | WWL, RWL | output | the row's word lines, on the metal 1 tracks of gc3t_cell |
 | VDD, VSS | supply | two metal 2 rails each, joined by the block |
 
-gc3t_wdrv drives WBL[j] from DIN[j]. It takes the column's width and the x of WBL from the drawn gc3t_cell, is mirrored like the columns, and drops WBL onto the cells' WBL track on metal 2 at its bottom edge, where its metal 1 VSS rail meets the cells' own. gc3t_wdrv_tile checks two mirrored columns above the top row's cells for DRC and LVS.
+gc3t_wdrv drives WBL[j] from DIN[j]. It takes the column's width and the x of WBL from the drawn gc3t_cell, is mirrored like the columns, and drops WBL onto the cells' WBL track on metal 2 at its bottom edge, where its metal 1 VSS rail meets the cells' own. gc3t_wdrv_tile checks three columns, so that both side edges meet their mirror images, above the top row's cells for DRC and LVS.
 
 | port | direction | does |
 |---|---|---|
