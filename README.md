@@ -2,7 +2,7 @@
 
 rajcellsizer sizes gain-cell eDRAM on the SKY130 1.8 V devices. It is proved on one block, gc3t_array: an 8x8 array of three-transistor NMOS gain cells with separate write and read ports, a reference column and clocked sense amplifiers, for microcontrollers that need dense scratch memory without foundry bit cells. Cells are drawn from xschem schematics and Magic Tcl, and every layout and netlist is built from source.
 
-`rajcellsizer size` chooses the sizes of the cell, the counts of reference and timing unit cells a row, the capacitors of the reference line and the sizes of the sense amplifier from device tables that `rajcellsizer tables` sweeps from the kit's models, and writes them to `specs/gc3t_sizes.yaml`. The first two cells, gc3t_cell and the sense amplifier gc3t_sa, are drawn from that file and are clean in DRC, LVS and extraction, and the project's own check confirms the guard ring and common-centroid order of the amplifier's input pair. The retention bench holds a block's worth of extracted cells with the reference and timing unit cells of every row, and signoff runs it for every retention row of the specification and, read to 12 us, over the 30 mismatch samples at ss_cold. The offset bench finds the trip point of the extracted gc3t_sa among the block's lines, over 30 mismatch samples for the offset rows. `rajcellsizer offset` fits the offset and noise sigma of gc3t_sa as a clocked comparator over 40 mismatch samples, holds the fit to a trip search of the same samples, and feeds the decision bench, which gives the probability of a wrong read at every corner. `rajcellsizer pss` finds the periodic steady state of a cell under a repeating refresh, read and disturb pattern by shooting-Newton, and a test holds it to a brute-force run of 50 periods. Everything not yet built or not yet met is listed, with its reason, in `signoff/pending`.
+`rajcellsizer size` chooses the sizes of the cell, the counts of reference and timing unit cells a row, the capacitors of the reference line and the sizes of the sense amplifier from device tables that `rajcellsizer tables` sweeps from the kit's models, and writes them to `specs/gc3t_sizes.yaml`. The bit cell gc3t_cell, the sense amplifier gc3t_sa, the reference row gc3t_ref and the row, write and reference drivers are drawn from that file and are clean in DRC, LVS and extraction, and the project's own check confirms the guard ring and common-centroid order of the amplifier's input pair. The retention bench holds a block's worth of extracted cells with the reference and timing unit cells of every row, and signoff runs it for every retention row of the specification and, read to 12 us, over the 30 mismatch samples at ss_cold. The offset bench finds the trip point of the extracted gc3t_sa among the block's lines, over 30 mismatch samples for the offset rows. `rajcellsizer offset` fits the offset and noise sigma of gc3t_sa as a clocked comparator over 40 mismatch samples, holds the fit to a trip search of the same samples, and feeds the decision bench, which gives the probability of a wrong read at every corner. `rajcellsizer pss` finds the periodic steady state of a cell under a repeating refresh, read and disturb pattern by shooting-Newton, and a test holds it to a brute-force run of 50 periods. Everything not yet built or not yet met is listed, with its reason, in `signoff/pending`.
 
 ## Set-up
 
