@@ -9,17 +9,20 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 
 # benches keep the kit's diffusion areas on every device, which the LVS format drops
 XSCHEM_BENCH := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-CELLS := gc3t_cell gc3t_tile gc3t_sa gc3t_ref gc3t_ref_tile
+CELLS := gc3t_cell gc3t_tile gc3t_sa gc3t_ref gc3t_ref_tile gc3t_timing
+# cells whose layout is not drawn yet
+UNDRAWN := gc3t_timing
 SIZE_ARGUMENTS := --spec specs/gc3t.yaml --corners tt,ss,ff,sf,fs --temps -40,85
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/layout/%.gds)
+DRAWN := $(filter-out $(UNDRAWN),$(CELLS))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 BENCHES := retention retention_short sa_offset
 # the short form reads to 12 us, past the 10 us retention limit, for the
 # cold mismatch row, where no cell decays
 SHORT_READ_US := 12
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all kit netlists layout benches signoff test lock venv clean tables size pss guard_ring offset
+.PHONY: all kit netlists layout benches signoff test lock venv clean tables size pss guard_ring offset timing
 .DELETE_ON_ERROR:
 
 all: netlists layout benches
@@ -55,6 +58,15 @@ build/layout/gc3t_ref.gds: layout/gc3t_ref.tcl layout/rules.tcl specs/gc3t_sizes
 
 build/layout/gc3t_ref_tile.gds: layout/gc3t_ref_tile.tcl layout/rules.tcl build/layout/gc3t_ref.gds
 	$(MAGIC) layout/gc3t_ref_tile.tcl > build/layout/gc3t_ref_tile.log
+
+# timing detector, latch clock and maximum delay of the block, typed out by
+# its generator from the sizes file and committed; its sequence bench drives
+# eight schematic gc3t_sa at every corner of the lock and the crossings
+xschem/gc3t_timing.sch: xschem/gc3t_timing.py specs/gc3t_sizes.yaml | $(PYTHON)
+	$(PYTHON) xschem/gc3t_timing.py $@
+
+timing: build/netlist/gc3t_timing.spice build/netlist/gc3t_sa.spice build/netlist/gc3t_cell.spice | $(PYTHON)
+	$(PYTHON) -m rajcellsizer.timing bench
 
 layout: $(LAYOUTS)
 

@@ -3,6 +3,7 @@ script on a sizes file of the candidate, and the bounding box of the written
 GDS is the area."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -41,6 +42,7 @@ class Drawing:
         self.kit, self.generator, self.folder = kit, Path(generator).resolve(), Path(folder).resolve()
         self.text_of = text_of
         self.cache = {}
+        self.pitches = {}
         if not self.generator.is_file():
             raise AreaError(f"the layout generator {self.generator} does not exist")
 
@@ -51,8 +53,16 @@ class Drawing:
     def dimensions(self, cell):
         key = tuple(sorted((name, value if isinstance(value, str) else round(value, 6)) for name, value in cell.items()))
         if key not in self.cache:
-            self.cache[key] = self.draw(cell)
+            self.cache[key], self.pitches[key] = self.draw(cell)
         return self.cache[key]
+
+    def pitch(self, cell):
+        """Width and height in um of the cell as tiled, which its generator prints."""
+        self.dimensions(cell)
+        key = tuple(sorted((name, value if isinstance(value, str) else round(value, 6)) for name, value in cell.items()))
+        if self.pitches[key] is None:
+            raise AreaError(f"the layout generator {self.generator.name} printed no pitch for the cell")
+        return self.pitches[key]
 
     def draw(self, cell):
         folder = self.folder / f"candidate_{len(self.cache)}"
@@ -74,4 +84,6 @@ class Drawing:
         if result.returncode != 0:
             last = (result.stderr.strip() or result.stdout.strip()).splitlines()[-1:] or ["no message"]
             raise AreaError(f"the layout generator failed on {sizes}: {last[0]}")
-        return bounding_box(folder / f"{CELL}.gds")
+        printed = re.search(rf"^{CELL}: ([0-9.]+) x ([0-9.]+) um$", result.stdout, re.MULTILINE)
+        pitch = (float(printed[1]), float(printed[2])) if printed else None
+        return bounding_box(folder / f"{CELL}.gds"), pitch

@@ -60,6 +60,11 @@ def make_sizes(arguments, argv):
     print(f"reference_precharge = {reference['precharge']}")
     print(f"reference_position = {reference['position']:.3f}")
     print(f"timing_drop_mv = {result.sizes['timing']['drop_mv']}")
+    timed = result.sizes["timing_detector"]
+    print(f"timing_detector = {timed['detector_p']['device']} W {timed['detector_p']['w']:g} L "
+          f"{timed['detector_p']['l']:g} against {timed['detector_n']['device']} W {timed['detector_n']['w']:g} L "
+          f"{timed['detector_n']['l']:g}, {timed['delay_stages']} delay stages, "
+          f"{timed['timer_capacitor']['count']} timer capacitors")
     print(f"report = {result.report}")
     print(f"sizes = {result.sizes_path}")
     for item in result.unmet:

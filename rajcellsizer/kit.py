@@ -10,7 +10,9 @@ class KitError(Exception):
 # facts of each process kit the tool can use; a second kit is a second entry
 KITS = {
     "sky130A": {
-        "devices": ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt"),
+        "devices": ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"),
+        # the models of these devices start at a longer length than the rest
+        "shortest": {"pfet_01v8_lvt": 0.35},
         "device_prefix": "sky130_fd_pr__",
         "corners": ("tt", "ss", "ff", "sf", "fs"),
         "mismatch_section": "{corner}_mm",
@@ -35,11 +37,17 @@ class Kit:
     model_library: Path
     magicrc: Path
     xschemrc: Path
+    shortest: dict = None
 
     def model(self, device):
         if device not in self.devices:
             raise KitError(f"{self.name} has no device {device!r}; known: {', '.join(self.devices)}")
         return self.device_prefix + device
+
+    def shortest_length(self, device):
+        """The shortest length in um that the kit models for a device, or None for the kit's least."""
+        self.model(device)
+        return (self.shortest or {}).get(device)
 
     def check_corner(self, corner):
         if corner not in self.corners:
@@ -72,4 +80,4 @@ def load(name="sky130A", pdk_root=None):
         paths[key] = path
     return Kit(name=name, root=root, devices=facts["devices"], device_prefix=facts["device_prefix"],
                corners=facts["corners"], mismatch_section=facts["mismatch_section"],
-               temperatures=facts["temperatures"], **paths)
+               temperatures=facts["temperatures"], shortest=dict(facts.get("shortest", {})), **paths)

@@ -728,10 +728,72 @@ def section_sizes(context):
     return out
 
 
+def section_timing(context):
+    from rajcellsizer.timing import DETECTOR_OVERDRIVE
+
+    timed = context.chosen["timing_detector"]
+    detail, rows, devices = timed.detail, timed.rows, timed.devices
+    section, wire, targets = detail["section"], detail["wire"], detail["targets"]
+    drop = context.trial.drop
+    out = ["## Timing detector\n"]
+    out.append(f"gc3t_timing opens the isolation switches of all {context.assume['columns']:g} amplifiers when RBL_TIM "
+               f"has fallen by its trip drop, against the timing drop D_T = {drop / MILLI:.0f} mV. The detector is a "
+               f"{devices['detector_p'].device} W {devices['detector_p'].w:g} L {devices['detector_p'].l:g} um from "
+               f"VDD against a {devices['detector_n'].device} W {devices['detector_n'].w:g} L "
+               f"{devices['detector_n'].l:g} um to VSS, both gates on RBL_TIM, and it trips where DET stands at half "
+               "the supply, I_p(V_SG = D, V_SD = VDD / 2) = I_n(V_GS = VDD - D, V_DS = VDD / 2). Its trip follows "
+               "the PMOS threshold, not the timing drop, so it is held only from below: the weakest-sample swing is "
+               f"linear in the drop, and D is at least {section['drop_margin']:g} D_T target / swing at every "
+               "condition. Of the pairs that hold that, load RBL_TIM with no more than the amplifier input they "
+               f"stand in for and raise DET within {section['detector_rise_ns']:g} ns with "
+               f"{DETECTOR_OVERDRIVE:g} V past the trip, the least greatest trip is chosen "
+               f"({detail['detectors_tried']} pairs tried).\n")
+    out.append(f"ISO = PRE_N (DET + TIMEOUT), through an inverter, two NAND gates and a driver of "
+               f"{devices['isolation_p'].count} fingers, each stage sized to drive at most {section['fanout']:g} "
+               "times its input. The switch counts as fully off once its gate is above VDD less "
+               f"{section['off_margin_v']:g} V at the far column, and the driver is the least that brings the far "
+               f"end there within {section['isolation_edge_ns']:g} ns, t = integral of C dV / (n I_p(VDD, V_SD)) "
+               "plus the wire's R (C_wire + C) / 2 ln(VDD / (VDD - V)). The line runs over "
+               f"{context.assume['columns']:g} columns, {wire.length:.2f} um of {section['wire_layer']} "
+               f"{wire.width:g} um wide, {wire.resistance:.1f} ohm and {wire.capacitance / FEMTO:.2f} fF with the "
+               "kit's nominal extraction rules. A replica of a switch gate at the far end (the switch's PMOS at "
+               "least width against the weakest NMOS of the tables) raises SEEN, which drives ISO_N and, after "
+               f"{detail['stages']} delay stages, CLK = SAE SEEN through a NAND gate and a clock driver of "
+               f"{devices['clock_p'].count} fingers that brings the far latch to half the supply within "
+               f"{section['clock_edge_ns']:g} ns. The dummies turn on and the latch fires only after the replica has "
+               "seen the isolation edge, and the gap from the far switch being off to CLK at half the supply there "
+               f"is held to {section['clock_gap_ps']:g} ps by hand at every condition.\n")
+    out.append("The maximum delay is a replica of a timing unit cell: while SAE is high its write device, gate on "
+               "SAE, writes its storage node as a 1 is written (the write curve of the cell), and its read stack "
+               f"pulls TIMER, which carries {devices['timer_capacitor'].count} {devices['timer_capacitor'].device} "
+               f"W {devices['timer_capacitor'].w:g} L {devices['timer_capacitor'].l:g} capacitors, from the supply "
+               "to the switching point of the sense inverter, C dV/dt = -I(V_SN(t), V_TIMER), stepped in time. "
+               "While SAE is low the storage node is held at VSS and TIMER at VDD, so the timer draws no current. "
+               "The latest natural firing is t = D C_RBL_TIM / (M I_tim,w), the worst row's timing units weaker. The "
+               f"capacitors are the fewest with SAE to ISO at least {section['timeout_margin']:g} times that and SAE "
+               f"to CLK within {section['timeout_fraction']:g} of the {context.assume['maximum_delay_ns']:g} ns "
+               "maximum delay at every condition.\n")
+    out.append(table(["condition", "trip D (mV)", "D / D_T", "least D (mV)", "t_S at D (ns)", "latest firing (ns)",
+                      "ISO off (ps)", "CLK at half (ps)", "gap (ps)", "ISO to CLK (ps)", "SAE to ISO (ns)",
+                      "SAE to CLK (ns)"], [
+        [condition.name, f"{row['drop'] / MILLI:.0f}", f"{row['drop'] / drop:.2f}", f"{row['least'] / MILLI:.0f}",
+         f"{row['sampling'] / NANO:.2f}", f"{row['late'] / NANO:.2f}", f"{row['off'] / PICO:.0f}",
+         f"{row['clock_at'] / PICO:.0f}", f"{row['gap'] / PICO:.0f}", f"{row['iso_to_clock'] / PICO:.0f}",
+         f"{row['timeout_iso'] / NANO:.2f}", f"{row['timeout_clock'] / NANO:.2f}"]
+        for condition, row in rows.items()]) + "\n")
+    out.append("t_S at D is the sizing's sampling edge scaled by D / D_T, and the ISO and CLK times run from the edge "
+               "into the isolation driver. The bench `python -m rajcellsizer.timing bench` runs the cell on the "
+               "schematic amplifiers at every corner of the lock and the crossings.\n")
+    out.append(table(["device", "kit model", "W (um)", "L (um)", "count"], [
+        [key.replace("_", " "), item.device, f"{item.w:g}", f"{item.l:g}", f"{item.count}"]
+        for key, item in devices.items()]) + "\n")
+    return out
+
+
 SECTIONS = (section_header, section_mismatch, section_write_length, section_write_width, section_storage_node,
             section_timing_drop, section_units, section_read, section_retention, section_short_write_length,
             section_amplifier, section_amplifier_devices, section_area, section_write_sizes, section_misses,
-            section_stand_ins, section_sizes)
+            section_stand_ins, section_timing, section_sizes)
 
 
 def write(sizer, spec, build, chosen, attempts, amplifier, unmet, folder, command):

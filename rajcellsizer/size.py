@@ -1219,6 +1219,14 @@ def run(spec_path, processes, temperatures, write_report, tables_root="build/tab
                       "precharge": nominal.reference_precharge, "position": round(nominal.position, 3)},
         "timing": {"units": trial.timing_units, "drop_mv": round(trial.drop / MILLI)},
     }
+    # gc3t_timing on the chosen cell and amplifier; timing imports this module
+    from rajcellsizer import timing
+    try:
+        timed = timing.size_timing(sizer, spec, trial, sizes, tables_root, kit, drawing)
+    except timing.TimingError as error:
+        raise SizeError(str(error)) from None
+    sizes["timing_detector"], chosen["timing_detector"] = timed.sizes, timed
+    unmet += timed.unmet
     notes = {("reference", "position"): (".3f", f"at {chosen['nominal'].name}")}
 
     sizes_path = Path(sizes_path) if sizes_path else Path(spec["path"]).with_name(

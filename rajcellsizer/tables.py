@@ -62,9 +62,19 @@ def grid_signature(kind="device"):
     return hashlib.sha256(repr(grids[kind]).encode()).hexdigest()[:16]
 
 
+def lengths(kit, device):
+    """The lengths a device is swept at: the grid, from the kit's shortest modelled length of the device."""
+    shortest = kit.shortest_length(device)
+    return LENGTHS if shortest is None else tuple(l for l in LENGTHS if l >= shortest - 1e-9)
+
+
 def header(kit, device, corner, temperature, ngspice, kind="device"):
+    grid = grid_signature(kind)
+    # a device of a shorter grid signs its own lengths; the full grid keeps its signature
+    if kind == "device" and lengths(kit, device) != LENGTHS:
+        grid = hashlib.sha256(repr((grid, lengths(kit, device))).encode()).hexdigest()[:16]
     return {"kit": str(kit.model_library), "device": device, "corner": corner,
-            "temperature": float(temperature), "ngspice": ngspice, "grid": grid_signature(kind)}
+            "temperature": float(temperature), "ngspice": ngspice, "grid": grid}
 
 
 def table_path(root, device, corner, temperature):
@@ -120,8 +130,8 @@ def instance(device):
     return f"msky130_fd_pr__{device}"
 
 
-def geometry():
-    return [(w, l) for w in WIDTHS for l in LENGTHS]
+def geometry(grid=LENGTHS):
+    return [(w, l) for w in WIDTHS for l in grid]
 
 
 def device_deck(kit, device, corner, temperatures):
@@ -133,7 +143,7 @@ def device_deck(kit, device, corner, temperatures):
              ".option gmin=1e-15 abstol=1e-15",
              "Vgate gate 0 0", "Vdrain drain 0 0", "Vleak leak 0 0"]
     saves = ["v(gate)", "v(drain)", "v(leak)"]
-    for index, (w, l) in enumerate(geometry()):
+    for index, (w, l) in enumerate(geometry(lengths(kit, device))):
         area, perimeter = w * DIFFUSION_LENGTH, 2 * (w + DIFFUSION_LENGTH)
         lines.append(f"Xg{index} drain gate 0 0 {model} w={w} l={l}")
         lines.append(f"Vm{index} leak lk{index} 0")
@@ -184,12 +194,13 @@ def check_sweep(found, expected, name, source):
         raise TableError(f"{source}: the {name} sweep does not match the grid")
 
 
-def parse_device(folder, device, temperature):
+def parse_device(folder, device, temperature, grid=LENGTHS):
     sign = polarity(device)
     inner = instance(device)
     tag = f"{temperature:g}"
-    shape = (len(WIDTHS), len(LENGTHS))
-    arrays = {"w": np.array(WIDTHS), "l": np.array(LENGTHS)}
+    shape = (len(WIDTHS), len(grid))
+    arrays = {"w": np.array(WIDTHS), "l": np.array(grid)}
+    count = len(geometry(grid))
 
     path = folder / f"gmid_{tag}.raw"
     vectors = raw.read(path)
@@ -199,7 +210,7 @@ def parse_device(folder, device, temperature):
     check_sweep(sign * vector(vectors, "v(drain)", path), np.repeat(drains, len(gates)), "drain", path)
     arrays["vgs"], arrays["vds"] = gates, drains
     for name in ("id", "gm", "gds", "cgg"):
-        stack = [vector(vectors, f"@m.xg{index}.{inner}[{name}]", path) for index in range(len(geometry()))]
+        stack = [vector(vectors, f"@m.xg{index}.{inner}[{name}]", path) for index in range(count)]
         values = np.array(stack).reshape(shape + points)
         arrays[name] = np.abs(values) if name == "id" else values
 
@@ -209,10 +220,10 @@ def parse_device(folder, device, temperature):
     check_sweep(sign * vector(vectors, "v(leak)", path), leak, "leakage", path)
     arrays["leak_vds"] = leak
     arrays["ioff"] = np.abs(np.array(
-        [vector(vectors, f"i(vm{index})", path) for index in range(len(geometry()))])).reshape(shape + leak.shape)
+        [vector(vectors, f"i(vm{index})", path) for index in range(count)])).reshape(shape + leak.shape)
     for name in ("capbd", "cgdo"):
         arrays[name] = np.array([vector(vectors, f"@m.xl{index}.{inner}[{name}]", path)
-                                 for index in range(len(geometry()))]).reshape(shape + leak.shape)
+                                 for index in range(count)]).reshape(shape + leak.shape)
 
     if is_nmos(device):
         follower = []
@@ -222,7 +233,7 @@ def parse_device(folder, device, temperature):
             sources = sweep_values(0.0, supply, FOLLOWER_STEP)
             check_sweep(vector(vectors, "v(follower)", path), sources, "follower", path)
             currents = np.abs(np.array([vector(vectors, f"@m.xf{index}.{inner}[id]", path)
-                                        for index in range(len(geometry()))])).reshape(shape + sources.shape)
+                                        for index in range(count)])).reshape(shape + sources.shape)
             # sources above the supply are padded with zero current
             padded = np.zeros(shape + (len(sweep_values(0.0, max(FOLLOWER_SUPPLIES), FOLLOWER_STEP)),))
             padded[..., :len(sources)] = currents
@@ -384,7 +395,7 @@ def device_job(kit, device, corner, temperatures, root, ngspice):
     spice.run(device_deck(kit, device, corner, temperatures), folder, "sweep")
     for temperature in temperatures:
         try:
-            arrays = parse_device(folder, device, temperature)
+            arrays = parse_device(folder, device, temperature, lengths(kit, device))
         except raw.RawError as error:
             raise TableError(str(error)) from None
         save(table_path(root, device, corner, temperature), header(kit, device, corner, temperature, ngspice), arrays)
