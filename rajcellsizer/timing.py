@@ -176,8 +176,13 @@ def trip_drop(pmos, nmos, supply):
     VSS whose gates are on RBL_TIM, stands at half the supply: I_p(V_SG = D, V_SD = VDD / 2) =
     I_n(V_GS = VDD - D, V_DS = VDD / 2). A pull-down that the PMOS never beats gives infinity."""
     half = 0.5 * supply
-    found = bisect(lambda drop: float(pmos.current(drop, half)) - float(nmos.current(supply - drop, half)),
-                   0.0, supply)
+
+    def excess(drop):
+        return float(pmos.current(drop, half)) - float(nmos.current(supply - drop, half))
+
+    if excess(supply) <= 0:
+        return math.inf
+    found = bisect(excess, 0.0, supply)
     return math.inf if found is None else found
 
 
@@ -707,9 +712,69 @@ class TimingSizer:
                                    self.part(devices["logic_n"], condition), 1, supply)
 
 
+    def figures_of(self, devices, stages, condition):
+        """Hand figures of given devices at one condition: the trip drop, the gap and the ISO-to-CLK delay, and
+        SAE to ISO and to CLK when the detector has not fired."""
+        loads = self.line_loads(condition)
+        supply = condition.supply
+        pmos, nmos = self.part(devices["detector_p"], condition), self.part(devices["detector_n"], condition)
+        drop = trip_drop(pmos, nmos, supply)
+        gaps = self.gap(condition, devices, stages, loads)
+        fall = self.timer_fall(condition, devices, devices["timer_capacitor"])
+        to_driver = fall + self.timeout_sense(condition, devices) + self.firing(condition, devices, timeout=True)
+        return {"drop": drop, **gaps, "fall": fall, "timeout_iso": to_driver + gaps["iso_half"],
+                "timeout_clock": to_driver + gaps["clock_at"], "late": self.late_firing(condition, drop),
+                "sampling": self.figures[condition].sampling_time * drop / self.trial.drop}
+
+
 def size_timing(sizer, spec, trial, sizes, root, kit, drawing):
     """Sizes gc3t_timing for size.run."""
     return TimingSizer(sizer, spec, trial, sizes, root, kit, drawing.pitch(trial.cell)[0]).size()
+
+
+def devices_of(timing):
+    """The devices of a sizes file's timing_detector section, with their finger and capacitor counts."""
+    counts = {"isolation": timing["isolation_fingers"], "dummy": timing["dummy_fingers"],
+              "clock": timing["clock_fingers"]}
+    devices = {}
+    for key, entry in timing.items():
+        if isinstance(entry, dict) and "device" in entry:
+            count = entry.get("count", counts.get(key.rsplit("_", 1)[0], 1))
+            devices[key] = Device(entry["device"], float(entry["w"]), float(entry["l"]), int(count))
+    return devices
+
+
+def committed(spec_path, sizes_path, condition, root="build/tables"):
+    """The hand figures of the gc3t_timing of a sizes file at one condition of the sizing, from tables already
+    swept, for the proofs against the bench."""
+    spec = size.read_sizing(size.read_spec(spec_path))
+    try:
+        sizes = yaml.safe_load(Path(sizes_path).read_text())
+        cell, timing = sizes["cell"], sizes["timing_detector"]
+        candidate = {f"{name}_{key}": float(cell[name][key]) for name in ("mw", "ms", "mr") for key in ("w", "l")}
+        read_device = cell.get("read_device", cell["device"])
+        load = size.Capacitor(int(sizes["reference"]["load"]["count"]), float(sizes["reference"]["load"]["w"]),
+                              float(sizes["reference"]["load"]["l"]))
+        trial = size.Trial(candidate, int(sizes["reference"]["units"]), float(sizes["timing"]["drop_mv"]) * MILLI,
+                           math.nan, None, "", timing_units=int(sizes["timing"]["units"]), reference_load=load)
+        devices, stages = devices_of(timing), int(timing["delay_stages"])
+        pitch = float(timing["wire"]["length"]) / spec["assumptions"]["columns"]
+    except (OSError, yaml.YAMLError, KeyError, TypeError, ValueError) as error:
+        raise TimingError(f"the sizes file {sizes_path} cannot be read: {error}") from None
+    if read_device != cell["device"]:
+        candidate["read_device"] = read_device
+    access = spec["access_corners"][0]
+    processes = sorted({condition.process, access.process})
+    temperatures = sorted({condition.temperature, access.temperature})
+    kit = kits.load(spec["kit"])
+    tables.build(kit, processes, temperatures, root=root, devices=sorted({cell["device"], read_device, NMOS, PMOS}),
+                 pairs=[], cells=sorted({cell["device"], read_device}))
+    comparison = size.Library(root, read_device, processes, temperatures) if read_device != cell["device"] else None
+    sizer = size.Sizer(spec, root, processes, temperatures, comparison=comparison)
+    if condition not in sizer.conditions:
+        raise TimingError(f"{condition.name} is not a condition of the sizing")
+    timer = TimingSizer(sizer, spec, trial, sizes, root, kit, pitch)
+    return timer.figures_of(devices, stages, condition)
 
 
 # sequence bench
@@ -1060,6 +1125,24 @@ def run_corner(inputs, corner, folder, root="build/tables"):
 # result file
 
 RESULT = "timing_bench.txt"
+TABLE = "timing_bench.md"
+COLUMNS = (("trip_mv", "trip drop (mV)", ".0f"), ("hand_trip_mv", "hand trip drop (mV)", ".0f"),
+           ("fire_ns", "firing (ns)", ".2f"), ("sampled_mv", "drop at the far switch off (mV)", ".0f"),
+           ("gap_ps", "switch off to CLK, least (ps)", ".0f"), ("iso_to_clk_ps", "ISO to CLK (ps)", ".0f"),
+           ("timeout_iso_ns", "SAE to ISO, timeout (ns)", ".2f"), ("timeout_clk_ns", "SAE to CLK, timeout (ns)", ".2f"),
+           ("late_clk_ps", "late SAE to CLK (ps)", ".0f"), ("reset_ns", "reset (ns)", ".2f"))
+
+
+def table_text(corners, results):
+    """The bench's figures at every corner as a markdown table; a corner that failed to run shows its figures
+    as missing."""
+    lines = ["| corner | " + " | ".join(title for _, title, _ in COLUMNS) + " |",
+             "|---|" + "---|" * len(COLUMNS)]
+    for corner in corners:
+        found = results.get(corner.name, {})
+        cells = [format(found[name], form) if name in found else "none" for name, _, form in COLUMNS]
+        lines.append(f"| {corner.name} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
 
 
 def result_text(corners, results, command):
@@ -1188,6 +1271,7 @@ def bench(arguments):
     spice.run_all({corner.name: job(corner) for corner in corners}, "timing bench", arguments.jobs)
     command = "python -m rajcellsizer.timing bench" + (f" --corners {arguments.corners}" if arguments.corners else "")
     (output / RESULT).write_text(result_text(corners, results, command))
+    (output / TABLE).write_text(table_text(corners, results))
     section = read(inputs.spec)
     names, figures = read_result(output / RESULT)
     for corner in corners:
