@@ -44,6 +44,7 @@ set sky130_rules [dict create \
     m3_width               0.3 \
     m3_spacing             0.3 \
     m3_area                0.24 \
+    m1_area                0.083 \
 ]
 
 proc rule {name} {

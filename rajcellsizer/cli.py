@@ -60,6 +60,10 @@ def make_sizes(arguments, argv):
     print(f"reference_precharge = {reference['precharge']}")
     print(f"reference_position = {reference['position']:.3f}")
     print(f"timing_drop_mv = {result.sizes['timing']['drop_mv']}")
+    for group, devices in result.sizes.get("drivers", {}).items():
+        for name, item in devices.items():
+            print(f"{group}_driver_{name} = " + (f"W {item['w']:g} L {item['l']:g}" if isinstance(item, dict)
+                                                  else f"{item}"))
     timed = result.sizes["timing_detector"]
     print(f"timing_detector = {timed['detector_p']['device']} W {timed['detector_p']['w']:g} L "
           f"{timed['detector_p']['l']:g} against {timed['detector_n']['device']} W {timed['detector_n']['w']:g} L "
