@@ -64,6 +64,11 @@ def make_sizes(arguments, argv):
         for name, item in devices.items():
             print(f"{group}_driver_{name} = " + (f"W {item['w']:g} L {item['l']:g}" if isinstance(item, dict)
                                                   else f"{item}"))
+    timed = result.sizes["timing_detector"]
+    print(f"timing_detector = {timed['detector_p']['device']} W {timed['detector_p']['w']:g} L "
+          f"{timed['detector_p']['l']:g} against {timed['detector_n']['device']} W {timed['detector_n']['w']:g} L "
+          f"{timed['detector_n']['l']:g}, {timed['delay_stages']} delay stages, "
+          f"{timed['timer_capacitor']['count']} timer capacitors")
     print(f"report = {result.report}")
     print(f"sizes = {result.sizes_path}")
     for item in result.unmet:
