@@ -22,7 +22,7 @@ BENCHES := retention retention_short sa_offset
 SHORT_READ_US := 12
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all kit netlists layout benches signoff test lock venv clean tables size pss guard_ring offset timing
+.PHONY: all kit netlists layout benches signoff test lock venv clean tables size pss guard_ring offset timing drivers
 .DELETE_ON_ERROR:
 
 all: netlists layout benches
@@ -116,6 +116,10 @@ build/layout/gc3t_sa.gds: layout/gc3t_sa.tcl layout/rules.tcl specs/gc3t_sizes.y
 # their generator from the sizes file and committed, layouts from the drawn
 # gc3t_cell's pitch and tracks
 DRIVERS := gc3t_rowdrv gc3t_wdrv gc3t_refdrv
+
+# the drivers bench at every corner of the lock and the crossings, report under build/drivers
+drivers: $(DRIVERS:%=xschem/%.sch) xschem/gc3t_cell.sch | $(PYTHON)
+	$(PYTHON) -m rajcellsizer.drivers bench
 
 $(DRIVERS:%=xschem/%.sch) xschem/gc3t_rowdrv_tile.sch xschem/gc3t_wdrv_tile.sch: xschem/gc3t_drivers.py rajcellsizer/drivers.py specs/gc3t_sizes.yaml | $(PYTHON)
 	$(PYTHON) xschem/gc3t_drivers.py $@

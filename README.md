@@ -13,7 +13,7 @@ On a fresh machine two commands do all the set-up, from the repository root:
 | `make signoff` | builds every layout and netlist from source and runs `signoff run signoff/gc3t_array.toml` |
 | `make test` | installs the package with its test extras into `build/venv` and runs the tests |
 
-Both need `PDK_ROOT` to name the folder that holds sky130A, and these tools on the PATH: Python 3.11 with its venv module, Magic, Netgen, KLayout, xschem, ngspice and `signoff`. Every Python step of the Makefile, and every post step signoff runs, uses the package installed in `build/venv`, which `make` makes first. `make` stops with a plain message when the kit is not where `PDK_ROOT` says. CI runs `.ci/run`, which installs what it uses, sweeps the tables and runs `make size` on a clean tree and fails if the committed sizes file or a bench schematic differs from what its generator writes, builds every layout and netlist, runs the guard ring check on gc3t_sa, runs `make offset`, whose report signoff's decision bench reads, runs `signoff run` whole, prints the pending list and then runs `make test`. The tests come last because two proofs read signoff's runs of the retention benches; run alone, each runs its bench itself. The offset proof reads the report of `make offset`, which `make test` makes first.
+Both need `PDK_ROOT` to name the folder that holds sky130A, and these tools on the PATH: Python 3.11 with its venv module, Magic, Netgen, KLayout, xschem, ngspice and `signoff`. Every Python step of the Makefile, and every post step signoff runs, uses the package installed in `build/venv`, which `make` makes first. `make` stops with a plain message when the kit is not where `PDK_ROOT` says. CI runs `.ci/run`, which installs what it uses, sweeps the tables and runs `make size` on a clean tree and fails if the committed sizes file or a bench schematic differs from what its generator writes, builds every layout and netlist, runs the guard ring check on gc3t_sa, runs the sequence bench of gc3t_timing and the drivers bench at every corner (`make timing drivers`), runs `make offset`, whose report signoff's decision bench reads, runs `signoff run` whole, prints the pending list and then runs `make test`. The tests come last because two proofs read signoff's runs of the retention benches; run alone, each runs its bench itself. The offset proof reads the report of `make offset`, which `make test` makes first.
 
 ## Sign-off
 
