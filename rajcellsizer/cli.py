@@ -4,7 +4,7 @@ import time
 
 import numpy as np
 
-from rajcellsizer import __version__, area, kit, offset, pss, raw, report, size, spice, tables
+from rajcellsizer import __version__, area, drivers, kit, offset, pss, raw, report, size, spice, tables, timing
 
 
 def show_kit(arguments):
@@ -43,7 +43,8 @@ def make_sizes(arguments, argv):
     start = time.monotonic()
     result = size.run(arguments.spec, corner_list(arguments.corners), temperature_list(arguments.temps), report.write,
                       tables_root=arguments.tables, report_path=arguments.report, sizes_path=arguments.sizes,
-                      command=size.command_line(argv[2:]), jobs=arguments.jobs)
+                      command=size.command_line(argv[2:]), jobs=arguments.jobs,
+                      periphery=(timing.size_timing, drivers.size_drivers))
     cell = result.sizes["cell"]
     amplifier = result.sizes["sense_amplifier"]
     for name in ("mw", "ms", "mr"):

@@ -12,6 +12,7 @@ import numpy as np
 import yaml
 
 from rajcellsizer import kit as kits
+from rajcellsizer import size as sizing
 from rajcellsizer import spice
 
 FEMTO, PICO, NANO, MILLI = 1e-15, 1e-12, 1e-9, 1e-3
@@ -511,6 +512,15 @@ def size(sizer, trial):
     return DriverSizer(sizer, trial.cell, trial.units, trial.timing_units).size()
 
 
+def size_drivers(sizer, spec, trial, sizes, root, kit, drawing):
+    """Sizes the drivers, as a periphery cell of size.run."""
+    try:
+        chosen = size(sizer, trial)
+    except DriverError as error:
+        raise sizing.SizeError(str(error)) from None
+    return "drivers", chosen.sizes, chosen, chosen.unmet
+
+
 # report
 
 def table(header, rows):
@@ -876,8 +886,6 @@ def netlist_texts(folder):
 
 
 def sizing_spec(path):
-    from rajcellsizer import size as sizing
-
     try:
         return sizing.read_spec(path)
     except sizing.SizeError as error:

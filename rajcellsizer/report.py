@@ -3,7 +3,8 @@ import math
 import numpy as np
 
 from rajcellsizer import amplifier as amplifiers
-from rajcellsizer import hand, tables
+from rajcellsizer import drivers, hand, tables
+from rajcellsizer.timing import DETECTOR_OVERDRIVE
 from rajcellsizer.size import (DROP_STEP, FEMTO, MICRO, MILLI, NANO, PICO, SHORT_LENGTH, THRESHOLD_CURRENT,
                                leakage_against_length, window_leakage)
 
@@ -729,13 +730,10 @@ def section_sizes(context):
 
 
 def section_drivers(context):
-    from rajcellsizer import drivers
     return drivers.report_lines(context.chosen["drivers"]) if "drivers" in context.chosen else []
 
 
 def section_timing(context):
-    from rajcellsizer.timing import DETECTOR_OVERDRIVE
-
     timed = context.chosen["timing_detector"]
     detail, rows, devices = timed.detail, timed.rows, timed.devices
     section, wire, targets = detail["section"], detail["wire"], detail["targets"]

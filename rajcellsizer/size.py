@@ -1104,9 +1104,11 @@ class Result:
 
 
 def run(spec_path, processes, temperatures, write_report, tables_root="build/tables",
-        report_path="build/size/gc3t_sizing.md", sizes_path=None, command=None, jobs=None):
-    """Sizes the cell and the sense amplifier and writes the sizes file and, through write_report (the report
-    module's write), the sizing report."""
+        report_path="build/size/gc3t_sizing.md", sizes_path=None, command=None, jobs=None, periphery=()):
+    """Sizes the cell and the sense amplifier, then each periphery cell through periphery (callables of the
+    chosen sizer, spec, trial, sizes, tables root, kit and drawing that return the section's key, its sizes,
+    its chosen figures and what it leaves unmet), and writes the sizes file and, through write_report (the
+    report module's write), the sizing report."""
     spec = read_sizing(read_spec(spec_path))
     kit = kits.load(spec["kit"])
     for process in processes:
@@ -1219,24 +1221,13 @@ def run(spec_path, processes, temperatures, write_report, tables_root="build/tab
                       "precharge": nominal.reference_precharge, "position": round(nominal.position, 3)},
         "timing": {"units": trial.timing_units, "drop_mv": round(trial.drop / MILLI)},
     }
-    # gc3t_timing on the chosen cell and amplifier; timing imports this module
-    from rajcellsizer import timing
-    try:
-        timed = timing.size_timing(sizer, spec, trial, sizes, tables_root, kit, drawing)
-    except timing.TimingError as error:
-        raise SizeError(str(error)) from None
-    sizes["timing_detector"], chosen["timing_detector"] = timed.sizes, timed
-    unmet += timed.unmet
     notes = {("reference", "position"): (".3f", f"at {chosen['nominal'].name}")}
 
-    # row, write and reference drivers of the chosen cell
-    from rajcellsizer import drivers
-    try:
-        chosen["drivers"] = drivers.size(sizer, trial)
-    except drivers.DriverError as error:
-        raise SizeError(str(error)) from None
-    sizes["drivers"] = chosen["drivers"].sizes
-    unmet += chosen["drivers"].unmet
+    # the periphery cells on the chosen cell and amplifier
+    for size_cells in periphery:
+        key, section, figures, missed = size_cells(sizer, spec, trial, sizes, tables_root, kit, drawing)
+        sizes[key], chosen[key] = section, figures
+        unmet += missed
 
     sizes_path = Path(sizes_path) if sizes_path else Path(spec["path"]).with_name(
         Path(spec["path"]).stem + "_sizes.yaml")

@@ -728,8 +728,12 @@ class TimingSizer:
 
 
 def size_timing(sizer, spec, trial, sizes, root, kit, drawing):
-    """Sizes gc3t_timing for size.run."""
-    return TimingSizer(sizer, spec, trial, sizes, root, kit, drawing.pitch(trial.cell)[0]).size()
+    """Sizes gc3t_timing, as a periphery cell of size.run."""
+    try:
+        timed = TimingSizer(sizer, spec, trial, sizes, root, kit, drawing.pitch(trial.cell)[0]).size()
+    except TimingError as error:
+        raise size.SizeError(str(error)) from None
+    return "timing_detector", timed.sizes, timed, timed.unmet
 
 
 def devices_of(timing):
