@@ -10,12 +10,9 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 
 XSCHEM_BENCH := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 CELLS := gc3t_cell gc3t_tile gc3t_sa gc3t_ref gc3t_ref_tile gc3t_rowdrv gc3t_wdrv gc3t_refdrv gc3t_rowdrv_tile gc3t_wdrv_tile gc3t_timing
-# cells whose layout is not drawn yet
-UNDRAWN := gc3t_timing
 SIZE_ARGUMENTS := --spec specs/gc3t.yaml --corners tt,ss,ff,sf,fs --temps -40,85
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := $(filter-out $(UNDRAWN),$(CELLS))
-LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
 BENCHES := retention retention_short sa_offset
 # the short form reads to 12 us, past the 10 us retention limit, for the
 # cold mismatch row, where no cell decays
@@ -64,6 +61,10 @@ build/layout/gc3t_ref_tile.gds: layout/gc3t_ref_tile.tcl layout/rules.tcl build/
 # eight schematic gc3t_sa at every corner of the lock and the crossings
 xschem/gc3t_timing.sch: xschem/gc3t_timing.py specs/gc3t_sizes.yaml | $(PYTHON)
 	$(PYTHON) xschem/gc3t_timing.py $@
+
+build/layout/gc3t_timing.gds: layout/gc3t_timing.tcl layout/gates.tcl layout/rules.tcl specs/gc3t_sizes.yaml | kit
+	@mkdir -p build/layout
+	$(MAGIC) layout/gc3t_timing.tcl > build/layout/gc3t_timing.log
 
 timing: build/netlist/gc3t_timing.spice build/netlist/gc3t_sa.spice build/netlist/gc3t_cell.spice | $(PYTHON)
 	$(PYTHON) -m rajcellsizer.timing bench

@@ -103,8 +103,10 @@ proc gates::next_gate {x l next_l} {
 # One single-finger device with its gate centred on x, its diffusion from y0
 # (kind n) or down from y0 (kind p) over w, and its gate contact on the
 # channel side. Stubs of source, gate and drain are recorded for
-# gates::channel, which runs each to the track of its net.
-proc gates::device {kind x y0 w l source gate drain} {
+# gates::channel, which runs each to the track of its net. A device type
+# (nfetlvt or pfetlvt) is painted over the gate, and magic grows the lvt
+# implant from it.
+proc gates::device {kind x y0 w l source gate drain {type ""}} {
     variable stubs
     set cut [rule licon_size]
     set sign [expr {$kind eq "n" ? 1 : -1}]
@@ -141,6 +143,9 @@ proc gates::device {kind x y0 w l source gate drain} {
     gates::rect locali $x_pc [expr {$y_pc - $li_end}] [expr {$x_pc + $cut}] [expr {$y_pc + $cut + $li_end}]
     gates::rect mcon $x_pc $y_pc [expr {$x_pc + $cut}] [expr {$y_pc + $cut}]
     lappend stubs [list $gate [expr {$x_pc + $cut / 2.0}] [expr {$kind eq "n" ? $y_pc : $y_pc + $cut}] $sign]
+    if {$type ne ""} {
+        gates::rect $type [expr {$x - $l / 2.0}] $low [expr {$x + $l / 2.0}] $high
+    }
 
     # how far the device reaches toward the channel
     return [expr {$kind eq "n" ? $y_pc + $cut + $pad : $y_pc - $pad}]
@@ -235,25 +240,27 @@ proc gates::channel {nets y0 {full {}} {x_low 0} {x_high 0}} {
     return [dict create centres $centres spans $spans top [expr {$y0 + [llength $nets] * [gates::pitch] - [rule m1_spacing]}]]
 }
 
-# a row of devices along x from x0, each {name source gate drain w l}, with
-# its diffusion from y0; returns the gate centres and how far toward the
-# channel the row reaches
+# a row of devices along x from x0, each {name source gate drain w l} or
+# {name source gate drain w l type}, with its diffusion from y0; returns the
+# gate centres and how far toward the channel the row reaches
 proc gates::row {kind x0 y0 devices} {
     set x ""
     set reach $y0
     set places {}
     foreach item $devices {
-        lassign $item name source gate drain w l
+        lassign $item name source gate drain w l type
         if {$x eq ""} {
             lassign [gates::device_extent $l] left
             set x [gates::snap_up [expr {$x0 - $left}]]
+        } else {
+            set x [gates::next_gate $last_x $last_l $l]
         }
-        set edge [gates::device $kind $x $y0 $w $l $source $gate $drain]
+        set edge [gates::device $kind $x $y0 $w $l $source $gate $drain $type]
         set reach [expr {$kind eq "n" ? max($reach, $edge) : min($reach, $edge)}]
         lappend places $name $x
         set last $item
         set last_x $x
-        set x [gates::next_gate $x $l $l]
+        set last_l $l
     }
     lassign $last - - - - - l
     lassign [gates::device_extent $l] - right
