@@ -2,7 +2,7 @@
 
 rajcellsizer sizes gain-cell eDRAM on the SKY130 1.8 V devices. It is proved on one block, gc3t_array: an 8x8 array of three-transistor NMOS gain cells with separate write and read ports, a reference column and clocked sense amplifiers, for microcontrollers that need dense scratch memory without foundry bit cells. Cells are drawn from xschem schematics and Magic Tcl, and every layout and netlist is built from source.
 
-`rajcellsizer size` chooses the sizes of the cell, the counts of reference and timing unit cells a row, the capacitors of the reference line and the sizes of the sense amplifier from device tables that `rajcellsizer tables` sweeps from the kit's models, and writes them to `specs/gc3t_sizes.yaml`. The bit cell gc3t_cell, the sense amplifier gc3t_sa, the reference row gc3t_ref and the row, write and reference drivers are drawn from that file and are clean in DRC, LVS and extraction, and the project's own check confirms the guard ring and common-centroid order of the amplifier's input pair. The retention bench holds a block's worth of extracted cells with the reference and timing unit cells of every row, and signoff runs it for every retention row of the specification and, read to 12 us, over the 30 mismatch samples at ss_cold. The offset bench finds the trip point of the extracted gc3t_sa among the block's lines, over 30 mismatch samples for the offset rows. `rajcellsizer offset` fits the offset and noise sigma of gc3t_sa as a clocked comparator over 40 mismatch samples, holds the fit to a trip search of the same samples, and feeds the decision bench, which gives the probability of a wrong read at every corner. `rajcellsizer pss` finds the periodic steady state of a cell under a repeating refresh, read and disturb pattern by shooting-Newton, and a test holds it to a brute-force run of 50 periods. Everything not yet built or not yet met is listed, with its reason, in `signoff/pending`.
+`rajcellsizer size` chooses the sizes of the cell, the counts of reference and timing unit cells a row, the capacitors of the reference line and the sizes of the sense amplifier from device tables that `rajcellsizer tables` sweeps from the kit's models, and writes them to `specs/gc3t_sizes.yaml`. The bit cell gc3t_cell, the sense amplifier gc3t_sa, the reference row gc3t_ref, the row, write and reference drivers and the timing detector gc3t_timing are drawn from that file and are clean in DRC, LVS and extraction, and the project's own check confirms the guard ring and common-centroid order of the amplifier's input pair. The retention bench holds a block's worth of extracted cells with the reference and timing unit cells of every row, and signoff runs it for every retention row of the specification and, read to 12 us, over the 30 mismatch samples at ss_cold. The offset bench finds the trip point of the extracted gc3t_sa among the block's lines, over 30 mismatch samples for the offset rows. `rajcellsizer offset` fits the offset and noise sigma of gc3t_sa as a clocked comparator over 40 mismatch samples, holds the fit to a trip search of the same samples, and feeds the decision bench, which gives the probability of a wrong read at every corner. `rajcellsizer pss` finds the periodic steady state of a cell under a repeating refresh, read and disturb pattern by shooting-Newton, and a test holds it to a brute-force run of 50 periods. Everything not yet built or not yet met is listed, with its reason, in `signoff/pending`.
 
 ## Set-up
 
@@ -33,7 +33,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC deck
 | gc3t_refdrv | the drivers of WBL_REF and WBL_TIM and the word lines' hold-back, below | 43.880 x 26.845 | 1190.2 um2 |
 | gc3t_rowdrv_tile | three gc3t_rowdrv, the middle one upside down, each with its gc3t_cell on the right | 19.460 x 5.340 | 111.72 um2 |
 | gc3t_wdrv_tile | three gc3t_wdrv, the middle one sideways, each above its gc3t_cell turned upside down as the top row is | 8.340 x 6.280 | 55.724 um2 |
-| gc3t_timing | the block's timing detector, isolation and clock drivers, the replica of a switch gate and the maximum-delay timer, below; schematic only | not drawn | not drawn |
+| gc3t_timing | the block's timing detector, isolation and clock drivers, the replica of a switch gate and the maximum-delay timer, below | 82.910 x 20.445 | 1710.6 um2 |
 
 | device | role | kit model | W / L (um) |
 |---|---|---|---|
@@ -166,7 +166,7 @@ gc3t_refdrv drives WBL_REF and WBL_TIM high while any WROW is high, through a NO
 
 ### gc3t_timing
 
-gc3t_timing times the read of the whole block. It opens the isolation switches of all eight gc3t_sa when RBL_TIM has fallen by its trip drop, raises their latch clock once every switch is off, and fires both from a timer when RBL_TIM never falls. `xschem/gc3t_timing.sch` is typed out by `xschem/gc3t_timing.py` from the `timing_detector` section of the sizes file, which `rajcellsizer size` writes, and committed; the symbol `xschem/gc3t_timing.sym` is hand-written. Its 53 devices are all sky130A transistors, and the cell is not drawn yet.
+gc3t_timing times the read of the whole block. It opens the isolation switches of all eight gc3t_sa when RBL_TIM has fallen by its trip drop, raises their latch clock once every switch is off, and fires both from a timer when RBL_TIM never falls. `xschem/gc3t_timing.sch` is typed out by `xschem/gc3t_timing.py` from the `timing_detector` section of the sizes file, which `rajcellsizer size` writes, and committed; the symbol `xschem/gc3t_timing.sym` is hand-written. Its 56 devices are all sky130A transistors. `layout/gc3t_timing.tcl` draws them from the same section in the rows family of `layout/gates.tcl`, the 33 NMOS in one row over a p-tap strip and the 23 PMOS to their right under an n-tap strip in one n-well, each terminal on its own metal 1 stub to one of 25 metal 2 tracks between the rows, where the ports are labelled, and the lvt gates painted as such so that Magic grows their implant. The NMOS row runs in the reverse order of the PMOS row, so that the two halves of every gate face each other across the middle of the cell and RBL_TIM, nearest of all, carries 4.6 fF of wiring in signoff's extraction (260.1 fF over the whole cell, `signoff run signoff/gc3t_array.toml --only drc,lvs,pex` on commit d634532, in which every cell passed).
 
 | port | direction | does |
 |---|---|---|
@@ -184,6 +184,8 @@ The detector is a pfet_01v8_lvt W 4 L 0.35 from VDD against an nfet_01v8 W 0.42 
 `python -m rajcellsizer.timing bench` (`make timing`) runs the sequence on the schematic gc3t_timing driving eight schematic gc3t_sa along wires of 8 x 2.78 um of metal 2, whose resistance and capacitance come from the kit's magic extraction rules at each corner's res and cap, with the ISO line's far end wired back to ISO_FAR. RBL_TIM carries the four timing unit cells of every row, gc3t_cell from `build/netlist/gc3t_cell.spice`; row 0's are written with a 1 in the bench and read, and the line also holds four pfet_01v8 W 1 L 0.15 precharge devices and a capacitor for the rest of its amplifier-input load in the sizing, as do the data lines and RBL_REF. Each corner runs three reads: SAE with RWL (the natural read), SAE with RWL left low (the timeout) and SAE raised 10 ns after RWL (late). A switch counts as fully off once its gate is above VDD less 0.1 V. The bench judges every corner of the lock and the crossings, one ngspice run a corner, and writes `build/timing/timing_bench.txt`. On this design, outside CI, it passed at all 13: the detector fired at a drop of 454 mV (fs_hot_low) to 816 mV (ff_cold) against the 400 mV timing drop, 0.49 ns (ff_hot) to 5.35 ns (ss_cold) into the read, and the data lines stood 563 mV to 1103 mV down once the far switch was off; CLK reached half the supply at every latch 216 ps (ff_cold) to 438 ps (ss_hot) after its switch was fully off, and 257 ps to 505 ps after ISO's own midpoint; with RBL_TIM left up, ISO rose 3.96 ns (ff_cold) to 17.33 ns (ss_cold) after SAE and CLK 4.22 ns to 17.81 ns, against the 20 ns maximum delay; a late SAE gave CLK 126 ps to 239 ps after it; and every output was back at its idle level within 0.78 ns of the reset, and stayed within 0.1 V of it while RBL_TIM was precharged. The table of every corner is in `doc/periphery.md`, section Timing. One corner takes 10 s to 12 s on one core. The trip drop lies above the timing drop at every corner, by 13 % at fs_hot_low and twice at ff_cold, so the swings are larger and the sampling edges later than the sizing's, and a fresh 1's data line falls past the largest drop at which the sizing keeps MR saturated (`rajcellsizer:review:timing_trip`).
 
 `tests/test_timing.py` runs the bench at ss_cold and holds the hand figures to it: the trip drop read 1.04 times the hand figure, the delay from ISO to CLK 1.49 times and the maximum delay, SAE to CLK, 1.13 times, and a hand figure half or twice as large fails each window. It judges the result file of `tests/cases/timing_result.txt` and its variants, in which a gap of -1 ps, a timeout 1 ps past 20 ns, a detector that never fired, each other limit just past, a missing figure and a garbled line fail.
+
+`tests/test_timing_layout.py` builds the layout, checks its ports against the schematic's and holds the devices that Magic extracts from it to the generator's list, on the committed sizes and on a variant with fewer fingers, two delay stages and a regular-threshold detector. A sizes file that is missing or is not YAML, or whose timing_detector section is missing, is not a mapping, or has a device missing, a size that is no number, off the grid or 5 nm under the least size, an unknown model or a count out of range, stops the build with exit 1 and leaves no layout.
 
 ## Faults
 

@@ -67,6 +67,7 @@ The order holds at every corner, the least rise margin being 31 ps at ff_cold an
 | gc3t_rowdrv | three slices: the first WWL stage, the first RWL stage mirrored onto its n-tap, and the two drivers on the second's p-tap | 16.680 x 1.780 | 35.963 |
 | gc3t_wdrv | one slice of stage 1 and the driver, turned so that its taps run across the column | 2.780 x 4.500 | 14.13 |
 | gc3t_refdrv | rows and a channel of 26 tracks | 43.880 x 26.845 | 1190.2 |
+| gc3t_timing | rows and a channel of 25 tracks, the NMOS row in the reverse order of the PMOS row | 82.910 x 20.445 | 1710.6 |
 | gc3t_rowdrv_tile | three gc3t_rowdrv, the middle one upside down, each with its gc3t_cell on the right | 19.460 x 5.340 | 111.72 |
 | gc3t_wdrv_tile | three gc3t_wdrv, the middle one sideways, each above its gc3t_cell turned upside down as the top row is | 8.340 x 6.280 | 55.724 |
 
