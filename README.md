@@ -319,7 +319,7 @@ Each device is swept at every corner (tt, ss, ff, sf, fs) and temperature (-40 C
 - Sense amplifier: the least gate area with sigma_in^2 + (sigma_latch_n^2 + sigma_latch_p^2) / G^2 within 6 mV, latch devices at least W 1 L 0.5.
 - Sense amplifier devices: every other device of gc3t_sa is the least width of the tables at L 0.15 that holds its figure at every condition. The isolation switch's lag tau = C_in / g_on is held to 0.05 of the sampling edge, and its channel charge, split between input and line by their capacitances with the half-width dummy taking half back, to 14.4 mV of difference between a data and a reference input (offset_total's 30 mV less three offset sigmas); the precharge device recharges RBL from the lowest level of a fresh 1 in the window, and the resets the X nodes and outputs, to 5 mV below the supply within the 3.9 ns recovery; the output inverters and NOR latch turn DOUT over within 0.4 ns with 10 fF on it; and the tail holds the decision time at 60 mV, t_1 + t_2 + t_3 of the StrongARM with floating inputs, to 0.8 of the 0.5 ns target at the read access corner. Each node counts its devices from the tables and its wiring from signoff's extraction of gc3t_sa (input 4.12 fF, X 3.62 fF, output 6.08 fF), carried back into `specs/gc3t.yaml` as for the cell.
 
-`rajcellsizer size` with these arguments, with the tables in place, printed:
+`rajcellsizer size` with these arguments, with the tables in place, printed on main at fdf9776 (`make size` outside CI, two cores):
 
 ```
 mw = W 1 L 0.3
@@ -344,13 +344,35 @@ reference_capacitors = 8 x nfet_01v8 W 4 L 0.8
 reference_precharge = 15
 reference_position = 0.274
 timing_drop_mv = 400
+row_driver_wwl_input_p = W 1 L 0.15
+row_driver_wwl_input_n = W 2 L 0.15
+row_driver_wwl_p = W 4 L 0.15
+row_driver_wwl_n = W 1 L 0.15
+row_driver_rwl_input_p = W 1 L 0.15
+row_driver_rwl_input_n = W 0.84 L 0.15
+row_driver_rwl_p = W 4 L 0.15
+row_driver_rwl_n = W 1 L 0.15
+write_driver_input_p = W 0.84 L 0.15
+write_driver_input_n = W 0.84 L 0.15
+write_driver_output_p = W 0.84 L 0.15
+write_driver_output_n = W 0.84 L 0.15
+reference_driver_nor_n = W 6 L 0.15
+reference_driver_nor_p = W 1 L 0.15
+reference_driver_delay_n = W 0.42 L 0.15
+reference_driver_delay_p = W 0.42 L 0.15
+reference_driver_delay_stages = 2
+reference_driver_line_p = W 8 L 0.15
+reference_driver_line_n = W 4 L 0.15
+reference_driver_sense_p = W 1 L 0.15
+reference_driver_sense_n = W 3 L 0.15
+timing_detector = pfet_01v8_lvt W 4 L 0.35 against nfet_01v8 W 0.42 L 0.3, 0 delay stages, 7 timer capacitors
 report = build/size/gc3t_sizing.md
 sizes = specs/gc3t_sizes.yaml
 unmet: write time of a 1 at fs 85 C 1.62 V is 1.61 ns
 unmet: isolation of the sense amplifier: tau / t_S = C_in / (g_on t_S) is 0.0575 of t_S at sf -40 C 1.98 V against 0.05 of t_S
 unmet: isolation dummy of the sense amplifier: dV = Q_ch (C_in / (C_in + C_line) - 1/2) / C_in, reference less data is -122 mV at ff 85 C 1.98 V against 14.4 mV
 unmet: tail of the sense amplifier: t_1 + t_2 + t_3 of the StrongARM with floating inputs is 0.842 ns at ss 85 C 1.62 V against 0.4 ns
-seconds = 96.2
+seconds = 134.0
 ```
 
 The sizes file it wrote equals the committed one, and the CI run of `doc/ci_budget.md` wrote it again from fresh tables. Figures of that report:
