@@ -50,7 +50,7 @@ build/netlist/gc3t_ref_tile.spice: xschem/gc3t_cell.sch xschem/gc3t_ref.sch
 
 # typed out by its generator from the unit counts of the sizes file and the
 # rows of the sizing file, and committed
-xschem/gc3t_ref.sch: xschem/gc3t_ref.py specs/gc3t_sizes.yaml specs/gc3t.yaml | $(PYTHON)
+xschem/gc3t_ref.sch: xschem/gc3t_ref.py xschem/sheet.py specs/gc3t_sizes.yaml specs/gc3t.yaml | $(PYTHON)
 	$(PYTHON) xschem/gc3t_ref.py $@
 
 build/layout/gc3t_ref.gds: layout/gc3t_ref.tcl layout/rules.tcl specs/gc3t_sizes.yaml specs/gc3t.yaml build/layout/gc3t_cell.gds
@@ -62,7 +62,7 @@ build/layout/gc3t_ref_tile.gds: layout/gc3t_ref_tile.tcl layout/rules.tcl build/
 # timing detector, latch clock and maximum delay of the block, typed out by
 # its generator from the sizes file and committed; its sequence bench drives
 # eight schematic gc3t_sa at every corner of the lock and the crossings
-xschem/gc3t_timing.sch: xschem/gc3t_timing.py specs/gc3t_sizes.yaml | $(PYTHON)
+xschem/gc3t_timing.sch: xschem/gc3t_timing.py xschem/sheet.py specs/gc3t_sizes.yaml | $(PYTHON)
 	$(PYTHON) xschem/gc3t_timing.py $@
 
 timing: build/netlist/gc3t_timing.spice build/netlist/gc3t_sa.spice build/netlist/gc3t_cell.spice | $(PYTHON)
@@ -91,7 +91,7 @@ benches/sa_decision.sch: rajcellsizer/offset.py rajcellsizer/size.py specs/gc3t_
 	$(PYTHON) -m rajcellsizer.offset schematic $@
 
 # typed out by its generator from the sizes file and committed
-xschem/gc3t_sa.sch: xschem/gc3t_sa.py specs/gc3t_sizes.yaml | $(PYTHON)
+xschem/gc3t_sa.sch: xschem/gc3t_sa.py xschem/sheet.py specs/gc3t_sizes.yaml | $(PYTHON)
 	$(PYTHON) xschem/gc3t_sa.py $@
 
 build/benches/%.spice: benches/%.sch xschem/xschemrc xschem/gc3t_cell.sch xschem/gc3t_sa.sch $(wildcard xschem/*.sym) | kit
@@ -121,7 +121,7 @@ DRIVERS := gc3t_rowdrv gc3t_wdrv gc3t_refdrv
 drivers: $(DRIVERS:%=xschem/%.sch) xschem/gc3t_cell.sch | $(PYTHON)
 	$(PYTHON) -m rajcellsizer.drivers bench
 
-$(DRIVERS:%=xschem/%.sch) xschem/gc3t_rowdrv_tile.sch xschem/gc3t_wdrv_tile.sch: xschem/gc3t_drivers.py rajcellsizer/drivers.py specs/gc3t_sizes.yaml | $(PYTHON)
+$(DRIVERS:%=xschem/%.sch) xschem/gc3t_rowdrv_tile.sch xschem/gc3t_wdrv_tile.sch: xschem/gc3t_drivers.py xschem/sheet.py rajcellsizer/drivers.py specs/gc3t_sizes.yaml | $(PYTHON)
 	$(PYTHON) xschem/gc3t_drivers.py $@
 
 $(DRIVERS:%=xschem/%.sym): xschem/gc3t_drivers.py | $(PYTHON)
