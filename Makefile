@@ -56,7 +56,7 @@ xschem/gc3t_ref.sch: xschem/gc3t_ref.py xschem/sheet.py specs/gc3t_sizes.yaml sp
 build/layout/gc3t_ref.gds: layout/gc3t_ref.tcl layout/rules.tcl specs/gc3t_sizes.yaml specs/gc3t.yaml build/layout/gc3t_cell.gds
 	$(MAGIC) layout/gc3t_ref.tcl > build/layout/gc3t_ref.log
 
-build/layout/gc3t_ref_tile.gds: layout/gc3t_ref_tile.tcl layout/rules.tcl build/layout/gc3t_ref.gds
+build/layout/gc3t_ref_tile.gds: layout/gc3t_ref_tile.tcl layout/rules.tcl layout/tile.tcl build/layout/gc3t_ref.gds
 	$(MAGIC) layout/gc3t_ref_tile.tcl > build/layout/gc3t_ref_tile.log
 
 # timing detector, latch clock and maximum delay of the block, typed out by
@@ -105,7 +105,7 @@ build/layout/gc3t_cell.gds: layout/gc3t_cell.tcl layout/rules.tcl specs/gc3t_siz
 	@mkdir -p build/layout
 	$(MAGIC) layout/gc3t_cell.tcl > build/layout/gc3t_cell.log
 
-build/layout/gc3t_tile.gds: layout/gc3t_tile.tcl layout/rules.tcl build/layout/gc3t_cell.gds
+build/layout/gc3t_tile.gds: layout/gc3t_tile.tcl layout/rules.tcl layout/tile.tcl build/layout/gc3t_cell.gds
 	$(MAGIC) layout/gc3t_tile.tcl > build/layout/gc3t_tile.log
 
 build/layout/gc3t_sa.gds: layout/gc3t_sa.tcl layout/rules.tcl specs/gc3t_sizes.yaml | kit
@@ -133,10 +133,10 @@ build/netlist/gc3t_wdrv_tile.spice: xschem/gc3t_cell.sch xschem/gc3t_wdrv.sch
 $(DRIVERS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/gates.tcl layout/rules.tcl specs/gc3t_sizes.yaml build/layout/gc3t_cell.gds
 	$(MAGIC) layout/$*.tcl > build/layout/$*.log
 
-build/layout/gc3t_rowdrv_tile.gds: layout/gc3t_rowdrv_tile.tcl layout/rules.tcl build/layout/gc3t_rowdrv.gds build/layout/gc3t_cell.gds
+build/layout/gc3t_rowdrv_tile.gds: layout/gc3t_rowdrv_tile.tcl layout/rules.tcl layout/tile.tcl build/layout/gc3t_rowdrv.gds build/layout/gc3t_cell.gds
 	$(MAGIC) layout/gc3t_rowdrv_tile.tcl > build/layout/gc3t_rowdrv_tile.log
 
-build/layout/gc3t_wdrv_tile.gds: layout/gc3t_wdrv_tile.tcl layout/rules.tcl build/layout/gc3t_wdrv.gds build/layout/gc3t_cell.gds
+build/layout/gc3t_wdrv_tile.gds: layout/gc3t_wdrv_tile.tcl layout/rules.tcl layout/tile.tcl build/layout/gc3t_wdrv.gds build/layout/gc3t_cell.gds
 	$(MAGIC) layout/gc3t_wdrv_tile.tcl > build/layout/gc3t_wdrv_tile.log
 
 signoff: all

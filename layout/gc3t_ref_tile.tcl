@@ -5,27 +5,9 @@
 # columns as they do in the array
 
 source [file join [file dirname [info script]] rules.tcl]
+source [file join [file dirname [info script]] tile.tcl]
 
 set rows 3
-
-# port boxes of the loaded cell, in internal units
-proc port_boxes {cell} {
-    load $cell -silent
-    select top cell
-    lassign [box values] left bottom right top
-    if {$left != 0 || $bottom != 0} {
-        error "gc3t_ref_tile: $cell must have its origin at its lower left corner"
-    }
-    select clear
-    box values $left $bottom $right $top
-    select area label
-    set boxes [dict create]
-    foreach name [setlabel text] area [setlabel box] {
-        dict set boxes $name $area
-    }
-    select clear
-    return [list $right $top $boxes]
-}
 
 # a box of a cell placed at x in row, odd rows upside down and the cell
 # mirrored sideways when asked
@@ -54,21 +36,11 @@ proc place {cell name x row height sideways} {
     if {$row % 2} { upsidedown }
 }
 
-set out [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
 if {[catch {
-    foreach cell {gc3t_cell gc3t_ref} {
-        if {![file readable [file join $out $cell.mag]]} {
-            error "gc3t_ref_tile: [file join $out $cell.mag] is missing, build $cell first"
-        }
-    }
-    cd $out
-    file delete -force gc3t_ref_tile.mag gc3t_ref_tile.gds
-    drc off
-    units internal
-    snap internal
+    begin_tile gc3t_ref_tile {gc3t_cell gc3t_ref}
 
-    lassign [port_boxes gc3t_cell] cell_width cell_height cell_ports
-    lassign [port_boxes gc3t_ref] ref_width ref_height ref_ports
+    lassign [port_boxes gc3t_ref_tile gc3t_cell] cell_width cell_height cell_ports
+    lassign [port_boxes gc3t_ref_tile gc3t_ref] ref_width ref_height ref_ports
     if {$ref_height != $cell_height} {
         error "gc3t_ref_tile: gc3t_ref is $ref_height units high and gc3t_cell $cell_height"
     }

@@ -4,27 +4,7 @@
 # of the driver's edges meet their mirror images
 
 source [file join [file dirname [info script]] rules.tcl]
-
-# the pitch (the cell's fixed box, which paint shared with a mirrored
-# neighbour may pass) and the label boxes of a built cell, by name, in
-# internal units, read from its .mag
-proc label_boxes {cell} {
-    set handle [open $cell.mag]
-    set text [read $handle]
-    close $handle
-    if {![regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text - left bottom right top]} {
-        error "gc3t_rowdrv_tile: $cell has no fixed box"
-    }
-    if {$left != 0 || $bottom != 0} {
-        error "gc3t_rowdrv_tile: $cell must have its origin at its lower left corner"
-    }
-    set boxes [dict create]
-    foreach {- layer x0 y0 x1 y1 name} [regexp -all -inline -line \
-        {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
-        dict lappend boxes $name [list $layer $x0 $y0 $x1 $y1]
-    }
-    return [list $right $top $boxes]
-}
+source [file join [file dirname [info script]] tile.tcl]
 
 set rows 3
 
@@ -42,21 +22,11 @@ proc moved {area dx} {
     return [list $layer [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
 }
 
-set out [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
 if {[catch {
-    foreach cell {gc3t_cell gc3t_rowdrv} {
-        if {![file readable [file join $out $cell.mag]]} {
-            error "gc3t_rowdrv_tile: [file join $out $cell.mag] is missing, build $cell first"
-        }
-    }
-    cd $out
-    file delete -force gc3t_rowdrv_tile.mag gc3t_rowdrv_tile.gds
-    drc off
-    units internal
-    snap internal
+    begin_tile gc3t_rowdrv_tile {gc3t_cell gc3t_rowdrv}
 
-    lassign [label_boxes gc3t_cell] cell_width cell_height cell_labels
-    lassign [label_boxes gc3t_rowdrv] driver_width driver_height driver_labels
+    lassign [label_boxes gc3t_rowdrv_tile gc3t_cell] cell_width cell_height cell_labels
+    lassign [label_boxes gc3t_rowdrv_tile gc3t_rowdrv] driver_width driver_height driver_labels
     if {$cell_height != $driver_height} {
         error "gc3t_rowdrv_tile: gc3t_rowdrv is [expr {$driver_height * 0.005}] um high, gc3t_cell\
             [expr {$cell_height * 0.005}] um"

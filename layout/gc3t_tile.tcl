@@ -3,6 +3,7 @@
 # every edge and corner of the cell meets its mirror image
 
 source [file join [file dirname [info script]] rules.tcl]
+source [file join [file dirname [info script]] tile.tcl]
 
 set size 3
 
@@ -24,34 +25,10 @@ proc placed {area row column width height} {
     return [list $x0 $y0 $x1 $y1]
 }
 
-set out [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
 if {[catch {
-    if {![file readable [file join $out gc3t_cell.mag]]} {
-        error "gc3t_tile: [file join $out gc3t_cell.mag] is missing, build gc3t_cell first"
-    }
-    cd $out
-    file delete -force gc3t_tile.mag gc3t_tile.gds
-    drc off
-    units internal
-    snap internal
+    begin_tile gc3t_tile {gc3t_cell}
 
-    # port boxes of the cell, in internal units
-    load gc3t_cell -silent
-    select top cell
-    lassign [box values] left bottom right top
-    if {$left != 0 || $bottom != 0} {
-        error "gc3t_tile: gc3t_cell must have its origin at its lower left corner"
-    }
-    set width $right
-    set height $top
-    select clear
-    box values $left $bottom $right $top
-    select area label
-    set port_boxes [dict create]
-    foreach name [setlabel text] area [setlabel box] {
-        dict set port_boxes $name $area
-    }
-    select clear
+    lassign [port_boxes gc3t_tile gc3t_cell] width height port_boxes
 
     # odd rows are flipped upside down and odd columns sideways, each in place
     load gc3t_tile -silent

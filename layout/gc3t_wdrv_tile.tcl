@@ -4,27 +4,7 @@
 # meets the cell and both of its side edges meet their mirror images
 
 source [file join [file dirname [info script]] rules.tcl]
-
-# the pitch (the cell's fixed box, which paint shared with a mirrored
-# neighbour may pass) and the label boxes of a built cell, by name, in
-# internal units, read from its .mag
-proc label_boxes {cell} {
-    set handle [open $cell.mag]
-    set text [read $handle]
-    close $handle
-    if {![regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text - left bottom right top]} {
-        error "gc3t_wdrv_tile: $cell has no fixed box"
-    }
-    if {$left != 0 || $bottom != 0} {
-        error "gc3t_wdrv_tile: $cell must have its origin at its lower left corner"
-    }
-    set boxes [dict create]
-    foreach {- layer x0 y0 x1 y1 name} [regexp -all -inline -line \
-        {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
-        dict lappend boxes $name [list $layer $x0 $y0 $x1 $y1]
-    }
-    return [list $right $top $boxes]
-}
+source [file join [file dirname [info script]] tile.tcl]
 
 # a label box of a cell placed at (x, y), mirrored sideways over its width
 # and upside down over its height where asked
@@ -39,21 +19,11 @@ proc placed {area x y width height sideways upsidedown} {
     return [list $layer [expr {$x0 + $x}] [expr {$y0 + $y}] [expr {$x1 + $x}] [expr {$y1 + $y}]]
 }
 
-set out [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
 if {[catch {
-    foreach cell {gc3t_cell gc3t_wdrv} {
-        if {![file readable [file join $out $cell.mag]]} {
-            error "gc3t_wdrv_tile: [file join $out $cell.mag] is missing, build $cell first"
-        }
-    }
-    cd $out
-    file delete -force gc3t_wdrv_tile.mag gc3t_wdrv_tile.gds
-    drc off
-    units internal
-    snap internal
+    begin_tile gc3t_wdrv_tile {gc3t_cell gc3t_wdrv}
 
-    lassign [label_boxes gc3t_cell] cell_width cell_height cell_labels
-    lassign [label_boxes gc3t_wdrv] driver_width driver_height driver_labels
+    lassign [label_boxes gc3t_wdrv_tile gc3t_cell] cell_width cell_height cell_labels
+    lassign [label_boxes gc3t_wdrv_tile gc3t_wdrv] driver_width driver_height driver_labels
     if {$cell_width != $driver_width} {
         error "gc3t_wdrv_tile: gc3t_wdrv is [expr {$driver_width * 0.005}] um wide, gc3t_cell\
             [expr {$cell_width * 0.005}] um"
