@@ -267,6 +267,85 @@ proc gates::row {kind x0 y0 devices} {
     return [dict create places $places reach $reach right [expr {$last_x + $right}]]
 }
 
+# A cell of one NMOS row over a p-tap strip and one PMOS row to its right
+# under an n-tap strip in its n-well, with a channel between them of one
+# metal 2 track for each of nets, bottom to top. rows holds the devices of
+# each kind as gates::row takes them. Returns the width, the height and a
+# metal 2 label on the track of each of ports.
+proc gates::row_cell {rows nets ports} {
+    set cut [rule licon_size]
+    set tap_width [expr {$cut + 2 * [rule licon_diff_end]}]
+    set pitch [gates::pitch]
+
+    # p-tap strip, NMOS row above it, its stub to VSS on the left
+    set x_tap_stub [expr {[rule diff_spacing] + $pitch}]
+    set x_n [expr {$x_tap_stub + $pitch}]
+    set y_n [expr {$tap_width + [rule diff_spacing]}]
+    set n_row [gates::row n $x_n $y_n [dict get $rows n]]
+
+    set y_channel [gates::snap_up [expr {[dict get $n_row reach] + [rule m1_spacing]}]]
+    set channel_height [expr {[llength $nets] * $pitch}]
+
+    # PMOS row to the right, its pads facing the channel
+    set wp 0.0
+    foreach item [dict get $rows p] {
+        set wp [expr {max($wp, [lindex $item 4])}]
+    }
+    set x_p [gates::snap_up [expr {[dict get $n_row right] + [rule nwell_ndiff_spacing] + 2 * [rule nwell_enclosure]}]]
+    set y_p [gates::snap_up [expr {$y_channel + $channel_height + [rule m1_spacing] + $wp + [rule polycont_pdiff_spacing] \
+        + $cut + [rule polycont_enclosure]}]]
+    set p_row [gates::row p $x_p $y_p [dict get $rows p]]
+    set x_right [dict get $p_row right]
+    set x_ntap_stub [gates::snap_up [expr {$x_right + $pitch}]]
+    set width [gates::snap_up [expr {$x_ntap_stub + $pitch + [rule nwell_enclosure]}]]
+
+    # taps: the p-tap along the whole cell, the n-tap above the PMOS
+    gates::tap_row p 0 $width 0 VSS $x_tap_stub 1
+    set y_ntap [expr {$y_p + [rule diff_spacing]}]
+    set x_well [expr {$x_p - [rule nwell_enclosure] - $pitch}]
+    gates::tap_row n $x_well [expr {$width - [rule nwell_enclosure]}] $y_ntap VDD $x_ntap_stub -1
+    set height [gates::snap_up [expr {$y_ntap + $tap_width + [rule nwell_enclosure]}]]
+    set y_well [expr {$y_p - $wp - [rule nwell_enclosure]}]
+    ::rect nwell [expr {$x_well - [rule nwell_enclosure]}] $y_well $width $height
+
+    set channel [gates::channel $nets $y_channel {VDD VSS} 0 $width]
+    set labels {}
+    set half [expr {[rule via1_drawn] / 2.0}]
+    foreach net $ports {
+        lassign [dict get $channel spans $net] x0 x1
+        set y [dict get $channel centres $net]
+        lappend labels [list $net metal2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]]
+    }
+    return [list $width $height $labels]
+}
+
+# Draws a cell by the script, run in the caller after the cell NAME is
+# loaded, which returns its width, height and labels, and saves it as
+# NAME.mag and NAME.gds in the current folder with its ports numbered in the
+# order of the labels, the pieces of one net under one number. A global proc, where snap and rect are magic's and the
+# rules', not gates' own.
+proc write_cell {name script} {
+    drc off
+    units internal
+    snap internal
+    load $name -silent
+    lassign [uplevel 1 $script] width height labels
+    set index 1
+    set numbers [dict create]
+    foreach label $labels {
+        lassign $label net layer x0 y0 x1 y1
+        if {![dict exists $numbers $net]} {
+            dict set numbers $net $index
+            incr index
+        }
+        port_label $net [dict get $numbers $net] $layer $x0 $y0 $x1 $y1
+    }
+    property FIXED_BBOX "0 0 [internal $width] [internal $height]"
+    save $name
+    gds write $name.gds
+    puts "$name: [format %.3f $width] x [format %.3f $height] um"
+}
+
 # slices: fingers stacked along y with horizontal gates, NMOS and PMOS side
 # by side, for a cell whose height the array fixes
 

@@ -54,16 +54,6 @@ proc draw {sizes} {
         }
         dict set rows $kind $list
     }
-    set cut [rule licon_size]
-    set tap_width [expr {$cut + 2 * [rule licon_diff_end]}]
-    set pitch [gates::pitch]
-
-    # p-tap strip, NMOS row above it, its stub to VSS on the left
-    set x_tap_stub [expr {[rule diff_spacing] + $pitch}]
-    set x_n [expr {$x_tap_stub + $pitch}]
-    set y_n [expr {$tap_width + [rule diff_spacing]}]
-    set n_row [gates::row n $x_n $y_n [dict get $rows n]]
-
     # the channel's nets: inputs, the NOR chain, the delay chain, the lines
     set nets {VSS}
     for {set row 0} {$row < 8} {incr row} {
@@ -77,40 +67,7 @@ proc draw {sizes} {
         lappend nets D$stage
     }
     lappend nets XD REF_M TIM_M SEN_M WBL_REF WBL_TIM EN_N VDD
-    set y_channel [gates::snap_up [expr {[dict get $n_row reach] + [rule m1_spacing]}]]
-    set channel_height [expr {[llength $nets] * $pitch}]
-
-    # PMOS row to the right, its pads facing the channel
-    set wp 0.0
-    foreach item [dict get $rows p] {
-        set wp [expr {max($wp, [lindex $item 4])}]
-    }
-    set x_p [gates::snap_up [expr {[dict get $n_row right] + [rule nwell_ndiff_spacing] + 2 * [rule nwell_enclosure]}]]
-    set y_p [gates::snap_up [expr {$y_channel + $channel_height + [rule m1_spacing] + $wp + [rule polycont_pdiff_spacing] \
-        + $cut + [rule polycont_enclosure]}]]
-    set p_row [gates::row p $x_p $y_p [dict get $rows p]]
-    set x_right [dict get $p_row right]
-    set x_ntap_stub [gates::snap_up [expr {$x_right + $pitch}]]
-    set width [gates::snap_up [expr {$x_ntap_stub + $pitch + [rule nwell_enclosure]}]]
-
-    # taps: the p-tap along the whole cell, the n-tap above the PMOS
-    gates::tap_row p 0 $width 0 VSS $x_tap_stub 1
-    set y_ntap [expr {$y_p + [rule diff_spacing]}]
-    set x_well [expr {$x_p - [rule nwell_enclosure] - $pitch}]
-    gates::tap_row n $x_well [expr {$width - [rule nwell_enclosure]}] $y_ntap VDD $x_ntap_stub -1
-    set height [gates::snap_up [expr {$y_ntap + $tap_width + [rule nwell_enclosure]}]]
-    set y_well [expr {$y_p - $wp - [rule nwell_enclosure]}]
-    rect nwell [expr {$x_well - [rule nwell_enclosure]}] $y_well $width $height
-
-    set channel [gates::channel $nets $y_channel {VDD VSS} 0 $width]
-    set labels {}
-    set half [expr {[rule via1_drawn] / 2.0}]
-    foreach net {WROW0 WROW1 WROW2 WROW3 WROW4 WROW5 WROW6 WROW7 WBL_REF WBL_TIM EN_N VDD VSS} {
-        lassign [dict get $channel spans $net] x0 x1
-        set y [dict get $channel centres $net]
-        lappend labels [list $net metal2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]]
-    }
-    return [list $width $height $labels]
+    return [gates::row_cell $rows $nets {WROW0 WROW1 WROW2 WROW3 WROW4 WROW5 WROW6 WROW7 WBL_REF WBL_TIM EN_N VDD VSS}]
 }
 
 # build; a Tcl error inside magic's script does not end magic with an error
@@ -128,23 +85,9 @@ if {[catch {
     }
 
     cd $out
-    drc off
-    units internal
-    snap internal
-    load gc3t_refdrv -silent
-    lassign [draw $sizes] width height labels
-    set index 1
-    foreach label $labels {
-        lassign $label name layer x0 y0 x1 y1
-        port_label $name $index $layer $x0 $y0 $x1 $y1
-        incr index
-    }
-    property FIXED_BBOX "0 0 [internal $width] [internal $height]"
-    save gc3t_refdrv
-    gds write gc3t_refdrv.gds
+    write_cell gc3t_refdrv {draw $sizes}
 } message]} {
     puts stderr $message
     exit 1
 }
-puts "gc3t_refdrv: [format %.3f $width] x [format %.3f $height] um"
 quit -noprompt

@@ -167,27 +167,9 @@ if {[catch {
     set ports [gates::cell_ports gc3t_rowdrv $out]
 
     cd $out
-    drc off
-    units internal
-    snap internal
-    load gc3t_rowdrv -silent
-    lassign [draw $sizes $ports] width height labels
-    set index 1
-    set numbers [dict create]
-    foreach label $labels {
-        lassign $label name layer x0 y0 x1 y1
-        if {![dict exists $numbers $name]} {
-            dict set numbers $name $index
-            incr index
-        }
-        port_label $name [dict get $numbers $name] $layer $x0 $y0 $x1 $y1
-    }
-    property FIXED_BBOX "0 0 [internal $width] [internal $height]"
-    save gc3t_rowdrv
-    gds write gc3t_rowdrv.gds
+    write_cell gc3t_rowdrv {draw $sizes $ports}
 } message]} {
     puts stderr $message
     exit 1
 }
-puts "gc3t_rowdrv: [format %.3f $width] x [format %.3f $height] um"
 quit -noprompt

@@ -125,23 +125,9 @@ if {[catch {
     set ports [gates::cell_ports gc3t_wdrv $out]
 
     cd $out
-    drc off
-    units internal
-    snap internal
-    load gc3t_wdrv -silent
-    lassign [draw $sizes $ports] width height labels
-    set index 1
-    foreach label $labels {
-        lassign $label name layer x0 y0 x1 y1
-        port_label $name $index $layer $x0 $y0 $x1 $y1
-        incr index
-    }
-    property FIXED_BBOX "0 0 [internal $width] [internal $height]"
-    save gc3t_wdrv
-    gds write gc3t_wdrv.gds
+    write_cell gc3t_wdrv {draw $sizes $ports}
 } message]} {
     puts stderr $message
     exit 1
 }
-puts "gc3t_wdrv: [format %.3f $width] x [format %.3f $height] um"
 quit -noprompt

@@ -1,9 +1,9 @@
 """The layout of gc3t_timing: it builds from the sizes file, follows it device by device, and refuses a sizes
 file whose timing_detector section is missing or garbled."""
 
-import importlib.util
 import re
 import shlex
+import sys
 from collections import Counter
 
 import pytest
@@ -17,10 +17,11 @@ SIZES = ROOT / "specs" / "gc3t_sizes.yaml"
 
 
 def generator():
-    spec = importlib.util.spec_from_file_location("gc3t_timing_generator", ROOT / "xschem" / "gc3t_timing.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    # the generator imports sheet from its own folder, as it does when run as a script
+    if str(ROOT / "xschem") not in sys.path:
+        sys.path.insert(0, str(ROOT / "xschem"))
+    import gc3t_timing
+    return gc3t_timing
 
 
 def build(folder, sizes=None):
