@@ -33,3 +33,21 @@ The offset step (`make offset`, 40 mismatch samples of `rajcellsizer offset`) ca
 | unit tests | 3 min | 217 s (463 passed) | 372 s (605 passed, 1 listed miss) |
 
 The offset step spent 86 s sizing its sources at the 13 corners and 392 s on the samples. Before the project's next cells go in, the whole run must be timed once on a quiet machine; until then the budget is not shown to hold (`rajcellsizer:budget:ci` in `signoff/pending`).
+
+## The run with the periphery cells
+
+One run of `.ci/run` on a clean clone of main at 0afb4e7, with an empty HOME, under `taskset -c 0,1`, with nothing else running on the machine, ended with rc 0 in 88 min 43 s, far over the 60 minutes. Signoff's verdict was SIGNOFF OPEN (every failed item in `signoff/pending`), and the unit tests gave 795 passed and 1 listed miss.
+
+| step | budget on 2 cores | 324703b, quiet | 0afb4e7, quiet |
+|---|---|---|---|
+| install | 5 min | 12 s | 22 s |
+| sizing | 8 min | 189 s | 436 s |
+| layout and netlists, guard ring | 2 min | 2 s, under 1 s | 9 s, 3 s |
+| periphery benches (`make timing drivers`) | none set | not run | 376 s |
+| offset | none set | not run | 594 s |
+| signoff lock, drc, lvs, pex (11 cells) | 5 min | 5 s | 150 s |
+| signoff spec benches | 25 min | 1158 s | 2219 s |
+| signoff faults | 8 min | 535 s | 1165 s |
+| unit tests | 3 min | 217 s (463 passed) | 498 s (795 passed) |
+
+The steps that did the same work as at 324703b took 1.9 to 2.2 times as long (the spec benches 1.9 times, the faults 2.2 times), so the machine ran about half as fast as on that run. The new work adds about 17 minutes at this speed: the periphery benches, the offset step and the extra tests. At 324703b's speed the whole run would take about 45 minutes. The budget is not met on this machine as it ran, and it stays open (`rajcellsizer:budget:ci` in `signoff/pending`). The largest share is still the retention bench, over its own budget (`rajcellsizer:budget:retention`).
