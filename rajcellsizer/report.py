@@ -734,6 +734,8 @@ def section_drivers(context):
 
 
 def section_timing(context):
+    if "timing_detector" not in context.chosen:
+        return []
     timed = context.chosen["timing_detector"]
     detail, rows, devices = timed.detail, timed.rows, timed.devices
     section, wire, targets = detail["section"], detail["wire"], detail["targets"]
