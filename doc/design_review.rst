@@ -318,3 +318,8 @@ Found in layout
      - A second VSS line on metal 2 runs along the cell's right edge, shared with the mirrored column. Extraction of gc3t_tile now gives 0.015 fF per row. The write bitlines face each other across the left edge with 0.071 fF per row, which is left unshielded because they are driven.
      - Extraction of gc3t_tile in ``signoff run`` (pex), and the swing and pattern benches on the extracted array (``gc3t_array:spec:read_swing``, ``gc3t_array:spec:pattern_errors``).
 
+   * - D2
+     - Assembled from the drawn cells, the extracted gc3t_timing raises CLK long after ISO, so read access fails, and its timeout misses the sizing's 20 ns at ss_hot, ss_cold and fs_hot_low.
+     - high
+     - None yet.
+     - ``gc3t_array:spec:read_access``, ``rajcellsizer:bench:timing_extracted``.

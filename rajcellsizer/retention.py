@@ -23,7 +23,7 @@ ROW_STEP = 6 * NANO
 SETUP = 1 * NANO
 PHASE_GAP = 10 * NANO
 
-# reads: RWL and PRE_N rise together, the window is the latch's maximum
+# reads: RWL and PRE_N rise together, the window is the sizing's maximum
 # delay, then the lines are precharged again
 RECOVERY = 3.9 * NANO
 # Two reads a decade from 2.15 us: a read costs the bench most of its time

@@ -651,7 +651,7 @@ class TimingSizer:
     def choose_timer(self, devices, detector, gaps):
         """The least gate area of MOS capacitors on TIMER whose maximum delay, SAE to ISO at the far switch, comes
         after the latest natural firing by the timeout margin at every condition, and whose SAE to CLK stays
-        within the timeout fraction of the specification's maximum delay; then the least precharge device that
+        within the timeout fraction of the sizing's maximum delay; then the least precharge device that
         recharges TIMER from VSS to VDD less the settle within the recovery."""
         section = self.section
         trial = dict(devices)

@@ -17,7 +17,7 @@ import gc3t_timing  # noqa: E402
 NANO, PICO, MILLI, FEMTO = 1e-9, 1e-12, 1e-3, 1e-15
 SPEC = ROOT / "specs" / "gc3t.yaml"
 SIZES = ROOT / "specs" / "gc3t_sizes.yaml"
-# the limits the cases are judged against: the specification's maximum
+# the limits the cases are judged against: the sizing's maximum
 # delay, the off margin, the late clock and the recovery of specs/gc3t.yaml
 LIMITS = dict(maximum_ns=20.0, margin=0.1, late_ns=1.0, recovery_ns=3.9)
 

@@ -181,7 +181,7 @@ gc3t_timing times the read of the whole block. It opens the isolation switches o
 
 The detector is a pfet_01v8_lvt W 4 L 0.35 from VDD against an nfet_01v8 W 0.42 L 0.3 to VSS, both gates on RBL_TIM. An inverter, a NAND gate that adds the timeout and one that adds PRE_N drive ISO through four fingers of pfet_01v8 W 4 and nfet_01v8 W 2. A replica of a switch gate at the far end of ISO (the switch's PMOS at W 0.42 against an nfet_01v8 W 0.42 L 1) raises SEEN once ISO_FAR is nearly up, and SEEN drives ISO_N and, through a NAND gate with SAE, the clock driver. The clock waits for the replica rather than a fixed delay, because a PMOS switch turns off latest at ff_hot, where its gate must pass about 80 % of the supply (design review, R18), and a chain of gates sized at ss_cold does not follow that. The timer is a replica of a timing unit cell, MW, MS and MR of `specs/gc3t_sizes.yaml`: while SAE is high its MW, gate on SAE, writes its storage node as a 1 is written, and its read stack pulls TIMER, which carries seven nfet_01v8 W 2 L 1 capacitors, down to a sense inverter. Because its current is a cell's, the timeout follows the cells' read from corner to corner. While SAE is low the storage node is held at VSS and TIMER at VDD, so the timer draws no current. The trip drop is set by the threshold of the detector's PMOS and not by the timing drop, so the sizing holds it only from below, at 1.1 times the least drop that keeps the weakest-sample swing at its target at every condition, and chooses the pair of least greatest trip. Every choice and its hand equation is in section Timing detector of `build/size/gc3t_sizing.md`, and `rajcellsizer size` now also prints `timing_detector = pfet_01v8_lvt W 4 L 0.35 against nfet_01v8 W 0.42 L 0.3, 0 delay stages, 7 timer capacitors`. The sizing sweeps the pfet_01v8_lvt tables it needs itself, at L 0.35 um and longer, where the kit models that device.
 
-`python -m rajcellsizer.timing bench` (`make timing`) runs the sequence on the schematic gc3t_timing driving eight schematic gc3t_sa along wires of 8 x 2.78 um of metal 2, whose resistance and capacitance come from the kit's magic extraction rules at each corner's res and cap, with the ISO line's far end wired back to ISO_FAR. RBL_TIM carries the four timing unit cells of every row, gc3t_cell from `build/netlist/gc3t_cell.spice`; row 0's are written with a 1 in the bench and read, and the line also holds four pfet_01v8 W 1 L 0.15 precharge devices and a capacitor for the rest of its amplifier-input load in the sizing, as do the data lines and RBL_REF. Each corner runs three reads: SAE with RWL (the natural read), SAE with RWL left low (the timeout) and SAE raised 10 ns after RWL (late). A switch counts as fully off once its gate is above VDD less 0.1 V. The bench judges every corner of the lock and the crossings, one ngspice run a corner, and writes `build/timing/timing_bench.txt`. On this design, outside CI, it passed at all 13: the detector fired at a drop of 454 mV (fs_hot_low) to 816 mV (ff_cold) against the 400 mV timing drop, 0.49 ns (ff_hot) to 5.35 ns (ss_cold) into the read, and the data lines stood 563 mV to 1103 mV down once the far switch was off; CLK reached half the supply at every latch 216 ps (ff_cold) to 438 ps (ss_hot) after its switch was fully off, and 257 ps to 505 ps after ISO's own midpoint; with RBL_TIM left up, ISO rose 3.96 ns (ff_cold) to 17.33 ns (ss_cold) after SAE and CLK 4.22 ns to 17.81 ns, against the 20 ns maximum delay; a late SAE gave CLK 126 ps to 239 ps after it; and every output was back at its idle level within 0.78 ns of the reset, and stayed within 0.1 V of it while RBL_TIM was precharged. The table of every corner is in `doc/periphery.md`, section Timing. One corner takes 10 s to 12 s on one core. The trip drop lies above the timing drop at every corner, by 13 % at fs_hot_low and twice at ff_cold, so the swings are larger and the sampling edges later than the sizing's, and a fresh 1's data line falls past the largest drop at which the sizing keeps MR saturated (`rajcellsizer:review:timing_trip`).
+`python -m rajcellsizer.timing bench` (`make timing`) runs the sequence on the schematic gc3t_timing driving eight schematic gc3t_sa along wires of 8 x 2.78 um of metal 2, whose resistance and capacitance come from the kit's magic extraction rules at each corner's res and cap, with the ISO line's far end wired back to ISO_FAR. RBL_TIM carries the four timing unit cells of every row, gc3t_cell from `build/netlist/gc3t_cell.spice`; row 0's are written with a 1 in the bench and read, and the line also holds four pfet_01v8 W 1 L 0.15 precharge devices and a capacitor for the rest of its amplifier-input load in the sizing, as do the data lines and RBL_REF. Each corner runs three reads: SAE with RWL (the natural read), SAE with RWL left low (the timeout) and SAE raised 10 ns after RWL (late). A switch counts as fully off once its gate is above VDD less 0.1 V. The bench judges every corner of the lock and the crossings, one ngspice run a corner, and writes `build/timing/timing_bench.txt`. On this design, outside CI, it passed at all 13: the detector fired at a drop of 454 mV (fs_hot_low) to 816 mV (ff_cold) against the 400 mV timing drop, 0.49 ns (ff_hot) to 5.35 ns (ss_cold) into the read, and the data lines stood 563 mV to 1103 mV down once the far switch was off; CLK reached half the supply at every latch 216 ps (ff_cold) to 438 ps (ss_hot) after its switch was fully off, and 257 ps to 505 ps after ISO's own midpoint; with RBL_TIM left up, ISO rose 3.96 ns (ff_cold) to 17.33 ns (ss_cold) after SAE and CLK 4.22 ns to 17.81 ns, against the 20 ns maximum delay on the schematic cell. The drawn cell misses the 20 ns at ss_hot, ss_cold and fs_hot_low (`rajcellsizer:bench:timing_extracted`). In the same run a late SAE gave CLK 126 ps to 239 ps after it, and every output was back at its idle level within 0.78 ns of the reset, and stayed within 0.1 V of it while RBL_TIM was precharged. The table of every corner is in `doc/periphery.md`, section Timing. One corner takes 10 s to 12 s on one core. The trip drop lies above the timing drop at every corner, by 13 % at fs_hot_low and twice at ff_cold, so the swings are larger and the sampling edges later than the sizing's, and a fresh 1's data line falls past the largest drop at which the sizing keeps MR saturated (`rajcellsizer:review:timing_trip`).
 
 `tests/test_timing.py` runs the bench at ss_cold and holds the hand figures to it: the trip drop read 1.04 times the hand figure, the delay from ISO to CLK 1.49 times and the maximum delay, SAE to CLK, 1.13 times, and a hand figure half or twice as large fails each window. It judges the result file of `tests/cases/timing_result.txt` and its variants, in which a gap of -1 ps, a timeout 1 ps past 20 ns, a detector that never fired, each other limit just past, a missing figure and a garbled line fail.
 
@@ -228,7 +228,7 @@ The retention bench `benches/retention.sch` is typed out by `build/venv/bin/pyth
 
 RBL_TIM carries an amplifier input and a precharge device for each timing unit, so it is as many data bitlines in parallel and falls by the timing drop when a data bitline holding a fresh 1 has. The first of its inputs stands for the detector's.
 
-Each row is written with a 3 ns WWL pulse, with WBL_REF and WBL_TIM raised 0.5 ns before WWL and dropped 1 ns after it. The bench then holds and reads every row at 2.15 us to 2 ms after its write, two reads a decade, each read with RWL and PRE_N raised together and a window of 20 ns, the latch's maximum delay. It runs two patterns in one transient:
+Each row is written with a 3 ns WWL pulse, with WBL_REF and WBL_TIM raised 0.5 ns before WWL and dropped 1 ns after it. The bench then holds and reads every row at 2.15 us to 2 ms after its write, two reads a decade, each read with RWL and PRE_N raised together and a window of 20 ns, the sizing's maximum delay. It runs two patterns in one transient:
 
 | pattern | data | during the hold | rows read |
 |---|---|---|---|

@@ -95,4 +95,4 @@ gc3t_timing opens the isolation switches of the block's eight sense amplifiers w
 | ff_cold | 816 | 739 | 0.51 | 1103 | 216 | 257 | 3.96 | 4.22 | 126 | 0.44 |
 | fs_cold | 540 | 526 | 5.27 | 588 | 345 | 402 | 15.55 | 15.95 | 205 | 0.61 |
 
-The timing drop of the sizing is 400 mV. The trip drop follows the threshold of the detector's pfet_01v8_lvt and lies above it at every corner, least at fs_hot_low and greatest at ff_cold, where the cold raises the PMOS threshold, the fast pull-down asks more current of it and the fast read carries RBL_TIM further during the detector's own delay. SAE to ISO through the timer comes 2.95 times (fs_cold) to 8.7 times (ff_hot and ff_hot_high_rc) as long after SAE as the natural firing does in the same bench, and SAE to CLK at most 17.81 ns (ss_cold) against the specification's maximum delay of 20 ns. A corner's res and cap move only the bench's wires, so ss_hot_low_rc and ff_hot_high_rc differ from ss_hot and ff_hot by a few picoseconds.
+The timing drop of the sizing is 400 mV. The trip drop follows the threshold of the detector's pfet_01v8_lvt and lies above it at every corner, least at fs_hot_low and greatest at ff_cold, where the cold raises the PMOS threshold, the fast pull-down asks more current of it and the fast read carries RBL_TIM further during the detector's own delay. SAE to ISO through the timer comes 2.95 times (fs_cold) to 8.7 times (ff_hot and ff_hot_high_rc) as long after SAE as the natural firing does in the same bench, and SAE to CLK at most 17.81 ns (ss_cold) against the sizing's maximum delay of 20 ns on the schematic cell. The drawn cell misses it at ss_hot, ss_cold and fs_hot_low. A corner's res and cap move only the bench's wires, so ss_hot_low_rc and ff_hot_high_rc differ from ss_hot and ff_hot by a few picoseconds.
